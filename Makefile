@@ -1,0 +1,53 @@
+# ulna-gauge: build the ug130_cml library, sign it off, run the QA kit.
+#   make          venv, cells, sign-off table, LEF, QA kit on the library and the kit
+#   make test     everything above that the tests need, then pytest
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := build/venv/.stamp
+PY := build/venv/bin/python
+LIB := ug130_cml
+
+all: signoff lib qa
+
+$(VENV): pyproject.toml
+	@mkdir -p build
+	test -x build/venv/bin/python || $(PYTHON) -m venv build/venv
+	build/venv/bin/pip install -q --no-build-isolation -e .
+	touch $@
+
+# The cell list: one hand-written schematic per cell.
+CELLS := $(sort $(basename $(notdir $(wildcard cells/spice/*.spice))))
+GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
+SIGNOFF := $(patsubst %,build/signoff/%.csv,$(CELLS))
+GEN_SRC := $(wildcard cells/layout/*.py) src/ug130/layout.py src/ug130/template.py tech/template.toml
+
+.PHONY: all cells signoff lib qa sizing sim block test clean
+cells: $(GDS)
+
+build/gds/%.gds: $(GEN_SRC) $(VENV)
+	@mkdir -p build/gds
+	$(PY) -m ug130.build $* $@
+
+# Sign-off of one cell: needs the tap cell for the contexts.
+build/signoff/%.csv: build/gds/%.gds build/gds/$(LIB)__tap_1.gds cells/spice/%.spice \
+		src/ug130/signoff.py src/ug130/tools.py src/ug130/kitxor.py tech/ug130_relaxed.drc
+	@mkdir -p build/signoff
+	$(PY) -m ug130.signoff $* || { rm -f $@; exit 1; }
+
+signoff: reports/signoff.csv
+reports/signoff.csv reports/signoff.md: $(SIGNOFF)
+	$(PY) -m ug130.signoff --table $(CELLS)
+
+lib: lib/$(LIB).lef lib/$(LIB)_tech.lef
+lib/$(LIB).lef: $(GDS) src/ug130/lefgen.py
+	$(PY) -m ug130.lefgen $@ $(GDS)
+lib/$(LIB)_tech.lef: tech/template.toml src/ug130/lefgen.py
+	$(PY) -m ug130.lefgen --tech $@
+
+-include mk/*.mk
+
+test: signoff $(VENV)
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build/gds build/signoff build/ext

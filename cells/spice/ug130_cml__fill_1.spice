@@ -1,0 +1,3 @@
+* fill, 1 site(s): rails, well and implants only — hand-written schematic (LVS reference). Never derived from layout.
+.subckt ug130_cml__fill_1 VGND VNB VPB VPWR
+.ends

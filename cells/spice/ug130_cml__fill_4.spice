@@ -1,0 +1,3 @@
+* fill, 4 site(s): rails, well and implants only — hand-written schematic (LVS reference). Never derived from layout.
+.subckt ug130_cml__fill_4 VGND VNB VPB VPWR
+.ends

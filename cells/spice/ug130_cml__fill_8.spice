@@ -1,0 +1,3 @@
+* fill, 8 site(s): rails, well and implants only — hand-written schematic (LVS reference). Never derived from layout.
+.subckt ug130_cml__fill_8 VGND VNB VPB VPWR
+.ends

@@ -1,0 +1,16 @@
+// ug130_cml__cmos_inv_1 — behavioural model.
+`timescale 1ns/1ps
+`default_nettype none
+module ug130_cml__cmos_inv_1 (Y, A
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  output Y;
+  input A;
+  assign Y = ~A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+endmodule
+`default_nettype wire

@@ -1,0 +1,1 @@
+"""ug130_cml library builder: template, layout generator, sign-off harness."""

@@ -1,0 +1,44 @@
+"""Build one cell's GDS from its generator input in cells/layout/.
+
+    python -m ug130.build ug130_cml__cmos_inv_1 build/gds/ug130_cml__cmos_inv_1.gds
+"""
+import importlib.util
+import sys
+
+from .template import ROOT, T
+
+PREFIX = T["library"]["name"] + "__"
+
+
+def generators():
+    gens = {}
+    for path in sorted((ROOT / "cells" / "layout").glob("*.py")):
+        spec = importlib.util.spec_from_file_location("ug130_cells_" + path.stem, path)
+        mod = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(mod)
+        for k, v in vars(mod).items():
+            if callable(v) and not k.startswith("_") and getattr(v, "__module__", None) == mod.__name__ \
+                    and k not in ("grid_y",) and not isinstance(v, type):
+                gens[PREFIX + k] = v
+    return gens
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    gens = generators()
+    if argv and argv[0] == "--list":
+        print("\n".join(sorted(gens)))
+        return 0
+    if len(argv) != 2:
+        print("usage: python -m ug130.build CELL OUT.gds | --list", file=sys.stderr)
+        return 2
+    name, out = argv
+    if name not in gens:
+        print(f"ug130.build: no generator for cell '{name}' in cells/layout/", file=sys.stderr)
+        return 2
+    gens[name](name).write(out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

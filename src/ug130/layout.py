@@ -1,0 +1,172 @@
+"""Parameterised gdstk layout pieces on the ug130_cml template.
+
+A cell is composed of: the template frame (boundary, rails, wells, implants, npc band),
+transistor strips (diffusion with contact columns and gates), poly contacts in the npc
+band, li1 wires and pins.  Every number comes from tech/template.toml (template.T).
+"""
+import math
+
+import gdstk
+
+from .template import HEIGHT, LAYERS, SITE, T, snap
+
+R = T["rules"]
+LIB = T["library"]["name"]
+
+
+class Cell:
+    def __init__(self, name, sites, npc=True, implants=True, body=True):
+        self.name = name
+        self.width = snap(sites * SITE)
+        self.cell = gdstk.Cell(name)
+        self.pins = {}          # name -> list of (layer, rect)
+        self.frame(npc=npc, implants=implants, body=body)
+
+    # ---- primitives -------------------------------------------------------
+    def rect(self, layer, x0, y0, x1, y1):
+        l, d = LAYERS[layer]
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=l, datatype=d))
+        return (x0, y0, x1, y1)
+
+    def label(self, layer, text, x, y):
+        l, d = LAYERS[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=l, texttype=d))
+
+    def pin(self, name, layer, rect, lx=None, ly=None):
+        """A pin: label at (lx, ly) (default rect centre) and the pin-purpose shape."""
+        x0, y0, x1, y1 = rect
+        self.rect(layer + ".pin", *rect)
+        self.label(layer + ".label", name, (x0 + x1) / 2 if lx is None else lx,
+                   (y0 + y1) / 2 if ly is None else ly)
+        self.pins.setdefault(name, []).append((layer, rect))
+
+    # ---- template frame ---------------------------------------------------
+    def frame(self, npc=True, implants=True, body=True):
+        w, h = self.width, HEIGHT
+        self.rect("prBoundary", 0, 0, w, h)
+        self.rect("areaid.sc", 0, 0, w, h)
+        rl = T["rails"]
+        for net, yc in (("VGND", 0.0), ("VPWR", h)):
+            r1 = self.rect("met1", 0, yc - rl["met1_width"] / 2, w, yc + rl["met1_width"] / 2)
+            self.rect("li1", 0, yc - rl["li1_width"] / 2, w, yc + rl["li1_width"] / 2)
+            n = round(w / rl["mcon_pitch"])
+            for i in range(n):
+                xc = (i + 0.5) * rl["mcon_pitch"]
+                self.rect("mcon", xc - R["mcon"] / 2, yc - R["mcon"] / 2,
+                          xc + R["mcon"] / 2, yc + R["mcon"] / 2)
+            self.pin(net, "met1", r1, lx=rl["mcon_pitch"] / 2, ly=yc)
+        wl = T["well"]
+        ov = wl["nwell_side_overhang"]
+        nw = self.rect("nwell", -ov, wl["nwell_bottom"], w + ov, wl["nwell_top"])
+        if body:
+            # body pins as the kit names them: VPB on nwell, VNB on the substrate
+            self.rect("nwell.pin", 0, wl["nwell_bottom"], w, h)
+            self.label("nwell.label", "VPB", rl["mcon_pitch"] / 2, h)
+            self.label("pwell.label", "VNB", rl["mcon_pitch"] / 2, 0)
+            x = rl["mcon_pitch"] / 2
+            self.rect("pwell.pin", x - 0.085, -0.085, x + 0.085, 0.085)
+            self.pins.setdefault("VPB", []).append(("nwell", nw))
+        if implants:
+            im = T["implant"]
+            self.rect("nsdm", 0, im["nsdm_bottom"], w, im["np_boundary"])
+            self.rect("psdm", 0, im["np_boundary"], w, im["psdm_top"])
+        if npc:
+            for y0, y1 in T["npc"]["bands"]:
+                self.rect("npc", 0, y0, w, y1)
+
+    # ---- devices ----------------------------------------------------------
+    def contact_column(self, x, y0, y1, enc, layer="diff", clear_rails=True):
+        """licons stacked in y inside [y0, y1] (diff or tap) with enclosure enc; li bar over them.
+        With clear_rails the li bar keeps the relaxed li1 spacing from both li1 rails.
+        Returns the li rect."""
+        lc, sp = R["licon"], R["licon_space"]
+        y0, y1 = y0 + enc, y1 - enc
+        if clear_rails:
+            gap = T["rails"]["li1_width"] / 2 + T["relaxed"]["li1_space"] + R["li_enc2"]
+            y0, y1 = max(y0, gap), min(y1, HEIGHT - gap)
+        enc = 0
+        avail = (y1 - y0) - 2 * enc
+        n = max(1, int(math.floor((avail + sp) / (lc + sp) + 1e-9)))
+        span = n * lc + (n - 1) * sp
+        yb = snap((y0 + y1) / 2 - span / 2)
+        for i in range(n):
+            yy = yb + i * (lc + sp)
+            self.rect("licon1", x - lc / 2, yy, x + lc / 2, yy + lc)
+        return (snap(x - lc / 2), snap(yb - R["li_enc2"]), snap(x + lc / 2),
+                snap(yb + span + R["li_enc2"]))
+
+    def mos(self, y0, w, cols):
+        """A transistor strip.  cols: list of ('c', x) contact columns and ('g', x, L) gates,
+        in x order, starting and ending with a contact column.  Returns dict x -> li rect
+        of each contact column and list of gate poly rects."""
+        enc = R["licon_diff_enc"]
+        xs = [c[1] for c in cols]
+        x0 = xs[0] - R["licon"] / 2 - enc
+        x1 = xs[-1] + R["licon"] / 2 + enc
+        self.rect("diff", x0, y0, x1, y0 + w)
+        bars, gates = {}, []
+        for c in cols:
+            if c[0] == "c":
+                bars[c[1]] = self.contact_column(c[1], y0, y0 + w, enc)
+                self.rect("li1", *bars[c[1]])
+            else:
+                L = c[2] if len(c) > 2 else R["poly_width"]
+                gates.append(self.rect("poly", c[1] - L / 2, y0 - R["poly_endcap"],
+                                       c[1] + L / 2, y0 + w + R["poly_endcap"]))
+        return bars, gates
+
+    def polycon(self, x, y, li_vertical=True, lx=None):
+        """Poly contact at (x, y): poly pad (0.05 / 0.08 enclosure) and li pad.
+        lx shifts the licon (not the li pin landing) when a pad would come too near an edge."""
+        lc = R["licon"]
+        cx = x if lx is None else lx
+        self.rect("licon1", cx - lc / 2, y - lc / 2, cx + lc / 2, y + lc / 2)
+        e1, e2 = R["licon_poly_enc"], R["licon_poly_enc2"]
+        pad = self.rect("poly", cx - lc / 2 - e1, y - lc / 2 - e2, cx + lc / 2 + e1, y + lc / 2 + e2)
+        if li_vertical:
+            li = (min(x, cx) - lc / 2, y - lc / 2 - R["li_enc2"], max(x, cx) + lc / 2,
+                  y + lc / 2 + R["li_enc2"])
+        else:
+            li = (min(x, cx) - lc / 2 - R["li_enc2"], y - lc / 2, max(x, cx) + lc / 2 + R["li_enc2"],
+                  y + lc / 2)
+        return pad, self.rect("li1", *li)
+
+    def write(self, path):
+        lib = gdstk.Library(LIB, unit=1e-6, precision=1e-9)
+        lib.add(self.cell)
+        lib.write_gds(path)
+
+
+def inverter_stage(c, xs, nf, wn, wp, a_row, yn=None, yp=None, pin_a=None, s_net_top="VPWR"):
+    """A CMOS inverter stage with its own diffusion: source column at xs, nf fingers
+    (S g D g S ...), input poly contact above the first source column on a npc-band row.
+    Returns (input li rect, output x, output bars (N, P), x of the last column)."""
+    inset = T["cell"]["diff_rail_inset"]
+    yn = inset if yn is None else yn
+    yp = snap(HEIGHT - inset - wp) if yp is None else yp
+    cols = [("c", xs)]
+    for i in range(nf):
+        cols += [("g", xs + (2 * i + 1) * SITE / 2), ("c", xs + (i + 1) * SITE)]
+    nb, ng = c.mos(yn, wn, cols)
+    pb, pg = c.mos(yp, wp, cols)
+    # sources to rails, drains joined
+    for i, (kind, x, *_) in enumerate(cols):
+        if kind != "c":
+            continue
+        k = (i // 2)
+        if k % 2 == 0:  # source column
+            b = nb[x]
+            c.rect("li1", b[0], 0, b[2], b[3])
+            b = pb[x]
+            c.rect("li1", b[0], b[1], b[2], HEIGHT)
+        else:           # drain column: N and P joined through the band
+            c.rect("li1", nb[x][0], nb[x][1], nb[x][2], pb[x][3])
+    # gates: N and P gate of each finger joined; input pad at the first source column
+    for g_n, g_p in zip(ng, pg):
+        c.rect("poly", g_n[0], g_n[1], g_n[2], g_p[3])
+    pad, li = c.polycon(xs, a_row)
+    c.rect("poly", pad[0], pad[1], ng[-1][2], pad[3])
+    xd = xs + SITE
+    return li, xd, (nb[xd], pb[xd]), cols[-1][1]

@@ -1,0 +1,201 @@
+"""Wrappers around the sign-off tools (Magic, KLayout, netgen).  The rest of the code never
+builds a tool command line itself.  Every wrapper raises ToolError with one clear line when
+the tool fails to run or its output cannot be read."""
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = os.environ.get("PDK", "sky130A")
+TECHDIR = PDK_ROOT / PDK / "libs.tech"
+MAGICRC = TECHDIR / "magic" / f"{PDK}.magicrc"
+KIT_DRC = TECHDIR / "klayout" / "drc" / f"{PDK}_mr.drc"
+NETGEN_SETUP = TECHDIR / "netgen" / f"{PDK}_setup.tcl"
+
+
+class ToolError(RuntimeError):
+    pass
+
+
+def _run(cmd, cwd, log, timeout=600):
+    cwd = Path(cwd)
+    cwd.mkdir(parents=True, exist_ok=True)
+    with open(cwd / log, "w") as f:
+        try:
+            r = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, timeout=timeout)
+        except FileNotFoundError:
+            raise ToolError(f"{cmd[0]}: not found on PATH")
+        except subprocess.TimeoutExpired:
+            raise ToolError(f"{cmd[0]}: timed out after {timeout} s (log {cwd / log})")
+    return r.returncode
+
+
+def magic(script_text, workdir, name):
+    """Run a Magic Tcl script in batch mode with the kit's rc file."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    script = workdir / f"{name}.tcl"
+    script.write_text(script_text + "\nquit -noprompt\n")
+    rc = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script.name)],
+              workdir, f"{name}.log")
+    log = (workdir / f"{name}.log").read_text(errors="replace")
+    if rc != 0 or "Error while reading" in log:
+        raise ToolError(f"magic failed on {name} (exit {rc}); see {workdir / (name + '.log')}")
+    return log
+
+
+def magic_drc(gds, top, workdir):
+    """Magic drc(full) on TOP of GDS.  Returns (count of error boxes, {rule text: count})."""
+    out = Path(workdir) / f"{top}.magic_drc.json"
+    magic(f"""
+gds read {Path(gds).resolve()}
+load {top}
+select top cell
+drc euclidean on
+drc style drc(full)
+drc check
+drc catchup
+set f [open {out.resolve()} w]
+set res {{}}
+foreach {{why boxes}} [drc listall why] {{ lappend res [list $why [llength $boxes]] }}
+puts $f "\\["
+set first 1
+foreach r $res {{
+  set w [string map {{\\" '}} [lindex $r 0]]
+  if {{!$first}} {{ puts $f "," }}
+  puts -nonewline $f "\\[\\"$w\\", [lindex $r 1]\\]"
+  set first 0
+}}
+puts $f "\\]"
+close $f
+""", workdir, f"{top}.magic_drc")
+    if not out.exists():
+        raise ToolError(f"magic wrote no DRC result for {top} ({out})")
+    rows = json.loads(out.read_text())
+    detail = {w: n for w, n in rows}
+    return sum(detail.values()), detail
+
+
+def klayout_drc(gds, top, deck, workdir, kit=True, params=None):
+    """Run a KLayout DRC deck; returns (item count, {category: count})."""
+    import klayout.rdb as rdb
+    workdir = Path(workdir).resolve()
+    report = workdir / f"{top}.{Path(deck).stem}.lyrdb"
+    if report.exists():
+        report.unlink()
+    cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}",
+           "-rd", f"top_cell={top}", "-rd", f"report={report}"]
+    if kit:
+        cmd += ["-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=1"]
+    for k, v in (params or {}).items():
+        cmd += ["-rd", f"{k}={v}"]
+    rc = _run(cmd, workdir, f"{top}.{Path(deck).stem}.log")
+    if rc != 0 or not report.exists():
+        raise ToolError(f"klayout {Path(deck).name} failed on {top} (exit {rc}); "
+                        f"see {workdir / (top + '.' + Path(deck).stem + '.log')}")
+    db = rdb.ReportDatabase("r")
+    db.load(str(report))
+    detail = {}
+    for item in db.each_item():
+        cat = db.category_by_id(item.category_id()).name()
+        detail[cat] = detail.get(cat, 0) + 1
+    return db.num_items(), detail
+
+
+def kit_drc(gds, top, workdir):
+    """The kit's KLayout deck with FEOL, BEOL and OFFGRID on."""
+    return klayout_drc(gds, top, KIT_DRC, workdir, kit=True)
+
+
+def relaxed_drc(gds, top, workdir):
+    """Our relaxed deck, values from tech/template.toml [relaxed]."""
+    from .template import TECH, T
+    params = {k: v for k, v in T["relaxed"].items() if k.endswith("_space")}
+    return klayout_drc(gds, top, TECH / "ug130_relaxed.drc", workdir, kit=False, params=params)
+
+
+def magic_extract(gds, top, workdir, mode="lvs"):
+    """Extract TOP: mode 'lvs' (ext2spice lvs) or 'rc' (R and C parasitics).
+    Returns the path of the SPICE netlist."""
+    workdir = Path(workdir).resolve()
+    out = workdir / f"{top}.{mode}.spice"
+    extdir = workdir / f"ext_{mode}"
+    extdir.mkdir(parents=True, exist_ok=True)
+    if mode == "lvs":
+        body = "ext2spice lvs"
+    else:
+        body = """ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice extresist on
+ext2spice cthresh 0
+ext2spice rthresh 0"""
+    magic(f"""
+gds read {Path(gds).resolve()}
+load {top}
+select top cell
+extract path {extdir}
+extract do local
+extract all
+ext2spice format ngspice
+ext2spice subcircuit top on
+ext2spice path {extdir}
+{body}
+ext2spice -o {out}
+""", workdir, f"{top}.extract_{mode}")
+    if not out.exists():
+        raise ToolError(f"magic extraction wrote no netlist for {top} ({out})")
+    return out
+
+
+def netgen_lvs(layout, schematic, top, workdir):
+    """netgen LVS; returns (ok, reason).  ok only if the circuits match uniquely and no
+    property errors were found."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    report = workdir / f"{top}.lvs.out"
+    setup = workdir / "netgen_setup.tcl"
+    setup.write_text(NETGEN_SETUP.read_text())
+    rc = _run(["netgen", "-batch", "lvs", f"{layout} {top}", f"{schematic} {top}",
+               str(setup), str(report)], workdir, f"{top}.lvs.log")
+    if not report.exists():
+        raise ToolError(f"netgen wrote no report for {top} (exit {rc})")
+    text = report.read_text(errors="replace")
+    if "has no elements and/or nodes" in text:
+        # A cell without devices (fill, tap): netgen does not compare it.  Compare the
+        # subcircuit ports (a short between two rails leaves one port fewer) and require
+        # that the layout has no devices either.
+        lay, sch = _subckt(layout, top), _subckt(schematic, top)
+        if lay is None or sch is None:
+            return False, "subcircuit not found"
+        if lay[1] or sch[1]:
+            return False, f"device count differs ({lay[1]} vs {sch[1]})"
+        if sorted(lay[0]) != sorted(sch[0]):
+            return False, f"ports differ: layout {sorted(lay[0])} vs schematic {sorted(sch[0])}"
+        return True, "match (no devices; ports compared)"
+    if "Property errors were found" in text:
+        return False, "property errors"
+    if re.search(r"Circuits match uniquely", text) and "do not match" not in text \
+            and "Netlists do not match" not in text:
+        return True, "match"
+    return False, "netlists do not match"
+
+
+def _subckt(path, top):
+    """(ports, number of device lines) of subcircuit TOP in a SPICE file, or None."""
+    ports, n, inside = None, 0, False
+    for line in Path(path).read_text(errors="replace").splitlines():
+        w = line.split()
+        if not w or line.startswith("*"):
+            continue
+        if w[0].lower() == ".subckt" and len(w) > 1 and w[1] == top:
+            ports, inside = [x for x in w[2:] if "=" not in x], True
+        elif inside and w[0].lower() == ".ends":
+            return ports, n
+        elif inside and w[0][0].upper() in "XMRCDQ":
+            n += 1
+    return None
