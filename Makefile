@@ -12,7 +12,11 @@ all: signoff lib qa
 $(VENV): pyproject.toml
 	@mkdir -p build
 	test -x build/venv/bin/python || $(PYTHON) -m venv build/venv
-	build/venv/bin/pip install -q --no-build-isolation -e .
+	build/venv/bin/pip install -q $$(build/venv/bin/python -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml","rb"))["project"]["dependencies"]))' | sed 's/>=[^ ]*//g')
+	@# src/ on the venv's path and the console script, without fetching build tools from PyPI
+	build/venv/bin/python -c 'import sysconfig; open(sysconfig.get_paths()["purelib"] + "/ulna_gauge_src.pth", "w").write("$(CURDIR)/src\n")'
+	printf '#!%s\nimport sys\nfrom ulna_gauge.cli import main\nsys.exit(main())\n' "$(CURDIR)/build/venv/bin/python" > build/venv/bin/ulna-gauge
+	chmod +x build/venv/bin/ulna-gauge
 	touch $@
 
 # The cell list: one hand-written schematic per cell.

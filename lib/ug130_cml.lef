@@ -6,75 +6,6 @@ MACRO ug130_cml__cmos_buf_1
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
   FOREIGN ug130_cml__cmos_buf_1 ;
-  SIZE 2.880 BY 3.330 ;
-  SYMMETRY X Y ;
-  SITE ug130_cml_site ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER li1 ;
-        RECT 0.635 1.500 0.805 1.830 ;
-    END
-  END A
-  PIN X
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER li1 ;
-        RECT 2.315 0.470 2.485 2.860 ;
-    END
-  END X
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 2.880 0.240 ;
-    END
-  END VGND
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 3.090 2.880 3.570 ;
-    END
-  END VPWR
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 3.090 2.880 3.570 ;
-    END
-  END VPB
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 2.880 0.240 ;
-    END
-  END VNB
-  OBS
-      LAYER li1 ;
-          RECT 0.000 -0.085 2.880 0.085 ;
-          RECT 0.635 0.085 0.805 0.985 ;
-          RECT 1.835 0.085 2.005 0.985 ;
-          RECT 1.115 0.315 1.285 1.500 ;
-          RECT 1.115 1.500 2.005 1.830 ;
-          RECT 1.115 1.830 1.285 2.885 ;
-          RECT 0.635 2.215 0.805 3.245 ;
-          RECT 1.835 2.215 2.005 3.245 ;
-          RECT 0.000 3.245 2.880 3.415 ;
-  END
-END ug130_cml__cmos_buf_1
-
-MACRO ug130_cml__cmos_buf_2
-  CLASS CORE ;
-  ORIGIN 0.000 0.000 ;
-  FOREIGN ug130_cml__cmos_buf_2 ;
   SIZE 3.360 BY 3.330 ;
   SYMMETRY X Y ;
   SITE ug130_cml_site ;
@@ -91,7 +22,7 @@ MACRO ug130_cml__cmos_buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.315 0.470 2.485 2.860 ;
+        RECT 2.555 0.315 2.725 2.885 ;
     END
   END X
   PIN VGND
@@ -114,31 +45,100 @@ MACRO ug130_cml__cmos_buf_2
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 3.090 3.360 3.570 ;
+      LAYER nwell ;
+        RECT 0.000 1.850 3.360 3.330 ;
     END
   END VPB
   PIN VNB
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 3.360 0.240 ;
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
     END
   END VNB
   OBS
       LAYER li1 ;
           RECT 0.000 -0.085 3.360 0.085 ;
           RECT 0.635 0.085 0.805 0.985 ;
-          RECT 1.835 0.085 2.005 0.985 ;
-          RECT 2.795 0.085 2.965 0.985 ;
+          RECT 2.075 0.085 2.245 0.985 ;
           RECT 1.115 0.315 1.285 1.500 ;
-          RECT 1.115 1.500 2.005 1.830 ;
+          RECT 1.115 1.500 2.245 1.830 ;
           RECT 1.115 1.830 1.285 2.885 ;
           RECT 0.635 2.215 0.805 3.245 ;
-          RECT 1.835 2.215 2.005 3.245 ;
-          RECT 2.795 2.215 2.965 3.245 ;
+          RECT 2.075 2.215 2.245 3.245 ;
           RECT 0.000 3.245 3.360 3.415 ;
+  END
+END ug130_cml__cmos_buf_1
+
+MACRO ug130_cml__cmos_buf_2
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN ug130_cml__cmos_buf_2 ;
+  SIZE 3.840 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE ug130_cml_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 1.500 0.805 1.830 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.555 0.315 2.725 2.885 ;
+    END
+  END X
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.840 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.090 3.840 3.570 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.850 3.840 3.330 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+          RECT 0.000 -0.085 3.840 0.085 ;
+          RECT 0.635 0.085 0.805 0.985 ;
+          RECT 2.075 0.085 2.245 0.985 ;
+          RECT 3.035 0.085 3.205 0.985 ;
+          RECT 1.115 0.315 1.285 1.500 ;
+          RECT 1.115 1.500 2.245 1.830 ;
+          RECT 1.115 1.830 1.285 2.885 ;
+          RECT 0.635 2.215 0.805 3.245 ;
+          RECT 2.075 2.215 2.245 3.245 ;
+          RECT 3.035 2.215 3.205 3.245 ;
+          RECT 0.000 3.245 3.840 3.415 ;
   END
 END ug130_cml__cmos_buf_2
 
@@ -162,7 +162,7 @@ MACRO ug130_cml__cmos_inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.115 0.470 1.285 2.860 ;
+        RECT 1.115 0.315 1.285 2.885 ;
     END
   END Y
   PIN VGND
@@ -185,16 +185,16 @@ MACRO ug130_cml__cmos_inv_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 3.090 1.920 3.570 ;
+      LAYER nwell ;
+        RECT 0.000 1.850 1.920 3.330 ;
     END
   END VPB
   PIN VNB
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 1.920 0.240 ;
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
     END
   END VNB
   OBS
@@ -226,7 +226,7 @@ MACRO ug130_cml__cmos_inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.115 0.470 1.285 2.860 ;
+        RECT 1.115 0.315 1.285 2.885 ;
     END
   END Y
   PIN VGND
@@ -249,16 +249,16 @@ MACRO ug130_cml__cmos_inv_2
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 3.090 2.400 3.570 ;
+      LAYER nwell ;
+        RECT 0.000 1.850 2.400 3.330 ;
     END
   END VPB
   PIN VNB
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 2.400 0.240 ;
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
     END
   END VNB
   OBS
@@ -307,16 +307,16 @@ MACRO ug130_cml__cmos_tiehi_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 3.090 1.920 3.570 ;
+      LAYER nwell ;
+        RECT 0.000 1.850 1.920 3.330 ;
     END
   END VPB
   PIN VNB
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 1.920 0.240 ;
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
     END
   END VNB
   OBS
@@ -365,16 +365,16 @@ MACRO ug130_cml__cmos_tielo_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 3.090 1.920 3.570 ;
+      LAYER nwell ;
+        RECT 0.000 1.850 1.920 3.330 ;
     END
   END VPB
   PIN VNB
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 1.920 0.240 ;
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
     END
   END VNB
   OBS
@@ -415,16 +415,16 @@ MACRO ug130_cml__decap_12
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 3.090 5.760 3.570 ;
+      LAYER nwell ;
+        RECT 0.000 1.850 5.760 3.330 ;
     END
   END VPB
   PIN VNB
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 5.760 0.240 ;
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
     END
   END VNB
   OBS
@@ -467,16 +467,16 @@ MACRO ug130_cml__decap_6
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 3.090 2.880 3.570 ;
+      LAYER nwell ;
+        RECT 0.000 1.850 2.880 3.330 ;
     END
   END VPB
   PIN VNB
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 2.880 0.240 ;
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
     END
   END VNB
   OBS
@@ -519,16 +519,16 @@ MACRO ug130_cml__fill_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 3.090 0.480 3.570 ;
+      LAYER nwell ;
+        RECT 0.000 1.850 0.480 3.330 ;
     END
   END VPB
   PIN VNB
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 0.480 0.240 ;
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
     END
   END VNB
   OBS
@@ -565,16 +565,16 @@ MACRO ug130_cml__fill_2
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 3.090 0.960 3.570 ;
+      LAYER nwell ;
+        RECT 0.000 1.850 0.960 3.330 ;
     END
   END VPB
   PIN VNB
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 0.960 0.240 ;
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
     END
   END VNB
   OBS
@@ -611,16 +611,16 @@ MACRO ug130_cml__fill_4
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 3.090 1.920 3.570 ;
+      LAYER nwell ;
+        RECT 0.000 1.850 1.920 3.330 ;
     END
   END VPB
   PIN VNB
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 1.920 0.240 ;
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
     END
   END VNB
   OBS
@@ -657,16 +657,16 @@ MACRO ug130_cml__fill_8
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 3.090 3.840 3.570 ;
+      LAYER nwell ;
+        RECT 0.000 1.850 3.840 3.330 ;
     END
   END VPB
   PIN VNB
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 3.840 0.240 ;
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
     END
   END VNB
   OBS

@@ -31,7 +31,7 @@ def cmos_inv_2(name):
 def _buf(name, nf2, sites):
     c = Cell(name, sites)
     li_a, xd1, _, _ = inverter_stage(c, 0.72, 1, 0.74, 1.0, ROW_HI)
-    xs2 = xd1 + 0.72
+    xs2 = xd1 + 2 * SITE          # next source on the pin grid: its drain is too
     li_b, xd2, _, _ = inverter_stage(c, xs2, nf2, 0.74, 1.0, ROW_HI)
     # n1: first drain to the second stage's input pad, on the upper band row
     c.rect("li1", xd1 - 0.085, li_b[1], li_b[2], li_b[3])
@@ -41,11 +41,11 @@ def _buf(name, nf2, sites):
 
 
 def cmos_buf_1(name):
-    return _buf(name, 1, 6)
+    return _buf(name, 1, 7)
 
 
 def cmos_buf_2(name):
-    return _buf(name, 2, 7)
+    return _buf(name, 2, 8)
 
 
 def _tie(name, high):
@@ -87,13 +87,10 @@ def tap_1(name):
     """Well and substrate tap: ptap under VGND (psdm), ntap under VPWR (nsdm), in one site."""
     c = Cell(name, 1, npc=False, implants=False, body=False)
     R = T["rules"]
-    im = T["implant"]
     x = SITE / 2
-    # p+ around the substrate tap, n+ around the well tap; each kept >= 0.38 (nsdm.1/psdm.1)
-    # from the opposite implant of the neighbours, whose boundary is np_boundary
-    nb, sp = im["np_boundary"], R["implant_space"]
-    c.rect("psdm", 0, im["nsdm_bottom"], c.width, nb - sp)
-    c.rect("nsdm", 0, nb + sp, c.width, im["psdm_top"])
+    # p+ around the substrate tap, n+ around the well tap (template [tap])
+    c.rect("psdm", 0, T["tap"]["psdm"][0], c.width, T["tap"]["psdm"][1])
+    c.rect("nsdm", 0, T["tap"]["nsdm"][0], c.width, T["tap"]["nsdm"][1])
     inset = T["implant"]["diff_edge_inset"]   # also keeps taps of flipped rows 0.31 apart
     yb, yt = inset, inset + T["tap"]["tap_length"]
     for y0, y1, rail in ((yb, yt, 0.0), (HEIGHT - yt, HEIGHT - yb, HEIGHT)):

@@ -29,8 +29,16 @@ def main(argv=None):
     if argv and argv[0] == "--list":
         print("\n".join(sorted(gens)))
         return 0
+    if argv and argv[0] == "--merge":
+        import gdstk
+        lib = gdstk.Library(T["library"]["name"], unit=1e-6, precision=1e-9)
+        for g in argv[2:]:
+            for c in gdstk.read_gds(g).cells:
+                lib.add(c)
+        lib.write_gds(argv[1])
+        return 0
     if len(argv) != 2:
-        print("usage: python -m ug130.build CELL OUT.gds | --list", file=sys.stderr)
+        print("usage: python -m ug130.build CELL OUT.gds | --list | --merge OUT.gds IN.gds...", file=sys.stderr)
         return 2
     name, out = argv
     if name not in gens:

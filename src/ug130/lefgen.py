@@ -1,6 +1,6 @@
 """LEF of a cell produced from its layout (GDS): SIZE from the areaid.sc boundary, signal pins
 from li1 pin shapes (67/16) named by their labels (67/5), power pins from met1 pin shapes,
-VPB/VNB on the rails as the sky130hs LEF declares them, OBS = all other li1/met1 metal."""
+VPB on nwell and VNB on pwell as the kit's hd LEF declares them, OBS = all other li1/met1 metal."""
 import sys
 
 import klayout.db as db
@@ -8,7 +8,6 @@ import klayout.db as db
 from .template import LAYERS, T
 
 POWER = {"VPWR": "POWER", "VGND": "GROUND"}
-BODY = {"VPB": "VPWR", "VNB": "VGND"}
 
 
 def _layout(gds):
@@ -60,19 +59,24 @@ def macro(gds, cell):
     pwr = pins(ly, c, "met1")
     covered = {"li1": db.Region(), "met1": db.Region()}
     for name in sorted(sig):
+        # the pin is all li1 metal of the net that carries the pin shape
+        metal = db.Region(c.begin_shapes_rec(ly.layer(*LAYERS["li1"]))).merged().interacting(sig[name])
         lines += [f"  PIN {name}", "    DIRECTION " + ("OUTPUT" if name in ("Y", "X", "X_N", "HI", "LO")
                                                    else "INPUT") + " ;",
-                  "    USE SIGNAL ;", "    PORT", "      LAYER li1 ;"] + _rects(sig[name], dbu) + \
+                  "    USE SIGNAL ;", "    PORT", "      LAYER li1 ;"] + _rects(metal, dbu) + \
                  ["    END", f"  END {name}"]
-        covered["li1"] += db.Region(c.begin_shapes_rec(ly.layer(*LAYERS["li1"]))).interacting(sig[name])
-    names = sorted(pwr) + [b for b in BODY if BODY[b] in pwr and _has_body(ly, c, b)]
-    for name in names:
-        reg = pwr[name] if name in pwr else pwr[BODY[name]]
-        use = POWER.get(name) or POWER[BODY[name]]
-        lines += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT",
-                  "      LAYER met1 ;"] + _rects(reg, dbu) + ["    END", f"  END {name}"]
-        if name in pwr:
-            covered["met1"] += db.Region(c.begin_shapes_rec(ly.layer(*LAYERS["met1"]))).interacting(reg)
+        covered["li1"] += metal
+    for name in sorted(pwr):
+        lines += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {POWER[name]} ;", "    PORT",
+                  "      LAYER met1 ;"] + _rects(pwr[name], dbu) + ["    END", f"  END {name}"]
+        covered["met1"] += db.Region(c.begin_shapes_rec(ly.layer(*LAYERS["met1"]))).interacting(pwr[name])
+    # body pins as the kit's LEF declares them: VPB on nwell, VNB on pwell (pin shapes of the layout)
+    for name, layer in (("VPB", "nwell"), ("VNB", "pwell")):
+        if not _has_body(ly, c, name):
+            continue
+        reg = db.Region(c.begin_shapes_rec(ly.layer(*LAYERS[layer + ".pin"])))
+        lines += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {'POWER' if name == 'VPB' else 'GROUND'} ;",
+                  "    PORT", f"      LAYER {layer} ;"] + _rects(reg, dbu) + ["    END", f"  END {name}"]
     obs = []
     for layer in ("li1", "met1"):
         rest = db.Region(c.begin_shapes_rec(ly.layer(*LAYERS[layer]))) - covered[layer]

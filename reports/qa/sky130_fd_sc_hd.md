@@ -1,0 +1,74 @@
+# ulna-gauge QA: sky130_fd_sc_hd
+
+**sky130_fd_sc_hd: 437 cells, 313 without hard findings; findings hard 248, relaxed 0, info 160; median cell yield 0.9995; 37.8 s**
+
+Inputs: GDS `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds`, LEF `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef`, Liberty `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, tech `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`.
+Checks: grid, lef_vs_layout, contacts, pin_access, abutment, wells, relaxed. Tap model: cells matching `/tap(vpwrvgnd)?_\d+$|__tap_\d+$|_tap$/`, every 14.0 um, reach 15.0 um.
+
+## Findings by check and rule
+
+| check | rule | severity | findings | cells |
+|---|---|---|---|---|
+| pin_access | `pin_access.single` | info | 160 | 133 |
+| pin_access | `pin_access.none` | hard | 139 | 95 |
+| abutment | `abutment.rail_join` | hard | 69 | 23 |
+| contacts | `contacts.single_cut` | hard | 26 | 23 |
+| lef_vs_layout | `lef.label_outside_pin` | hard | 7 | 2 |
+| wells | `wells.continuity:psdm` | hard | 4 | 4 |
+| lef_vs_layout | `lef.pin_not_covered` | hard | 2 | 1 |
+| lef_vs_layout | `lef.pin_unlabelled` | hard | 1 | 1 |
+
+## Yield
+
+Yield model: Y = prod_k (1 - p_k) over a cell's findings, with
+- p = 0.0005 for `contacts.single_cut*`: a node hangs on one cut where a second would fit (open-contact risk)
+- p = 0.001 for `pin_access.single*`: a pin with a single track-grid access point (router has one choice)
+- p = 0.0001 for `relaxed.*`: a spacing below our relaxed rule but at or above the kit minimum
+- p = 0.05 for `(other hard)*`: any other hard finding (a rule, abutment, well, LEF or access fault)
+- p = 0 for other info findings. These p are our stated ranking weights, not foundry defect data.
+
+| cell yield | cells |
+|---|---|
+| = 1 | 215 |
+| [0.999, 1.0) | 91 |
+| [0.99, 0.999) | 19 |
+| [0.95, 0.99) | 31 |
+| [0.9, 0.95) | 47 |
+| [0.0, 0.9) | 34 |
+
+Lowest-yield cells:
+
+| cell | yield | hard | relaxed | info |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__macro_sparecell | 0.6983 | 7 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0.7351 | 6 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 0.7351 | 6 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 0.7738 | 5 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 0.7738 | 5 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 0.7738 | 5 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 | 0.7738 | 5 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 0.8145 | 4 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0.8145 | 4 | 0 | 0 |
+| sky130_fd_sc_hd__a32o_1 | 0.8565 | 3 | 0 | 1 |
+| sky130_fd_sc_hd__fa_2 | 0.8565 | 3 | 0 | 1 |
+| sky130_fd_sc_hd__sdfbbn_2 | 0.8565 | 3 | 0 | 1 |
+| sky130_fd_sc_hd__sedfxbp_1 | 0.8565 | 3 | 0 | 1 |
+| sky130_fd_sc_hd__sedfxbp_2 | 0.8565 | 3 | 0 | 1 |
+| sky130_fd_sc_hd__sedfxtp_1 | 0.8565 | 3 | 0 | 1 |
+
+Per-cell figures: `cells.csv`; every finding: `findings.csv` / `findings.json` beside this report.
+
+## Spot-checks (by hand, 2 findings)
+
+`contacts.single_cut` says a second licon1 fits. For two findings we added a 0.17 um licon1 at the
+centre the kit gave, in a copy of the cell under /tmp, and ran both sign-off DRCs on the original and
+the copy (recipes of shared/notes/signoff-recipes.md):
+
+| cell | new licon1 centre (um) | Magic drc(full) boxes, original -> copy | KLayout sky130A_mr.drc (feol, beol, offgrid) items |
+|---|---|---|---|
+| sky130_fd_sc_hd__a21bo_2 | (3.400, 0.380) | 20 -> 20 (only nwell.4 / LU.2 / LU.3 of a lone cell) | 0 -> 0 |
+| sky130_fd_sc_hd__a211oi_4 | (1.520, 0.700) | 35 -> 35 (same lone-cell tap rules) | 0 -> 0 |
+
+So both second contacts are legal: the findings are true. An earlier version of the check that applied
+only the KLayout reading of licon.5c (0.06 on two adjacent sides) proposed a licon that Magic rejected
+("in one direction" reading); the check now requires both readings.

@@ -1,0 +1,15 @@
+
+## Spot-checks (by hand, 2 findings)
+
+`contacts.single_cut` says a second licon1 fits. For two findings we added a 0.17 um licon1 at the
+centre the kit gave, in a copy of the cell under /tmp, and ran both sign-off DRCs on the original and
+the copy (recipes of shared/notes/signoff-recipes.md):
+
+| cell | new licon1 centre (um) | Magic drc(full) boxes, original -> copy | KLayout sky130A_mr.drc (feol, beol, offgrid) items |
+|---|---|---|---|
+| sky130_fd_sc_hd__a21bo_2 | (3.400, 0.380) | 20 -> 20 (only nwell.4 / LU.2 / LU.3 of a lone cell) | 0 -> 0 |
+| sky130_fd_sc_hd__a211oi_4 | (1.520, 0.700) | 35 -> 35 (same lone-cell tap rules) | 0 -> 0 |
+
+So both second contacts are legal: the findings are true. An earlier version of the check that applied
+only the KLayout reading of licon.5c (0.06 on two adjacent sides) proposed a licon that Magic rejected
+("in one direction" reading); the check now requires both readings.
