@@ -1,4 +1,5 @@
 """CVSL and DSLL inverters: testbench from the sizing dict, run, figures."""
+import fscl
 import spice
 import vtc
 
@@ -22,7 +23,7 @@ def deck(sz, corner, out):
         kw[f"ds_{k}"] = d[k]
     for k in ("w_div", "l_div", "nf_div", "w_src", "l_src", "nf_src"):
         kw[f"vr_{k}"] = v[k]
-    for r in ("nref", "nmir", "pref"):
+    for r in fscl.BIAS_ROLES:
         kw[f"w_{r}"], kw[f"l_{r}"], kw[f"m_{r}"] = b[f"w_{r}"], b[f"l_{r}"], b[f"nf_{r}"]
     vdd = sz["design"]["vdd"]
     return spice.render("diff_tb.sp.in", corner=corner, vdd=vdd, vdd2=vdd / 2 + 0.2, out=out,

@@ -7,11 +7,14 @@ import vtc
 NF = "sky130_fd_pr__nfet_01v8"
 PF = "sky130_fd_pr__pfet_01v8"
 
+BIAS_ROLES = ("nref", "nmir", "pref", "npr", "psr", "lr", "su")
+
 MEAS = {
     "q0": "v(q0)", "qb0": "v(qb0)", "q1": "v(q1)", "qb1": "v(qb1)",
     "vbn": "v(vbn)", "vbp": "v(vbp)", "t1": "v(x1.t)",
     "i1": "i(v.x1.vi1)", "i2q": "i(v.x1.vi2q)", "i2qb": "i(v.x1.vi2r)",
-    "idd": "i(vdd)", "ibias_mir": "i(v.xb.vbm)",
+    "idd": "i(vdd)", "ibias_mir": "i(v.xb.vbm)", "vohr": "v(xb.vohr)", "tr": "v(xb.tr)",
+    "ibias_psr": f"@m.xb.xph.m{PF}[id]", "pref_vds": f"@m.xb.xpr.m{PF}[vds]", "isu": f"@m.xb.xsu.m{NF}[id]",
     "tail_vds": f"@m.x1.xt.m{NF}[vds]", "tail_vdsat": f"@m.x1.xt.m{NF}[vdsat]",
     "srcq_vds": f"@m.x1.xpq.m{PF}[vds]", "srcq_vdsat": f"@m.x1.xpq.m{PF}[vdsat]",
     "srcqb_vds": f"@m.x1.xpqb.m{PF}[vds]", "srcqb_vdsat": f"@m.x1.xpqb.m{PF}[vdsat]",
@@ -32,8 +35,8 @@ def deck(sz, corner, out):
     return spice.render(
         "fscl_tb.sp.in", corner=corner, vdd=sz["design"]["vdd"], out=out, meas=meas,
         iref=f"{b['iref_ua']}u",
-        **{f"{k}_{r}": b[f"{k}_{r}"] for r in ("nref", "nmir", "pref") for k in ("w", "l")},
-        **{f"m_{r}": b[f"nf_{r}"] for r in ("nref", "nmir", "pref")},
+        **{f"{k}_{r}": b[f"{k}_{r}"] for r in BIAS_ROLES for k in ("w", "l")},
+        **{f"m_{r}": b[f"nf_{r}"] for r in BIAS_ROLES},
         **{f"{k}_{r}": f[f"{k}_{r}"] for r in ("pair", "load", "tail", "src") for k in ("w", "l")},
         **{f"m_{r}": f[f"nf_{r}"] for r in ("pair", "load", "tail", "src")},
         vx_lo=-0.6, vx_hi=0.6, vx_step=0.002)
@@ -82,3 +85,21 @@ def results(sz, name, proc, builddir=spice.BUILD):
     r["nm_ok"] = (v["nm_l"] is not None and v["nm_h"] is not None
                   and v["nm_l"] > 0 and v["nm_h"] > 0 and r["ineq_ok"])
     return r
+
+
+STARTUP_MEAS = {"vbp_end": "v(vbp)[n]", "vohr_end": "v(xb.vohr)[n]"}
+
+
+def start_startup(sz, corner, tag="startup", builddir=spice.BUILD):
+    """Power-on transient of the bias-mirror cell alone (same subcircuit as the gate deck)."""
+    full = deck(sz, corner, "unused.dat")
+    i = full.index(".subckt fscl_bias")
+    bias = full[i:full.index(".ends", i) + len(".ends")]
+    name = f"{tag}_{corner}"
+    text = spice.render("startup_tb.sp.in", corner=corner, vdd=sz["design"]["vdd"],
+                        iref=f"{sz['bias']['iref_ua']}u", bias=bias)
+    return name, spice.start(name, text, builddir)
+
+
+def startup_results(name, proc, builddir=spice.BUILD):
+    return spice.measures(proc, name, STARTUP_MEAS, builddir)

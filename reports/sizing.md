@@ -6,79 +6,92 @@ Load of every gate measured: an identical gate of the same family (fan-out 1), D
 
 ## Design choice and method
 
-- Swing target: **0.35 V per output** (0.70 V differential). Why: VOH = VT(load) + overdrive(I2) grows with the swing and the min-size sky130 load has a high VT, so the swing is capped by the I2 sources' headroom VDD - VOH at ss; in a trial at 0.40 V the ss high-side PMOS source left saturation, so 0.35 V was chosen (its ss margin is in the table below), while (3.9) needs VDSI1 below (alpha - 1/beta) x swing, which favours a larger swing.
+- Swing target: **0.35 V per output** (0.70 V differential). Why: VOH = VT(load) + overdrive(I2) grows with the swing, so the swing is capped by the I2 sources' headroom VDD - VOH at ss (an earlier 0.40 V trial lost the ss high-side source's saturation), while (3.9) and the tail's saturation need VDSI1, which grows with the swing, so not much less.
 - alpha = I2/I1 = 1.2, beta = (W/L)pair/(W/L)load = 3 (customer).
-- Load = minimum nfet 0.42/0.15 um (thesis 2.1.1: minimum load, swing set by current). I1 from the swing: ngspice sweeps the load diode VGS(I) (tt) and solves VGS(alpha I1) - VGS((alpha-1) I1) = target: 56.7 uA. A gate driven by a gate switches incompletely, so I1 and the PMOS reference width are then iterated on the tt chain deck until the gate's own swing and alpha are within 2 %: (I1 uA, w_pref um, swing V, alpha) = (57, 0.95, 0.287, 1.259), (78, 0.995, 0.379, 1.175), (69, 0.975, 0.340, 1.210), (72, 0.985, 0.353, 1.195).
-- Pair = beta fingers of the load device (same W, L): beta exact by construction. Tail and PMOS sources use longer L (hand-set, verified below).
+- Layout template (tech/template.toml): every finger NMOS W <= 0.74, PMOS W <= 1.0 um, W >= 0.42, L >= 0.15, on the 0.005 grid; size.py stops with one line if any size breaks this.
+- Load = minimum-width nfet 0.42 um (thesis 2.1.1: minimum load, swing set by current); its L sets the current for the swing. For every candidate L ngspice sweeps the load diode VGS(I) (tt) and solves VGS(alpha I1) - VGS((alpha-1) I1) = target for I1 (L um: I1 (static 2 alpha I1 uA)): 0.15: 56.7 uA (136), 0.25: 41.5 uA (100), 0.35: 30.9 uA (74), 0.5: 21.8 uA (52), 0.75: 15.8 uA (38), 1.0: 12.3 uA (30), 1.5: 7.7 uA (19), 2.0: 5.6 uA (13). The shortest L (least area) whose 2 alpha I1 fits the budget of 30 uA per gate is taken: **L = 1.0 um, I1 = 12.31 uA**.
+- Pair = beta x load at the same L (1.0 um): total W = beta x 0.42 split into the fewest grid fingers within the NMOS finger limit (2 x 0.63), so beta is exact.
+- Tail and PMOS sources: hand-set, longer L than minimum, sized for saturation margin (verified below); one PMOS finger per side.
+- A gate driven by a gate switches incompletely and the tail delivers less than Iref at its low VDS, so Iref (start 1.25 x I1) and the PMOS reference width are iterated on the tt chain deck until the gate's own swing (2 %) and mean alpha (1 %) are met: (Iref uA, w_pref um, swing V, alpha) = (15.4, 0.835, 0.379, 1.098), (13.5, 0.765, 0.324, 1.177), (15.2, 0.75, 0.345, 1.181), (15.5, 0.74, 0.346, 1.189).
+- Fingers per FSCL inverter: 11 (pair 2 x 2, loads 2 x 1, tail 3, sources 2 x 1). Sum of NMOS gate pitches (0.48 um at L = 0.15, L + 0.33 um otherwise): 9.87 um before diffusion breaks and ends (estimate, not a layout).
 
 ## Sizes (tech/sizing.toml; W per finger x nf fingers / L, um)
 
 | cell | role | W | nf | L | W/L total |
 |---|---|---|---|---|---|
-| fscl | pair | 0.42 | 3 | 0.15 | 8.40 |
-| fscl | load | 0.42 | 1 | 0.15 | 2.80 |
-| fscl | tail | 1.0 | 8 | 0.5 | 16.00 |
-| fscl | src | 1.0 | 8 | 0.35 | 22.86 |
-| bias | nref | 1.0 | 8 | 0.5 | 16.00 |
-| bias | nmir | 1.0 | 8 | 0.5 | 16.00 |
-| bias | pref | 0.985 | 7 | 0.35 | 19.70 |
+| fscl | pair | 0.63 | 2 | 1.0 | 1.26 |
+| fscl | load | 0.42 | 1 | 1.0 | 0.42 |
+| fscl | tail | 0.74 | 3 | 0.3 | 7.40 |
+| fscl | src | 1.0 | 1 | 0.5 | 2.00 |
+| bias | nref | 0.74 | 3 | 0.3 | 7.40 |
+| bias | nmir | 0.74 | 3 | 0.3 | 7.40 |
+| bias | pref | 0.74 | 1 | 0.5 | 1.48 |
+| bias | npr | 0.63 | 2 | 1.0 | 1.26 |
+| bias | psr | 1.0 | 1 | 0.5 | 2.00 |
+| bias | lr | 0.42 | 1 | 1.0 | 0.42 |
+| bias | su | 0.42 | 1 | 0.5 | 0.84 |
 | cvsl | pu | 0.42 | 1 | 0.15 | 2.80 |
-| cvsl | pd | 0.84 | 1 | 0.15 | 5.60 |
+| cvsl | pd | 0.42 | 2 | 0.15 | 5.60 |
 | dsll | pu | 0.42 | 1 | 0.15 | 2.80 |
-| dsll | cl | 0.84 | 1 | 0.15 | 5.60 |
-| dsll | pd | 0.84 | 2 | 0.15 | 11.20 |
+| dsll | cl | 0.42 | 2 | 0.15 | 5.60 |
+| dsll | pd | 0.56 | 3 | 0.15 | 11.20 |
 | vref | div | 0.42 | 1 | 0.5 | 0.84 |
 | vref | src | 0.42 | 1 | 4.0 | 0.10 |
 
-I1 = 72 uA, I2 = alpha I1 = 86.4 uA (design); bias reference current Iref = 72 uA into the bias cell. The tail sits at VDSI1 (below) while the reference diode sits at VBN, so the tail delivers less than Iref (channel-length modulation); the measured I1 in the gate is in the table, and the iteration sets Iref so that the gate's swing is on target.
+Iref = 15.5 uA into the bias cell (fscl.i1_ua, design value; I2 design = alpha x that = 18.6 uA). The tail sits at VDSI1 while the reference diode sits at VBN, so the gate's I1 is below Iref (channel-length modulation); the measured I1 in the gate is in the table, and fscl.i1_gate_ua / fscl.i_static_ua in tech/sizing.toml hold the measured tt values.
 
 ## FSCL inverter: measured (chain: hard input -> X0 -> X1 under test -> X2 load)
 
 | figure | tt | ss | ff | method |
 |---|---|---|---|---|
-| VOH / VOL delivered by X0 (V) | 1.268 / 0.855 | 1.390 / 0.930 | 1.156 / 0.789 | .op of X0 outputs, loaded by X1 |
-| swing of X1 (V) | 0.353 | 0.408 | 0.303 | |v(q1)-v(qb1)| at .op (target 0.35, +-10 %) |
-| I1 in gate (uA) | 63.9 | 64.5 | 63.1 | 0 V ammeter in X1 tail |
-| I2 on high / low side (uA) | 74.5 / 78.3 | 72.2 / 77.1 | 75.8 / 78.9 | 0 V ammeters at X1's PMOS sources |
-| alpha high side / low side / mean | 1.166 / 1.225 / 1.195 | 1.119 / 1.195 / 1.157 | 1.203 / 1.251 / 1.227 | I2/I1 in X1 at its own drain voltages |
-| gain formula sqrt(b)(sqrt(a)-sqrt(a-1)) | 1.123 (meas. a: 1.128) | 1.123 (meas. a: 1.177) | 1.123 (meas. a: 1.094) | a = 1.2 nominal / alpha measured |
-| gain small-signal at crossing | 1.396 | 1.477 | 1.288 | -dv(qb3)/dv(a3) at v(qb3) = v(a3), complementary drive (= differential gain) |
-| gain large-signal | 0.958 | 1.065 | 0.844 | 0.8 x output span / input span between 10 % and 90 % output |
-| VDSI1 (V) | 0.237 | 0.256 | 0.212 | @m.x1.xt[vds] of X1's tail at .op, X1 driven by X0 |
-| gm chord (uA/V) | 175.6 | 150.3 | 204.4 | (id_hi-id_lo)/(vgs_hi-vgs_lo) of X1's two loads at .op: the slope of the linear model (3.6) |
-| gm incremental (uA/V) | 175.9 | 150.7 | 200.9 | @m.x3.xlq[gm] of a load at the balanced point (info) |
-| (3.9): alpha-1 < gm VDSI1/I1 < alpha-1/beta | 0.195 < 0.652 < 0.862 OK | 0.157 < 0.597 < 0.824 OK | 0.227 < 0.688 < 0.893 OK | chord gm, measured alpha, beta from the sizes |
-| (3.9) with incremental gm | 0.653 | 0.599 | 0.676 | info |
-| NM_H formula (3.8) / sweep | 76 mV / 87 mV | 97 mV / 93 mV | 63 mV / 80 mV | (3.8) with chord gm / VOH(X0) - VIH(unity slope) of X3 |
-| NM_L formula (3.8) / sweep | 166 mV / 136 mV | 189 mV / 146 mV | 142 mV / 130 mV | (3.8) / VIL(unity slope) - VOL(X0) |
-| VIL / VIH (V) | 0.992 / 1.181 | 1.076 / 1.297 | 0.918 / 1.076 | slope -1 points of v(qb3) vs v(a3) |
-| tail VDS - VDSAT | 71 mV | 84 mV | 50 mV | @m.x1.xt [vds]-[vdsat], X1 driven by X0's levels |
-| PMOS source |VDS|-|VDSAT| (worst side) | 223 mV | 92 mV | 346 mV | @m.x1.xpq/xpqb at .op |
-| static current per gate (uA) | 152.8 | 149.3 | 154.7 | sum of X1's two I2 ammeters |
-| power per gate (uW) | 275 | 269 | 278 | VDD x that |
-| bias cell current (uA) | 141.9 | 141.4 | 142.4 | Iref + PMOS diode ammeter |
-| VBN / VBP (V) | 0.824 / 0.585 | 0.852 / 0.552 | 0.796 / 0.618 | .op |
+| VOH / VOL delivered by X0 (V) | 1.158 / 0.709 | 1.204 / 0.733 | 1.110 / 0.677 | .op of X0 outputs, loaded by X1 |
+| swing of X1 (V) | 0.346 | 0.367 | 0.330 | |v(q1)-v(qb1)| at .op (target 0.35, +-10 %) |
+| I1 in gate (uA) | 12.9 | 12.9 | 13.0 | 0 V ammeter in X1 tail |
+| I2 on high / low side (uA) | 15.1 / 15.6 | 14.9 / 15.5 | 15.3 / 15.7 | 0 V ammeters at X1's PMOS sources |
+| alpha high side / low side / mean | 1.170 / 1.208 / 1.189 | 1.158 / 1.201 / 1.179 | 1.176 / 1.209 / 1.192 | I2/I1 in X1 at its own drain voltages |
+| gain formula sqrt(b)(sqrt(a)-sqrt(a-1)) | 1.123 (meas. a: 1.136) | 1.123 (meas. a: 1.148) | 1.123 (meas. a: 1.132) | a = 1.2 nominal / alpha measured |
+| gain small-signal at crossing | 1.401 | 1.420 | 1.384 | -dv(qb3)/dv(a3) at v(qb3) = v(a3), complementary drive (= differential gain) |
+| gain large-signal | 0.753 | 0.783 | 0.731 | 0.8 x output span / input span between 10 % and 90 % output |
+| VDSI1 (V) | 0.215 | 0.222 | 0.205 | @m.x1.xt[vds] of X1's tail at .op, X1 driven by X0 |
+| gm chord (uA/V) | 36.2 | 33.8 | 38.2 | (id_hi-id_lo)/(vgs_hi-vgs_lo) of X1's two loads at .op: the slope of the linear model (3.6) |
+| gm incremental (uA/V) | 39.2 | 36.3 | 41.7 | @m.x3.xlq[gm] of a load at the balanced point (info) |
+| (3.9): alpha-1 < gm VDSI1/I1 < alpha-1/beta | 0.189 < 0.600 < 0.856 OK | 0.179 < 0.582 < 0.846 OK | 0.192 < 0.602 < 0.859 OK | chord gm, measured alpha, beta from the sizes |
+| (3.9) with incremental gm | 0.650 | 0.626 | 0.657 | info |
+| NM_H formula (3.8) / sweep | 92 mV / 99 mV | 101 mV / 104 mV | 87 mV / 95 mV | (3.8) with chord gm / VOH(X0) - VIH(unity slope) of X3 |
+| NM_L formula (3.8) / sweep | 147 mV / 172 mV | 153 mV / 177 mV | 139 mV / 169 mV | (3.8) / VIL(unity slope) - VOL(X0) |
+| VIL / VIH (V) | 0.881 / 1.059 | 0.910 / 1.100 | 0.846 / 1.015 | slope -1 points of v(qb3) vs v(a3) |
+| tail VDS - VDSAT | 97 mV | 98 mV | 92 mV | @m.x1.xt [vds]-[vdsat], X1 driven by X0's levels |
+| PMOS source |VDS|-|VDSAT| (worst side) | 192 mV | 133 mV | 253 mV | @m.x1.xpq/xpqb at .op |
+| static current per gate (uA) | 30.8 | 30.4 | 31.0 | sum of X1's two I2 ammeters (= the tail's I1 + both loads) |
+| power per gate (uW) | 55 | 55 | 56 | VDD x that |
+| bias cell current (uA) | 28.1 | 27.9 | 28.3 | Iref + PMOS diode ammeter |
+| VBN / VBP (V) | 0.764 / 0.389 | 0.794 / 0.358 | 0.734 / 0.421 | .op |
+| VBP after power-on ramp / at .op (V) | 0.389 / 0.389 | 0.357 / 0.358 | 0.423 / 0.421 | bias cell alone, VDD and Iref ramped 0 -> final in 1 us, 40 us transient (startup_tb.sp.in) |
+| start-up nfet current when running (nA) | 0.09 | 0.22 | 0.04 | @m.xb.xsu[id] at .op |
+| replica TR vs gate VDSI1 (V) | 0.185 / 0.215 | 0.176 / 0.222 | 0.188 / 0.205 | v(xb.tr) / X1 tail VDS |
+| replica VOH vs gate VOH (V) | 1.158 / 1.157 | 1.204 / 1.203 | 1.110 / 1.110 | v(xb.vohr) / high output of X1 |
+| PMOS ref |VDS| vs gate sources |VDS| (V) | 1.402 / 0.643, 0.989 | 1.432 / 0.597, 0.963 | 1.370 / 0.690, 1.021 | diode: |VDS| = |VGS|; gate: VDD - VOH, VDD - VOL (the residual, trimmed by w_pref at tt) |
 
 Noise-margin sweep: X3's inputs a3 = vcm + vx, ab3 = vcm - vx with vcm the mean of X0's real levels, vx swept -0.6..0.6 V in 2 mV; output qb3 loaded by X4. The thesis's (3.8) margins are single-ended first-order estimates, the sweep margins are unity-gain margins per side under complementary drive; they are set side by side, not expected equal.
 
-Bias mirror: Iref into an NMOS diode identical to the tail (VBN, 1:1), an identical NMOS mirror feeds a PMOS diode of the sources' L (VBP); alpha = (W nf)src/(W nf)pref, with w_pref trimmed on the gate (above) so alpha holds at the gate's own drain voltages.
+Bias mirror (replica bias): Iref into an NMOS diode identical to the tail (VBN). VBP is set by a PMOS diode (pref) whose current is drawn through a replica of the gate's switched-on half: a PMOS source replica at VBP feeds a load-diode replica, whose voltage is the gate's VOH; that drives a pair-side replica whose source TR is the drain of a tail replica at VBN. The tail replica so works at the gate's own VDSI1 (rows above) and carries the gate's own I1, and the PMOS sources give alpha x that: alpha = (W nf)src/(W nf)pref, with w_pref trimmed on the gate at tt for the PMOS diode's own |VDS| = |VGS| (the residual error). The replica loop (VBP -> VOH replica -> TR -> VBP) also holds at zero current (a power-on transient without a start-up device stayed there at tt and ss); the start-up nfet XSU (gate VBN, drain VBP, source VOHR) draws current from the VBP diode into the load replica while VOHR is low and is off once running (rows above: power-on ramp and its leak).
 
 ## CVSL and DSLL inverters
 
 | figure | CVSL tt | CVSL ss | CVSL ff | DSLL tt | DSLL ss | DSLL ff |
 |---|---|---|---|---|---|---|
-| VOH / VOL of a driving gate (V) | 1.800 / 0.000 | 1.800 / 0.000 | 1.800 / 0.000 | 1.375 / 0.000 | 1.390 / 0.000 | 1.339 / 0.000 |
-| VIL / VIH (V) | 0.743 / 0.976 | 0.776 / 1.024 | 0.709 / 0.930 | 0.567 / 0.813 | 0.655 / 0.898 | 0.504 / 0.835 |
-| NM_L / NM_H | 743 mV / 824 mV | 776 mV / 776 mV | 709 mV / 870 mV | 567 mV / 562 mV | 655 mV / 492 mV | 504 mV / 504 mV |
-| gain large-signal | 9.32 | 8.44 | 10.11 | 2.91 | 2.45 | 3.35 |
-| static current per gate | 0.015 nA | 0.003 nA | 0.174 nA | 0.015 nA | 0.003 nA | 0.174 nA |
+| VOH / VOL of a driving gate (V) | 1.800 / 0.000 | 1.800 / 0.000 | 1.800 / 0.000 | 1.385 / 0.000 | 1.339 / 0.000 | 1.381 / 0.000 |
+| VIL / VIH (V) | 0.750 / 1.012 | 0.818 / 1.058 | 0.684 / 0.878 | 0.753 / 0.877 | 0.511 / 0.892 | 0.547 / 0.837 |
+| NM_L / NM_H | 750 mV / 788 mV | 818 mV / 742 mV | 684 mV / 922 mV | 753 mV / 508 mV | 511 mV / 447 mV | 547 mV / 544 mV |
+| gain large-signal | 7.87 | 15.67 | 14.76 | 1.64 | 3.67 | 3.07 |
+| static current per gate | 0.015 nA | 0.003 nA | 0.173 nA | 0.015 nA | 0.003 nA | 0.173 nA |
 
 | VREF generator | tt | ss | ff |
 |---|---|---|---|
-| VM (V), target VDD/2 | 0.946 | 0.951 | 0.938 |
-| VREF (V) | 1.664 | 1.704 | 1.615 |
-| VTN of the replica at VSB = VM (V) | 0.892 | 0.924 | 0.856 |
-| VDD/2 + VTN(body) (V) | 1.792 | 1.824 | 1.756 |
+| VM (V), target VDD/2 | 0.958 | 0.946 | 0.961 |
+| VREF (V) | 1.712 | 1.753 | 1.662 |
+| VTN of the replica at VSB = VM (V) | 0.918 | 0.988 | 0.867 |
+| VDD/2 + VTN(body) (V) | 1.818 | 1.888 | 1.767 |
 
 Method: same chain as FSCL (hard input -> driver -> gate under test -> identical load); sweep of the true input with the complement at (VOH+VOL) - vin, NM from unity-slope points. CVSL inputs/outputs are full-rail. DSLL is driven by a DSLL gate. VREF generator: two identical diode PMOS (body to source) in series make VM = VDD/2; a replica of the DSLL clamp nfet, diode-connected from VREF to VM and fed by a long-L PMOS at VBP, adds VTN at the clamps' body bias. Caveat (measured): VTN with VSB = 0.9 V is ~0.9 V in sky130, so VDD/2 + VTN is ~VDD; at DC the clamp only stops at subthreshold current and the DSLL high level settles well above VDD/2 (see VOH). DSLL at 1.8 V therefore does not give the thesis's half swing at DC.
 
