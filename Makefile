@@ -2,6 +2,7 @@
 #   make          venv, cells, sign-off table, LEF, QA kit on the library and the kit
 #   make test     everything above that the tests need, then pytest
 SHELL := /bin/bash
+.SECONDEXPANSION:
 PYTHON ?= python3
 VENV := build/venv/.stamp
 PY := build/venv/bin/python
@@ -20,7 +21,8 @@ $(VENV): pyproject.toml
 	touch $@
 
 # The cell list: one hand-written schematic per cell.
-CELLS := $(sort $(basename $(notdir $(wildcard cells/spice/*.spice))))
+CELLS := $(sort $(basename $(notdir $(wildcard cells/spice/*.spice))) \
+                $(basename $(basename $(notdir $(wildcard cells/spice/*.spice.in)))))
 GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
 SIGNOFF := $(patsubst %,build/signoff/%.csv,$(CELLS))
 GEN_SRC := $(wildcard cells/layout/*.py) src/ug130/layout.py src/ug130/template.py tech/template.toml
@@ -33,8 +35,8 @@ build/gds/%.gds: $(GEN_SRC) $(VENV)
 	$(PY) -m ug130.build $* $@
 
 # Sign-off of one cell: needs the tap cell for the contexts.
-build/signoff/%.csv: build/gds/%.gds build/gds/$(LIB)__tap_1.gds cells/spice/%.spice \
-		src/ug130/signoff.py src/ug130/tools.py src/ug130/kitxor.py tech/ug130_relaxed.drc
+build/signoff/%.csv: build/gds/%.gds build/gds/$(LIB)__tap_1.gds $$(wildcard cells/spice/%.spice*) \
+		tech/sizing.toml src/ug130/netlist.py src/ug130/signoff.py src/ug130/tools.py src/ug130/kitxor.py tech/ug130_relaxed.drc
 	@mkdir -p build/signoff
 	$(PY) -m ug130.signoff $* || { rm -f $@; exit 1; }
 
@@ -48,9 +50,10 @@ lib/$(LIB).lef: $(GDS) src/ug130/lefgen.py
 lib/$(LIB)_tech.lef: tech/template.toml src/ug130/lefgen.py
 	$(PY) -m ug130.lefgen --tech $@
 
+TEST_DEPS :=
 -include mk/*.mk
 
-test: signoff $(VENV)
+test: signoff $(VENV) $(TEST_DEPS)
 	$(PY) -m pytest -q tests
 
 clean:

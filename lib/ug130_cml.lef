@@ -14,7 +14,7 @@ MACRO ug130_cml__cmos_buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 1.500 0.805 1.830 ;
+        RECT 0.635 1.490 0.805 1.840 ;
     END
   END A
   PIN X
@@ -62,9 +62,9 @@ MACRO ug130_cml__cmos_buf_1
           RECT 0.000 -0.085 3.360 0.085 ;
           RECT 0.635 0.085 0.805 0.985 ;
           RECT 2.075 0.085 2.245 0.985 ;
-          RECT 1.115 0.315 1.285 1.500 ;
-          RECT 1.115 1.500 2.245 1.830 ;
-          RECT 1.115 1.830 1.285 2.885 ;
+          RECT 1.115 0.315 1.285 1.490 ;
+          RECT 1.115 1.490 2.245 1.840 ;
+          RECT 1.115 1.840 1.285 2.885 ;
           RECT 0.635 2.215 0.805 3.245 ;
           RECT 2.075 2.215 2.245 3.245 ;
           RECT 0.000 3.245 3.360 3.415 ;
@@ -83,7 +83,7 @@ MACRO ug130_cml__cmos_buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 1.500 0.805 1.830 ;
+        RECT 0.635 1.490 0.805 1.840 ;
     END
   END A
   PIN X
@@ -132,9 +132,9 @@ MACRO ug130_cml__cmos_buf_2
           RECT 0.635 0.085 0.805 0.985 ;
           RECT 2.075 0.085 2.245 0.985 ;
           RECT 3.035 0.085 3.205 0.985 ;
-          RECT 1.115 0.315 1.285 1.500 ;
-          RECT 1.115 1.500 2.245 1.830 ;
-          RECT 1.115 1.830 1.285 2.885 ;
+          RECT 1.115 0.315 1.285 1.490 ;
+          RECT 1.115 1.490 2.245 1.840 ;
+          RECT 1.115 1.840 1.285 2.885 ;
           RECT 0.635 2.215 0.805 3.245 ;
           RECT 2.075 2.215 2.245 3.245 ;
           RECT 3.035 2.215 3.205 3.245 ;
@@ -154,7 +154,7 @@ MACRO ug130_cml__cmos_inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 1.500 0.805 1.830 ;
+        RECT 0.635 1.490 0.805 1.840 ;
     END
   END A
   PIN Y
@@ -218,7 +218,7 @@ MACRO ug130_cml__cmos_inv_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 1.500 0.805 1.830 ;
+        RECT 0.635 1.490 0.805 1.840 ;
     END
   END A
   PIN Y
@@ -323,8 +323,8 @@ MACRO ug130_cml__cmos_tiehi_1
       LAYER li1 ;
           RECT 0.000 -0.085 1.920 0.085 ;
           RECT 0.635 0.085 0.805 0.985 ;
-          RECT 1.115 0.315 1.285 1.500 ;
-          RECT 0.635 1.500 1.285 1.830 ;
+          RECT 1.115 0.315 1.285 1.490 ;
+          RECT 0.635 1.490 1.285 1.840 ;
           RECT 0.635 2.215 0.805 3.245 ;
           RECT 0.000 3.245 1.920 3.415 ;
   END
@@ -381,8 +381,8 @@ MACRO ug130_cml__cmos_tielo_1
       LAYER li1 ;
           RECT 0.000 -0.085 1.920 0.085 ;
           RECT 0.635 0.085 0.805 0.985 ;
-          RECT 0.635 1.500 1.285 1.830 ;
-          RECT 1.115 1.830 1.285 2.885 ;
+          RECT 0.635 1.490 1.285 1.840 ;
+          RECT 1.115 1.840 1.285 2.885 ;
           RECT 0.635 2.215 0.805 3.245 ;
           RECT 0.000 3.245 1.920 3.415 ;
   END
@@ -432,8 +432,8 @@ MACRO ug130_cml__decap_12
           RECT 0.000 -0.085 5.760 0.085 ;
           RECT 0.635 0.085 0.805 0.985 ;
           RECT 2.555 0.085 2.725 0.985 ;
-          RECT 4.235 0.085 4.405 1.460 ;
-          RECT 1.595 1.500 1.765 3.245 ;
+          RECT 4.235 0.085 4.405 1.470 ;
+          RECT 1.595 1.490 1.765 3.245 ;
           RECT 3.275 2.215 3.445 3.245 ;
           RECT 5.195 2.215 5.365 3.245 ;
           RECT 0.000 3.245 5.760 3.415 ;
@@ -484,8 +484,8 @@ MACRO ug130_cml__decap_6
           RECT 0.000 -0.085 2.880 0.085 ;
           RECT 0.635 0.085 0.805 0.985 ;
           RECT 1.115 0.085 1.285 0.985 ;
-          RECT 2.075 0.085 2.245 1.460 ;
-          RECT 0.875 1.500 1.045 3.245 ;
+          RECT 2.075 0.085 2.245 1.470 ;
+          RECT 0.875 1.490 1.045 3.245 ;
           RECT 1.835 2.215 2.005 3.245 ;
           RECT 2.315 2.215 2.485 3.245 ;
           RECT 0.000 3.245 2.880 3.415 ;
@@ -675,6 +675,133 @@ MACRO ug130_cml__fill_8
           RECT 0.000 3.245 3.840 3.415 ;
   END
 END ug130_cml__fill_8
+
+MACRO ug130_cml__fscl_buf_1
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN ug130_cml__fscl_buf_1 ;
+  SIZE 14.880 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE ug130_cml_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.515 1.490 3.685 1.840 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 6.395 1.490 6.565 1.840 ;
+    END
+  END A_N
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 11.725 0.325 11.895 1.490 ;
+        RECT 10.890 1.490 11.895 1.840 ;
+        RECT 7.135 0.285 7.305 2.320 ;
+        RECT 11.725 1.840 11.895 2.320 ;
+        RECT 12.565 2.215 12.735 2.320 ;
+        RECT 7.135 2.320 12.735 2.490 ;
+        RECT 12.565 2.490 12.735 2.885 ;
+    END
+  END X
+  PIN X_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.475 0.285 4.645 1.750 ;
+    END
+  END X_N
+  PIN VBN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 1.060 14.880 1.340 ;
+    END
+  END VBN
+  PIN VBP
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 2.020 14.880 2.300 ;
+    END
+  END VBP
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 14.880 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.090 14.880 3.570 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.850 14.880 3.330 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+          RECT 3.145 0.285 3.315 0.955 ;
+          RECT 5.805 0.285 5.975 0.955 ;
+          RECT 8.465 0.285 8.635 0.955 ;
+          RECT 1.265 0.315 1.435 0.985 ;
+          RECT 0.000 -0.085 14.880 0.085 ;
+          RECT 10.395 0.085 10.565 0.655 ;
+          RECT 0.635 0.085 0.805 0.985 ;
+          RECT 1.895 0.085 2.065 0.985 ;
+          RECT 2.525 0.315 2.695 0.985 ;
+          RECT 1.580 1.490 1.750 1.840 ;
+          RECT 9.065 0.325 9.235 1.490 ;
+          RECT 9.065 1.490 10.070 1.840 ;
+          RECT 13.395 1.490 13.565 1.840 ;
+          RECT 14.225 2.215 14.395 2.885 ;
+          RECT 13.395 2.215 13.565 3.245 ;
+          RECT 0.000 3.245 14.880 3.415 ;
+      LAYER met1 ;
+          RECT 1.205 0.440 8.695 0.670 ;
+          RECT 1.535 1.040 1.795 1.360 ;
+          RECT 1.595 1.360 1.735 1.550 ;
+          RECT 1.520 1.550 1.810 1.780 ;
+          RECT 13.335 1.550 13.625 1.780 ;
+          RECT 13.410 1.780 13.550 2.000 ;
+          RECT 13.350 2.000 13.610 2.320 ;
+          RECT 4.415 1.550 4.705 1.780 ;
+          RECT 9.005 1.550 9.295 1.780 ;
+          RECT 4.490 1.780 4.630 2.660 ;
+          RECT 9.080 1.780 9.220 2.660 ;
+          RECT 4.415 2.660 14.455 2.890 ;
+  END
+END ug130_cml__fscl_buf_1
 
 MACRO ug130_cml__tap_1
   CLASS CORE WELLTAP ;

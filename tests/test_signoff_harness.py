@@ -26,7 +26,7 @@ def damaged_spacing(work):
     lib = gdstk.read_gds(str(GDS))
     cell = lib[CELL]
     pin_a = [p for p in cell.polygons if (p.layer, p.datatype) == LAYERS["li1"]
-             and abs(p.bounding_box()[0][0] - 0.635) < 1e-6 and abs(p.bounding_box()[0][1] - 1.5) < 1e-6]
+             and abs(p.bounding_box()[0][0] - 0.635) < 1e-6 and abs(p.bounding_box()[0][1] - 1.49) < 1e-6]
     assert len(pin_a) == 1, "input pin pad of the inverter not found where the generator puts it"
     (x0, y0), (x1, y1) = pin_a[0].bounding_box()
     bar_x0 = 1.115                      # output drain bar left edge (column 1.2 - 0.085)

@@ -13,7 +13,7 @@ def test_tech_lef_matches():
 
 def test_cell_lef_matches(tmp_path):
     gds = sorted((ROOT / "build" / "gds").glob("ug130_cml__*.gds"))
-    cells = sorted(p.stem for p in (ROOT / "cells" / "spice").glob("*.spice"))
+    cells = sorted(p.name.split(".")[0] for p in (ROOT / "cells" / "spice").glob("*.spice*"))
     assert [g.stem for g in gds] == cells, "build/gds does not hold exactly the library's cells"
     out = tmp_path / "lib.lef"
     lefgen.main([str(out)] + [str(g) for g in gds])

@@ -117,17 +117,24 @@ class Cell:
                                        c[1] + L / 2, y0 + w + R["poly_endcap"]))
         return bars, gates
 
-    def polycon(self, x, y, li_vertical=True, lx=None):
-        """Poly contact at (x, y): poly pad (0.05 / 0.08 enclosure) and li pad.
+    def polycon(self, x, y, li_vertical=True, lx=None, n=1):
+        """Poly contact at (x, y): n licons side by side (pitch 0.34) centred on x, poly pad
+        (0.05 / 0.08 enclosure) and li pad.
         lx shifts the licon (not the li pin landing) when a pad would come too near an edge."""
         lc = R["licon"]
         cx = x if lx is None else lx
-        self.rect("licon1", cx - lc / 2, y - lc / 2, cx + lc / 2, y + lc / 2)
+        p = lc + R["licon_space"]
+        xs = [snap(cx + (i - (n - 1) / 2) * p) for i in range(n)]
+        for xi in xs:
+            self.rect("licon1", xi - lc / 2, y - lc / 2, xi + lc / 2, y + lc / 2)
         e1, e2 = R["licon_poly_enc"], R["licon_poly_enc2"]
-        pad = self.rect("poly", cx - lc / 2 - e1, y - lc / 2 - e2, cx + lc / 2 + e1, y + lc / 2 + e2)
+        pad = self.rect("poly", xs[0] - lc / 2 - e1, y - lc / 2 - e2, xs[-1] + lc / 2 + e1, y + lc / 2 + e2)
+        x, cx = min(x, xs[0]), max(x, xs[-1])
         if li_vertical:
-            li = (min(x, cx) - lc / 2, y - lc / 2 - R["li_enc2"], max(x, cx) + lc / 2,
-                  y + lc / 2 + R["li_enc2"])
+            # 0.01 more than li.5 so the pad's area (0.17 x 0.35) clears li.6 (0.0561) by more
+            # than a rounding step
+            e = R["li_enc2"] + 0.01
+            li = (min(x, cx) - lc / 2, y - lc / 2 - e, max(x, cx) + lc / 2, y + lc / 2 + e)
         else:
             li = (min(x, cx) - lc / 2 - R["li_enc2"], y - lc / 2, max(x, cx) + lc / 2 + R["li_enc2"],
                   y + lc / 2)
@@ -170,3 +177,55 @@ def inverter_stage(c, xs, nf, wn, wp, a_row, yn=None, yp=None, pin_a=None, s_net
     c.rect("poly", pad[0], pad[1], ng[-1][2], pad[3])
     xd = xs + SITE
     return li, xd, (nb[xd], pb[xd]), cols[-1][1]
+
+
+# ---- pieces for the differential families ---------------------------------------------
+
+def strip(c, x0, y0, w, seq):
+    """A transistor strip from left to right starting with a contact column whose centre is x0.
+    seq alternates column nets and gates: ["VGND", ("VBN", 0.3), "S", ("VBN", 0.3), "VGND"].
+    Contact-to-gate spacing is 0.08 (licon.11 0.055 + margin), so the column pitch is L + 0.33.
+    Returns (cols, gates): cols = list of (net, x, li bar); gates = list of (net, x, L, poly)."""
+    cols_spec, x = [], x0
+    for item in seq:
+        if isinstance(item, tuple):
+            net, L = item
+            x = snap(x + R["licon"] / 2 + 0.08 + L / 2)
+            cols_spec.append(("g", x, L, net))
+            x = snap(x + L / 2 + 0.08 + R["licon"] / 2)
+        else:
+            cols_spec.append(("c", x, item))
+    bars, gates = c.mos(y0, w, [(k[0], k[1], k[2]) if k[0] == "g" else (k[0], k[1]) for k in cols_spec])
+    cols = [(k[2], k[1], bars[k[1]]) for k in cols_spec if k[0] == "c"]
+    gl = [(k[3], k[1], k[2], g) for k, g in zip([k for k in cols_spec if k[0] == "g"], gates)]
+    return cols, gl
+
+
+def strip_width(seq):
+    """Distance from the first to the last contact column centre of a strip."""
+    return snap(sum(L + 0.33 for item in seq if isinstance(item, tuple) for _, L in [item]))
+
+
+def mcon(c, x, y):
+    """mcon at (x, y) with its met1 landing (0.03 / 0.06 enclosure). Returns the met1 rect."""
+    h = R["mcon"] / 2
+    c.rect("mcon", x - h, y - h, x + h, y + h)
+    return c.rect("met1", x - h - R["met1_mcon_enc2"], y - h - R["met1_mcon_enc"],
+                  x + h + R["met1_mcon_enc2"], y + h + R["met1_mcon_enc"])
+
+
+def via(c, x, y):
+    """via (met1-met2) at (x, y) with met1 and met2 landings (0.055 / 0.085)."""
+    h = R["via"] / 2
+    c.rect("via", x - h, y - h, x + h, y + h)
+    e1, e2 = R["met1_via_enc"], R["met1_via_enc2"]
+    c.rect("met1", x - h - e1, y - h - e2, x + h + e1, y + h + e2)
+    c.rect("met2", x - h - e2, y - h - e1, x + h + e2, y + h + e1)
+
+
+def bias_strap(c, net, y):
+    """Full-width met2 bias strap and pin."""
+    hw = T["bias"]["met2_width"] / 2
+    r = c.rect("met2", 0, y - hw, c.width, y + hw)
+    c.pin(net, "met2", r, lx=SITE / 2, ly=y)
+    return r

@@ -56,6 +56,7 @@ def macro(gds, cell):
              f"  SIZE {x1 - x0:.3f} BY {y1 - y0:.3f} ;", "  SYMMETRY X Y ;",
              f"  SITE {T['library']['site']} ;"]
     sig = pins(ly, c, "li1")
+    bias = pins(ly, c, "met2")
     pwr = pins(ly, c, "met1")
     covered = {"li1": db.Region(), "met1": db.Region()}
     for name in sorted(sig):
@@ -66,6 +67,12 @@ def macro(gds, cell):
                   "    USE SIGNAL ;", "    PORT", "      LAYER li1 ;"] + _rects(metal, dbu) + \
                  ["    END", f"  END {name}"]
         covered["li1"] += metal
+    covered["met2"] = db.Region()
+    for name in sorted(bias):     # bias straps (VBN, VBP, VREF): met2 pins across the cell
+        metal = db.Region(c.begin_shapes_rec(ly.layer(*LAYERS["met2"]))).merged().interacting(bias[name])
+        lines += [f"  PIN {name}", "    DIRECTION INPUT ;", "    USE SIGNAL ;", "    PORT",
+                  "      LAYER met2 ;"] + _rects(metal, dbu) + ["    END", f"  END {name}"]
+        covered["met2"] += metal
     for name in sorted(pwr):
         lines += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {POWER[name]} ;", "    PORT",
                   "      LAYER met1 ;"] + _rects(pwr[name], dbu) + ["    END", f"  END {name}"]
@@ -78,7 +85,7 @@ def macro(gds, cell):
         lines += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {'POWER' if name == 'VPB' else 'GROUND'} ;",
                   "    PORT", f"      LAYER {layer} ;"] + _rects(reg, dbu) + ["    END", f"  END {name}"]
     obs = []
-    for layer in ("li1", "met1"):
+    for layer in ("li1", "met1", "met2"):
         rest = db.Region(c.begin_shapes_rec(ly.layer(*LAYERS[layer]))) - covered[layer]
         if not rest.is_empty():
             obs += [f"      LAYER {layer} ;"] + ["  " + r for r in _rects(rest, dbu)]

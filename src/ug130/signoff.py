@@ -42,16 +42,24 @@ def contexts(cell, workdir, gds=None):
     taps.add(gdstk.Reference(cells[cell], (tw, 0)))
     taps.add(gdstk.Reference(cells[TAP], (tw + w, 0)))
     row = gdstk.Cell(f"{cell}__row")
+    # tap, cell, cell, mirrored cell, tap; wide cells get a tap after the second cell so that
+    # every diffusion stays within the tap pitch of the template ([tap] row_tap_pitch)
+    seq = ["tap", "cell", "cell"]
+    if 3 * w > 2 * T["tap"]["row_tap_pitch"]:
+        seq.append("tap")
+    seq += ["mirror", "tap"]
     x = 0.0
-    row.add(gdstk.Reference(cells[TAP], (x, 0)))
-    x += tw
-    for _ in range(2):
-        row.add(gdstk.Reference(cells[cell], (x, 0)))
-        x += w
-    # mirrored copy (MY): rotate 180 degrees and reflect about x
-    row.add(gdstk.Reference(cells[cell], (x + w, 0), rotation=3.141592653589793, x_reflection=True))
-    x += w
-    row.add(gdstk.Reference(cells[TAP], (x, 0)))
+    for kind in seq:
+        if kind == "tap":
+            row.add(gdstk.Reference(cells[TAP], (x, 0)))
+            x += tw
+        elif kind == "cell":
+            row.add(gdstk.Reference(cells[cell], (x, 0)))
+            x += w
+        else:   # mirrored copy (MY): rotate 180 degrees and reflect about x
+            row.add(gdstk.Reference(cells[cell], (x + w, 0), rotation=3.141592653589793,
+                                    x_reflection=True))
+            x += w
     abut = gdstk.Cell(f"{cell}__abut")
     abut.add(gdstk.Reference(row, (0, 0)))
     abut.add(gdstk.Reference(row, (0, 2 * HEIGHT), x_reflection=True))   # flipped row, shares VPWR
@@ -74,9 +82,14 @@ def run(cell):
     gds = gds_path(cell)
     if not gds.exists():
         raise tools.ToolError(f"{gds}: no GDS for {cell} (run make cells)")
-    sch = ROOT / "cells" / "spice" / f"{cell}.spice"
-    if not sch.exists():
-        raise tools.ToolError(f"{sch}: no schematic netlist for {cell}")
+    from . import netlist
+    try:
+        text = netlist.render(cell)
+    except (FileNotFoundError, KeyError) as e:
+        raise tools.ToolError(str(e))
+    sch = BUILD / "spice" / f"{cell}.spice"
+    sch.parent.mkdir(parents=True, exist_ok=True)
+    sch.write_text(text)
     ctx = contexts(cell, work)
     res = {"cell": cell}
     det = {}

@@ -17,7 +17,7 @@ import traceback
 from .findings import Finding
 from . import report
 
-CHECK_NAMES = ["grid", "lef_vs_layout", "contacts", "pin_access", "abutment", "wells", "relaxed"]
+CHECK_NAMES = ["grid", "lef_vs_layout", "contacts", "pin_access", "abutment", "wells", "relaxed", "function"]
 
 _STATE = {}
 
@@ -38,6 +38,8 @@ def _run_cell(name):
         geom = CellGeom(ly, ly.cell(name))
         ctx = Ctx(geom, st["lef"].macros.get(name) if st["lef"] else None, st["tech"],
                   st["lib"].get(name) if st["lib"] else None, st["library"])
+        ctx.lib_path = st.get("lib_path") or "Liberty"
+        ctx.verilog = st["verilog"].get(name) if st.get("verilog") else None
         for cname, mod in st["modules"]:
             try:
                 out.extend(mod.run(ctx))
@@ -58,7 +60,10 @@ def main(argv=None):
     c.add_argument("--gds", required=True)
     c.add_argument("--lef", required=True)
     c.add_argument("--lib", help="Liberty file")
-    c.add_argument("--spice", help="schematic netlist (used by the function check, not yet implemented)")
+    c.add_argument("--spice", help="schematic netlist (checked to exist; not read by any check yet)")
+    c.add_argument("--verilog", action="append", default=[],
+                   help="Verilog model file or directory of *.v (function check, used where no --lib is given)")
+    c.add_argument("--bias", help=r"regex of bias pins for the current-steering evaluation (default ^VB[NP]\w*$)")
     c.add_argument("--tech", help="template TOML or technology LEF (sites, tracks, pin grid, relaxed rules)")
     c.add_argument("--out", required=True, help="output directory (findings.csv/json, cells.csv, report.md)")
     c.add_argument("--json", help="write every finding as a JSON record to this file")
@@ -117,6 +122,15 @@ def check(a):
             lib = load_liberty(a.lib)
         except LibertyError as e:
             bad(str(e))
+    verilog = {}
+    if a.verilog:
+        from .logic import load_verilog, ExprError
+        try:
+            verilog = load_verilog(a.verilog)
+        except ExprError as e:
+            bad(str(e))
+    if a.bias:
+        tech.bias_pattern = a.bias
     if a.spice and not os.path.exists(a.spice):
         bad(f"{a.spice}: SPICE netlist does not exist")
 
@@ -150,7 +164,7 @@ def check(a):
     cell_times = {}
     if cells:
         library = LibraryCtx(ly, lef, tech, [c for c in (gds_cells if ly else [])])
-        _STATE.update(layout=ly, lef=lef, tech=tech, lib=lib, library=library, modules=_check_modules(names))
+        _STATE.update(layout=ly, lef=lef, tech=tech, lib=lib, library=library, lib_path=a.lib, verilog=verilog, modules=_check_modules(names))
         if a.jobs > 1 and len(cells) > 4:
             ctxm = mp.get_context("fork")
             with ctxm.Pool(a.jobs) as pool:

@@ -9,7 +9,7 @@ m2.4/5) and are applied as written (e1 on all sides, e2 on two adjacent sides), 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon1": (66, 44),
     "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvtp": (78, 44), "lvtn": (125, 44),
     "areaid.sc": (81, 4), "prBoundary": (235, 4), "prBoundary.boundary": (236, 0),
 }
@@ -19,6 +19,8 @@ LABEL_LAYERS = {
     "met1": [(68, 5), (68, 16), (68, 20)],
     "met2": [(69, 5), (69, 16), (69, 20)],
     "met3": [(70, 5), (70, 16), (70, 20)],
+    "met4": [(71, 5), (71, 16), (71, 20)],
+    "met5": [(72, 5), (72, 16), (72, 20)],
 }
 BOUNDARY_LAYERS = ["areaid.sc", "prBoundary", "prBoundary.boundary"]   # areaid.sc marks the cell boundary in the kit
 METALS = ["li1", "met1", "met2", "met3"]

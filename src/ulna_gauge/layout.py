@@ -47,6 +47,7 @@ class CellGeom:
                 r = db.Region(cell.begin_shapes_rec(li))
             self.raw[name] = r
         self.labels = []       # (text, layer name, x dbu, y dbu)
+        self.label_top = []    # parallel to labels: True when the label is a shape of this cell itself
         for metal, lds in LABEL_LAYERS.items():
             for (l, d) in lds:
                 li = layout.find_layer(l, d)
@@ -59,6 +60,7 @@ class CellGeom:
                     tr = it.trans()
                     p = tr * s.text.trans.disp
                     self.labels.append((s.text.string, metal, p.x, p.y))
+                    self.label_top.append(it.cell_index() == cell.cell_index())
                     it.next()
         self.boundary = None
         for b in BOUNDARY_LAYERS:
@@ -86,8 +88,9 @@ class CellGeom:
 
 
 # conductors and the cuts between them
-CONDUCTORS = ["sd", "tap", "poly", "li1", "met1", "met2", "met3"]
-CUT_LINKS = {"licon1": (["sd", "tap", "poly"], "li1"), "mcon": (["li1"], "met1"), "via": (["met1"], "met2"), "via2": (["met2"], "met3")}
+CONDUCTORS = ["sd", "tap", "poly", "li1", "met1", "met2", "met3", "met4", "met5"]
+CUT_LINKS = {"licon1": (["sd", "tap", "poly"], "li1"), "mcon": (["li1"], "met1"), "via": (["met1"], "met2"),
+             "via2": (["met2"], "met3"), "via3": (["met3"], "met4"), "via4": (["met4"], "met5")}
 
 
 @dataclass

@@ -206,7 +206,8 @@ def parse_lef(path: str) -> Lef:
             if "pitch" in info:
                 info.setdefault("offset", (info["pitch"][0] / 2, info["pitch"][1] / 2))
                 lef.tracks[name] = info
-        elif t in ("VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NOWIREEXTENSIONATPIN", "UNITS",
+        elif t in ("VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NOWIREEXTENSIONATPIN", "UNITS", "NAMESCASESENSITIVE",
+                   "MAXVIASTACK", "FIXEDMASK",
                    "MANUFACTURINGGRID", "CLEARANCEMEASURE", "USEMINSPACING", "PROPERTYDEFINITIONS",
                    "VIA", "VIARULE", "SPACING", "NONDEFAULTRULE"):
             # skip the statement or block

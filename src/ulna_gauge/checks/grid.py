@@ -57,6 +57,20 @@ def run(ctx: Ctx):
         for pin in ctx.m.pins.values():
             if not pin.is_signal:
                 continue
+            bias = t.template.get("bias", {})
+            y_bias = bias.get(pin.name.lower() + "_y")
+            if y_bias is not None:
+                # a bias pin: a met2 strap across the cell, centred on its template row
+                br = lef_region(pin.shapes, "met2", g.dbu).merged()
+                bb = br.bbox()
+                hw = bias.get("met2_width", 0) / 2
+                want = (g.u(y_bias - hw), g.u(y_bias + hw))
+                if br.is_empty() or (bb.bottom, bb.top) != want or (g.boundary is not None and (
+                        bb.left > g.boundary.left or bb.right < g.boundary.right)):
+                    out.append(ctx.f(CHECK, "grid.bias_row", "met2", bb.center() if not br.is_empty() else None,
+                                     "hard", f"bias pin {pin.name} is not a met2 strap across the cell at "
+                                     f"y = {y_bias} +- {hw} (template [bias])"))
+                continue
             pr = lef_region(pin.shapes, layer, g.dbu).merged()
             if pr.is_empty():
                 out.append(ctx.f(CHECK, "grid.pin_layer", layer, None, "hard",

@@ -51,13 +51,26 @@ One cell alone: `make build/signoff/ug130_cml__cmos_inv_1.csv`.
 
 | cells | layout from |
 |---|---|
-| `cmos_inv_1/2`, `cmos_buf_1/2`, `cmos_tiehi_1`, `cmos_tielo_1`, `decap_6/12`, `fill_1/2/4/8`, `tap_1` | our gdstk generator (`src/ug130/layout.py` pieces, inputs in `cells/layout/support.py`) |
+| `cmos_inv_1/2`, `cmos_buf_1/2`, `cmos_tiehi_1`, `cmos_tielo_1`, `decap_6/12`, `fill_1/2/4/8`, `tap_1` | our gdstk generator: pieces in `src/ug130/layout.py`, inputs in `cells/layout/support.py` |
+| `fscl_buf_1` | the same gdstk pieces (`strip`, `polycon`, `mcon`, `via`, `bias_strap`), inputs in `cells/layout/fscl.py`, sizes read from `tech/sizing.toml` |
 
-lclayout is not used yet: the notes (`../shared/notes/lclayout-on-sky130.md`) show that it draws
-no wells, implants or taps, does not double contacts, cannot place met2 pins or long-L devices,
-and crashes in its notch filler under klayout 0.30; the plain cells were quicker to draw with the
-same gdstk pieces the differential cells need. An lclayout technology file on this template is
-still to come (issue 2).
+lclayout (PyPI 0.0.18) runs with our technology file `tech/lclayout_tech.py` (every number read
+from `tech/template.toml`, relaxed spacings beside the kit rules, `multi_via = 2` asked for) through
+`python -m ug130.lclayout_run NETLIST CELL OUTDIR`, in its own venv `build/lclayout-venv`
+(`make lclayout`). On a CMOS inverter and NAND2 its output is clean in our relaxed deck and matches
+in netgen LVS (`tests/test_lclayout.py`), but it cannot give a library cell here: it draws no
+template wells, implants or taps, only symmetric enclosures (li.5, licon.8a fail in the kit
+decks), ignores `multi_via` (single contacts), routes no met2 (no bias pins), has one gate length
+per technology file (no long-L mirrors or loads), and its klayout 0.30 notch-filler crash is
+worked around at run time in the driver. So no library cell comes from lclayout yet; every cell
+above comes from the gdstk generator.
+
+## Schematics
+
+`cells/spice/<cell>.spice` are hand-written netlists. Cells whose sizes come from the sizing
+(`make sizing` → `tech/sizing.toml`) are written as `cells/spice/<cell>.spice.in` with
+`{section.key}` fields, rendered by `python -m ug130.netlist CELL OUT` into `build/spice/` before
+LVS; the topology is still written by hand and never derived from layout.
 
 ## Packages
 
@@ -68,7 +81,8 @@ still to come (issue 2).
 | networkx | QA kit connectivity | PyPI |
 | liberty-parser | QA kit Liberty reading | PyPI |
 | pytest | tests | PyPI |
-| lclayout, lctime | not yet used (see above) | PyPI |
+| lclayout | technology file and driver proved on two CMOS cells; no library cell yet (see above) | PyPI, separate venv `build/lclayout-venv` |
+| lctime | not yet used | — |
 
 ## Template in short
 
@@ -76,6 +90,8 @@ Height 3.33 um (9 met1 tracks of 0.37), site `ug130_cml_site` 0.48 x 3.33. met1 
 and li1 rails 0.17 wide centred on the cell edges, one rail mcon per site. nwell from y = 1.85 to
 3.52, 0.19 past each side; nsdm below 1.85 (down to -0.19), psdm above; one npc band 1.11–1.85
 spanning the cell width for all poly contacts; li1 pins each contain a 0.17 landing centred on
-x = 0.24 + 0.48 i, y = 0.185 + 0.37 j (the sky130hs li1 tracks). Separate tap cells; Magic allows
+x = 0.24 + 0.48 i, y = 0.185 + 0.37 j (the sky130hs li1 tracks); bias pins VBN, VBP (and the
+DSLL VREF) are 0.28-wide met2 straps across differential cells at y = 1.2, 2.16 (2.64), never on
+or touching the met1/li1 rails. Separate tap cells; Magic allows
 15 um from any diffusion to a tap (LU.2/LU.3); rows place taps every 14 um. Reasons for each
 number are beside it in `tech/template.toml`.
