@@ -1,9 +1,9 @@
 # ulna-gauge QA: sky130_fd_sc_hd
 
-**sky130_fd_sc_hd: 437 cells, 313 without hard findings; findings hard 248, relaxed 0, info 160; median cell yield 0.9995; 37.8 s**
+**sky130_fd_sc_hd: 437 cells, 314 without hard findings; findings hard 245, relaxed 0, info 223; median cell yield 0.9995; 48.9 s**
 
 Inputs: GDS `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds`, LEF `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef`, Liberty `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, tech `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`.
-Checks: grid, lef_vs_layout, contacts, pin_access, abutment, wells, relaxed. Tap model: cells matching `/tap(vpwrvgnd)?_\d+$|__tap_\d+$|_tap$/`, every 14.0 um, reach 15.0 um.
+Checks: grid, lef_vs_layout, contacts, pin_access, abutment, wells, relaxed, function. Tap model: cells matching `/tap(vpwrvgnd)?_\d+$|__tap_\d+$|_tap$/`, every 14.0 um, reach 15.0 um.
 
 ## Findings by check and rule
 
@@ -12,11 +12,10 @@ Checks: grid, lef_vs_layout, contacts, pin_access, abutment, wells, relaxed. Tap
 | pin_access | `pin_access.single` | info | 160 | 133 |
 | pin_access | `pin_access.none` | hard | 139 | 95 |
 | abutment | `abutment.rail_join` | hard | 69 | 23 |
+| function | `function.skipped` | info | 63 | 63 |
 | contacts | `contacts.single_cut` | hard | 26 | 23 |
 | lef_vs_layout | `lef.label_outside_pin` | hard | 7 | 2 |
 | wells | `wells.continuity:psdm` | hard | 4 | 4 |
-| lef_vs_layout | `lef.pin_not_covered` | hard | 2 | 1 |
-| lef_vs_layout | `lef.pin_unlabelled` | hard | 1 | 1 |
 
 ## Yield
 
@@ -29,12 +28,12 @@ Yield model: Y = prod_k (1 - p_k) over a cell's findings, with
 
 | cell yield | cells |
 |---|---|
-| = 1 | 215 |
+| = 1 | 216 |
 | [0.999, 1.0) | 91 |
 | [0.99, 0.999) | 19 |
 | [0.95, 0.99) | 31 |
 | [0.9, 0.95) | 47 |
-| [0.0, 0.9) | 34 |
+| [0.0, 0.9) | 33 |
 
 Lowest-yield cells:
 
@@ -51,10 +50,10 @@ Lowest-yield cells:
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0.8145 | 4 | 0 | 0 |
 | sky130_fd_sc_hd__a32o_1 | 0.8565 | 3 | 0 | 1 |
 | sky130_fd_sc_hd__fa_2 | 0.8565 | 3 | 0 | 1 |
-| sky130_fd_sc_hd__sdfbbn_2 | 0.8565 | 3 | 0 | 1 |
-| sky130_fd_sc_hd__sedfxbp_1 | 0.8565 | 3 | 0 | 1 |
-| sky130_fd_sc_hd__sedfxbp_2 | 0.8565 | 3 | 0 | 1 |
-| sky130_fd_sc_hd__sedfxtp_1 | 0.8565 | 3 | 0 | 1 |
+| sky130_fd_sc_hd__sdfbbn_2 | 0.8565 | 3 | 0 | 2 |
+| sky130_fd_sc_hd__sedfxbp_1 | 0.8565 | 3 | 0 | 2 |
+| sky130_fd_sc_hd__sedfxbp_2 | 0.8565 | 3 | 0 | 2 |
+| sky130_fd_sc_hd__sedfxtp_1 | 0.8565 | 3 | 0 | 2 |
 
 Per-cell figures: `cells.csv`; every finding: `findings.csv` / `findings.json` beside this report.
 
