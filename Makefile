@@ -8,7 +8,7 @@ VENV := build/venv/.stamp
 PY := build/venv/bin/python
 LIB := ug130_cml
 
-all: signoff lib qa
+all: signoff lib area qa
 
 $(VENV): pyproject.toml
 	@mkdir -p build
@@ -27,7 +27,7 @@ GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
 SIGNOFF := $(patsubst %,build/signoff/%.csv,$(CELLS))
 GEN_SRC := $(wildcard cells/layout/*.py) src/ug130/layout.py src/ug130/template.py tech/template.toml
 
-.PHONY: all cells signoff lib qa sizing sim block test clean
+.PHONY: all cells signoff lib area qa sizing sim block test clean
 cells: $(GDS)
 
 build/gds/%.gds: $(GEN_SRC) $(VENV)
@@ -47,6 +47,10 @@ reports/signoff.csv reports/signoff.md: $(SIGNOFF)
 lib: lib/$(LIB).lef lib/$(LIB)_tech.lef
 lib/$(LIB).lef: $(GDS) src/ug130/lefgen.py
 	$(PY) -m ug130.lefgen $@ $(GDS)
+area: reports/area.md
+reports/area.md: lib/$(LIB).lef src/ug130/area.py $(wildcard cells/spice/*) tech/sizing.toml $(VENV)
+	$(PY) -m ug130.area lib/$(LIB).lef $@
+
 lib/$(LIB)_tech.lef: tech/template.toml src/ug130/lefgen.py
 	$(PY) -m ug130.lefgen --tech $@
 
