@@ -41,17 +41,17 @@ build/signoff/%.csv: build/gds/%.gds build/gds/$(LIB)__tap_1.gds $$(wildcard cel
 	$(PY) -m ug130.signoff $* || { rm -f $@; exit 1; }
 
 signoff: reports/signoff.csv
-reports/signoff.csv reports/signoff.md: $(SIGNOFF)
+reports/signoff.csv reports/signoff.md: $(SIGNOFF) | $(VENV)
 	$(PY) -m ug130.signoff --table $(CELLS)
 
 lib: lib/$(LIB).lef lib/$(LIB)_tech.lef
-lib/$(LIB).lef: $(GDS) src/ug130/lefgen.py
+lib/$(LIB).lef: $(GDS) src/ug130/lefgen.py | $(VENV)
 	$(PY) -m ug130.lefgen $@ $(GDS)
 area: reports/area.md
-reports/area.md: lib/$(LIB).lef src/ug130/area.py $(wildcard cells/spice/*) tech/sizing.toml $(VENV)
+reports/area.md: lib/$(LIB).lef src/ug130/area.py $(wildcard cells/spice/*) tech/sizing.toml | $(VENV)
 	$(PY) -m ug130.area lib/$(LIB).lef $@
 
-lib/$(LIB)_tech.lef: tech/template.toml src/ug130/lefgen.py
+lib/$(LIB)_tech.lef: tech/template.toml src/ug130/lefgen.py | $(VENV)
 	$(PY) -m ug130.lefgen --tech $@
 
 TEST_DEPS :=
