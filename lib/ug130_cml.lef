@@ -774,12 +774,12 @@ MACRO ug130_cml__fscl_buf_1
           RECT 3.145 0.285 3.315 0.955 ;
           RECT 5.805 0.285 5.975 0.955 ;
           RECT 8.465 0.285 8.635 0.955 ;
-          RECT 1.265 0.315 1.435 0.985 ;
+          RECT 1.265 0.340 1.435 1.010 ;
           RECT 0.000 -0.085 14.880 0.085 ;
           RECT 10.395 0.085 10.565 0.655 ;
-          RECT 0.635 0.085 0.805 0.985 ;
-          RECT 1.895 0.085 2.065 0.985 ;
-          RECT 2.525 0.315 2.695 0.985 ;
+          RECT 0.635 0.085 0.805 1.010 ;
+          RECT 1.895 0.085 2.065 1.010 ;
+          RECT 2.525 0.340 2.695 1.010 ;
           RECT 1.580 1.490 1.750 1.840 ;
           RECT 9.065 0.325 9.235 1.490 ;
           RECT 9.065 1.490 10.070 1.840 ;
