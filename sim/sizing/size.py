@@ -216,6 +216,16 @@ def write_toml(sz, path=TOML):
         lines.append(f"\n[{sec}]")
         for k, v in d.items():
             lines.append(f"{k} = {fmt(v)}")
+    # sections this script does not own (per-cell sizes added by the cell generators' authors,
+    # e.g. [fscl_logic]) are carried over unchanged
+    if path.exists():
+        import tomllib
+        old = tomllib.loads(path.read_text())
+        for sec, d in old.items():
+            if sec not in sz:
+                lines.append(f"\n[{sec}]")
+                for k, v in d.items():
+                    lines.append(f"{k} = {fmt(v)}")
     path.write_text("\n".join(lines) + "\n")
 
 
