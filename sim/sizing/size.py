@@ -13,6 +13,7 @@ Method (thesis sections 2.1, 3.1, 3.1.1):
     and the bias-mirror finger ratio m_src/m_pref = alpha are hand-set in DESIGN and verified.
  4. Every figure of reports/sizing.md is then measured at tt/ss/ff, 27 C.
 """
+import re
 import argparse
 import sys
 from pathlib import Path
@@ -218,14 +219,20 @@ def write_toml(sz, path=TOML):
             lines.append(f"{k} = {fmt(v)}")
     # sections this script does not own (per-cell sizes added by the cell generators' authors,
     # e.g. [fscl_logic]) are carried over unchanged
+    # (their text, comments included, is copied as it stands)
     if path.exists():
-        import tomllib
-        old = tomllib.loads(path.read_text())
-        for sec, d in old.items():
-            if sec not in sz:
-                lines.append(f"\n[{sec}]")
-                for k, v in d.items():
-                    lines.append(f"{k} = {fmt(v)}")
+        keep, cur = [], None
+        for line in path.read_text().splitlines():
+            m = re.match(r"\s*\[([A-Za-z0-9_]+)\]\s*$", line)
+            if m:
+                cur = m.group(1)
+                if cur not in sz:
+                    keep.append("")
+            if cur is not None and cur not in sz:
+                keep.append(line)
+        while keep and not keep[-1].strip():
+            keep.pop()
+        lines += keep
     path.write_text("\n".join(lines) + "\n")
 
 

@@ -17,6 +17,9 @@ LIB = T["library"]["name"]
 class Cell:
     def __init__(self, name, sites, npc=True, implants=True, body=True):
         self.name = name
+        if sites > T["cell"]["max_sites"]:
+            raise ValueError(f"{name}: {sites} sites is wider than the template's max_sites "
+                             f"({T['cell']['max_sites']}): two such cells abutting between taps break LU.2/LU.3")
         self.width = snap(sites * SITE)
         self.cell = gdstk.Cell(name)
         self.pins = {}          # name -> list of (layer, rect)

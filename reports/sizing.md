@@ -9,7 +9,7 @@ Load of every gate measured: an identical gate of the same family (fan-out 1), D
 - Swing target: **0.35 V per output** (0.70 V differential). Why: VOH = VT(load) + overdrive(I2) grows with the swing, so the swing is capped by the I2 sources' headroom VDD - VOH at ss (an earlier 0.40 V trial lost the ss high-side source's saturation), while (3.9) and the tail's saturation need VDSI1, which grows with the swing, so not much less.
 - alpha = I2/I1 = 1.2, beta = (W/L)pair/(W/L)load = 3 (customer).
 - Layout template (tech/template.toml): every finger NMOS W <= 0.74, PMOS W <= 1.0 um, W >= 0.42, L >= 0.15, on the 0.005 grid; size.py stops with one line if any size breaks this.
-- Load = minimum-width nfet 0.42 um (thesis 2.1.1: minimum load, swing set by current); its L sets the current for the swing. For every candidate L ngspice sweeps the load diode VGS(I) (tt) and solves VGS(alpha I1) - VGS((alpha-1) I1) = target for I1 (L um: I1 (static 2 alpha I1 uA)): 0.15: 56.7 uA (136), 0.25: 41.5 uA (100), 0.35: 30.9 uA (74), 0.5: 21.8 uA (52), 0.75: 15.8 uA (38), 1.0: 12.3 uA (30), 1.5: 7.7 uA (19), 2.0: 5.6 uA (13). The shortest L (least area) whose 2 alpha I1 fits the budget of 30 uA per gate is taken: **L = 1.0 um, I1 = 12.31 uA**.
+- Load = minimum-width nfet 0.42 um (thesis 2.1.1: minimum load, swing set by current); its L sets the current for the swing. For every candidate L ngspice sweeps the load diode VGS(I) (tt) and solves VGS(alpha I1) - VGS((alpha-1) I1) = target for I1 (L um: I1 (static 2 alpha I1 uA)): 0.15: 56.7 uA (136), 0.25: 41.5 uA (100), 0.35: 30.9 uA (74), 0.5: 21.8 uA (52), 0.75: 15.7 uA (38), 1.0: 12.3 uA (30), 1.5: 7.7 uA (19), 2.0: 5.6 uA (13). The shortest L (least area) whose 2 alpha I1 fits the budget of 30 uA per gate is taken: **L = 1.0 um, I1 = 12.31 uA**.
 - Pair = beta x load at the same L (1.0 um): total W = beta x 0.42 split into the fewest grid fingers within the NMOS finger limit (2 x 0.63), so beta is exact.
 - Tail and PMOS sources: hand-set, longer L than minimum, sized for saturation margin (verified below); one PMOS finger per side.
 - A gate driven by a gate switches incompletely and the tail delivers less than Iref at its low VDS, so Iref (start 1.25 x I1) and the PMOS reference width are iterated on the tt chain deck until the gate's own swing (2 %) and mean alpha (1 %) are met: (Iref uA, w_pref um, swing V, alpha) = (15.4, 0.835, 0.379, 1.098), (13.5, 0.765, 0.324, 1.177), (15.2, 0.75, 0.345, 1.181), (15.5, 0.74, 0.346, 1.189).
@@ -44,33 +44,33 @@ Iref = 15.5 uA into the bias cell (fscl.i1_ua, design value; I2 design = alpha x
 
 | figure | tt | ss | ff | method |
 |---|---|---|---|---|
-| VOH / VOL delivered by X0 (V) | 1.158 / 0.709 | 1.204 / 0.733 | 1.110 / 0.677 | .op of X0 outputs, loaded by X1 |
+| VOH / VOL delivered by X0 (V) | 1.158 / 0.709 | 1.207 / 0.737 | 1.110 / 0.677 | .op of X0 outputs, loaded by X1 |
 | swing of X1 (V) | 0.346 | 0.367 | 0.330 | |v(q1)-v(qb1)| at .op (target 0.35, +-10 %) |
 | I1 in gate (uA) | 12.9 | 12.9 | 13.0 | 0 V ammeter in X1 tail |
-| I2 on high / low side (uA) | 15.1 / 15.6 | 14.9 / 15.5 | 15.3 / 15.7 | 0 V ammeters at X1's PMOS sources |
-| alpha high side / low side / mean | 1.170 / 1.208 / 1.189 | 1.158 / 1.201 / 1.179 | 1.176 / 1.209 / 1.192 | I2/I1 in X1 at its own drain voltages |
-| gain formula sqrt(b)(sqrt(a)-sqrt(a-1)) | 1.123 (meas. a: 1.136) | 1.123 (meas. a: 1.148) | 1.123 (meas. a: 1.132) | a = 1.2 nominal / alpha measured |
-| gain small-signal at crossing | 1.401 | 1.420 | 1.384 | -dv(qb3)/dv(a3) at v(qb3) = v(a3), complementary drive (= differential gain) |
-| gain large-signal | 0.753 | 0.783 | 0.731 | 0.8 x output span / input span between 10 % and 90 % output |
-| VDSI1 (V) | 0.215 | 0.222 | 0.205 | @m.x1.xt[vds] of X1's tail at .op, X1 driven by X0 |
+| I2 on high / low side (uA) | 15.1 / 15.6 | 15.0 / 15.5 | 15.3 / 15.7 | 0 V ammeters at X1's PMOS sources |
+| alpha high side / low side / mean | 1.170 / 1.208 / 1.189 | 1.161 / 1.203 / 1.182 | 1.176 / 1.209 / 1.192 | I2/I1 in X1 at its own drain voltages |
+| gain formula sqrt(b)(sqrt(a)-sqrt(a-1)) | 1.123 (meas. a: 1.136) | 1.123 (meas. a: 1.144) | 1.123 (meas. a: 1.132) | a = 1.2 nominal / alpha measured |
+| gain small-signal at crossing | 1.401 | 1.426 | 1.384 | -dv(qb3)/dv(a3) at v(qb3) = v(a3), complementary drive (= differential gain) |
+| gain large-signal | 0.753 | 0.786 | 0.731 | 0.8 x output span / input span between 10 % and 90 % output |
+| VDSI1 (V) | 0.215 | 0.224 | 0.205 | @m.x1.xt[vds] of X1's tail at .op, X1 driven by X0 |
 | gm chord (uA/V) | 36.2 | 33.8 | 38.2 | (id_hi-id_lo)/(vgs_hi-vgs_lo) of X1's two loads at .op: the slope of the linear model (3.6) |
 | gm incremental (uA/V) | 39.2 | 36.3 | 41.7 | @m.x3.xlq[gm] of a load at the balanced point (info) |
-| (3.9): alpha-1 < gm VDSI1/I1 < alpha-1/beta | 0.189 < 0.600 < 0.856 OK | 0.179 < 0.582 < 0.846 OK | 0.192 < 0.602 < 0.859 OK | chord gm, measured alpha, beta from the sizes |
-| (3.9) with incremental gm | 0.650 | 0.626 | 0.657 | info |
-| NM_H formula (3.8) / sweep | 92 mV / 99 mV | 101 mV / 104 mV | 87 mV / 95 mV | (3.8) with chord gm / VOH(X0) - VIH(unity slope) of X3 |
-| NM_L formula (3.8) / sweep | 147 mV / 172 mV | 153 mV / 177 mV | 139 mV / 169 mV | (3.8) / VIL(unity slope) - VOL(X0) |
-| VIL / VIH (V) | 0.881 / 1.059 | 0.910 / 1.100 | 0.846 / 1.015 | slope -1 points of v(qb3) vs v(a3) |
-| tail VDS - VDSAT | 97 mV | 98 mV | 92 mV | @m.x1.xt [vds]-[vdsat], X1 driven by X0's levels |
-| PMOS source |VDS|-|VDSAT| (worst side) | 192 mV | 133 mV | 253 mV | @m.x1.xpq/xpqb at .op |
-| static current per gate (uA) | 30.8 | 30.4 | 31.0 | sum of X1's two I2 ammeters (= the tail's I1 + both loads) |
+| (3.9): alpha-1 < gm VDSI1/I1 < alpha-1/beta | 0.189 < 0.600 < 0.856 OK | 0.182 < 0.587 < 0.849 OK | 0.192 < 0.602 < 0.859 OK | chord gm, measured alpha, beta from the sizes |
+| (3.9) with incremental gm | 0.650 | 0.630 | 0.657 | info |
+| NM_H formula (3.8) / sweep | 92 mV / 99 mV | 100 mV / 103 mV | 87 mV / 95 mV | (3.8) with chord gm / VOH(X0) - VIH(unity slope) of X3 |
+| NM_L formula (3.8) / sweep | 147 mV / 172 mV | 155 mV / 175 mV | 139 mV / 169 mV | (3.8) / VIL(unity slope) - VOL(X0) |
+| VIL / VIH (V) | 0.881 / 1.059 | 0.912 / 1.103 | 0.846 / 1.015 | slope -1 points of v(qb3) vs v(a3) |
+| tail VDS - VDSAT | 97 mV | 100 mV | 92 mV | @m.x1.xt [vds]-[vdsat], X1 driven by X0's levels |
+| PMOS source |VDS|-|VDSAT| (worst side) | 192 mV | 128 mV | 253 mV | @m.x1.xpq/xpqb at .op |
+| static current per gate (uA) | 30.8 | 30.5 | 31.0 | sum of X1's two I2 ammeters (= the tail's I1 + both loads) |
 | power per gate (uW) | 55 | 55 | 56 | VDD x that |
 | bias cell current (uA) | 28.1 | 27.9 | 28.3 | Iref + PMOS diode ammeter |
-| VBN / VBP (V) | 0.764 / 0.389 | 0.794 / 0.358 | 0.734 / 0.421 | .op |
-| VBP after power-on ramp / at .op (V) | 0.389 / 0.389 | 0.357 / 0.358 | 0.423 / 0.421 | bias cell alone, VDD and Iref ramped 0 -> final in 1 us, 40 us transient (startup_tb.sp.in) |
-| start-up nfet current when running (nA) | 0.09 | 0.22 | 0.04 | @m.xb.xsu[id] at .op |
-| replica TR vs gate VDSI1 (V) | 0.185 / 0.215 | 0.176 / 0.222 | 0.188 / 0.205 | v(xb.tr) / X1 tail VDS |
-| replica VOH vs gate VOH (V) | 1.158 / 1.157 | 1.204 / 1.203 | 1.110 / 1.110 | v(xb.vohr) / high output of X1 |
-| PMOS ref |VDS| vs gate sources |VDS| (V) | 1.402 / 0.643, 0.989 | 1.432 / 0.597, 0.963 | 1.370 / 0.690, 1.021 | diode: |VDS| = |VGS|; gate: VDD - VOH, VDD - VOL (the residual, trimmed by w_pref at tt) |
+| VBN / VBP (V) | 0.764 / 0.389 | 0.794 / 0.357 | 0.734 / 0.421 | .op |
+| VBP after power-on ramp / at .op (V) | 0.389 / 0.389 | 0.357 / 0.357 | 0.423 / 0.421 | bias cell alone, VDD and Iref ramped 0 -> final in 1 us, 40 us transient (startup_tb.sp.in) |
+| start-up nfet current when running (nA) | 0.09 | 0.25 | 0.04 | @m.xb.xsu[id] at .op |
+| replica TR vs gate VDSI1 (V) | 0.185 / 0.215 | 0.176 / 0.224 | 0.188 / 0.205 | v(xb.tr) / X1 tail VDS |
+| replica VOH vs gate VOH (V) | 1.158 / 1.157 | 1.207 / 1.206 | 1.110 / 1.110 | v(xb.vohr) / high output of X1 |
+| PMOS ref |VDS| vs gate sources |VDS| (V) | 1.402 / 0.643, 0.989 | 1.434 / 0.594, 0.961 | 1.370 / 0.690, 1.021 | diode: |VDS| = |VGS|; gate: VDD - VOH, VDD - VOL (the residual, trimmed by w_pref at tt) |
 
 Noise-margin sweep: X3's inputs a3 = vcm + vx, ab3 = vcm - vx with vcm the mean of X0's real levels, vx swept -0.6..0.6 V in 2 mV; output qb3 loaded by X4. The thesis's (3.8) margins are single-ended first-order estimates, the sweep margins are unity-gain margins per side under complementary drive; they are set side by side, not expected equal.
 
@@ -81,9 +81,9 @@ Bias mirror (replica bias): Iref into an NMOS diode identical to the tail (VBN).
 | figure | CVSL tt | CVSL ss | CVSL ff | DSLL tt | DSLL ss | DSLL ff |
 |---|---|---|---|---|---|---|
 | VOH / VOL of a driving gate (V) | 1.800 / 0.000 | 1.800 / 0.000 | 1.800 / 0.000 | 1.385 / 0.000 | 1.339 / 0.000 | 1.381 / 0.000 |
-| VIL / VIH (V) | 0.750 / 1.012 | 0.818 / 1.058 | 0.684 / 0.878 | 0.753 / 0.877 | 0.511 / 0.892 | 0.547 / 0.837 |
-| NM_L / NM_H | 750 mV / 788 mV | 818 mV / 742 mV | 684 mV / 922 mV | 753 mV / 508 mV | 511 mV / 447 mV | 547 mV / 544 mV |
-| gain large-signal | 7.87 | 15.67 | 14.76 | 1.64 | 3.67 | 3.07 |
+| VIL / VIH (V) | 0.750 / 0.954 | 0.818 / 1.058 | 0.684 / 0.878 | 0.463 / 0.877 | 0.511 / 0.892 | 0.547 / 0.837 |
+| NM_L / NM_H | 750 mV / 846 mV | 818 mV / 742 mV | 684 mV / 922 mV | 463 mV / 508 mV | 511 mV / 447 mV | 547 mV / 544 mV |
+| gain large-signal | 15.81 | 15.67 | 14.76 | 3.52 | 3.67 | 3.07 |
 | static current per gate | 0.015 nA | 0.003 nA | 0.173 nA | 0.015 nA | 0.003 nA | 0.173 nA |
 
 | VREF generator | tt | ss | ff |
