@@ -6,6 +6,9 @@
 - Our own CMOS cells from build/gds with cells/verilog/*.v.
 - A synthetic FSCL inverter drawn here (klayout.db) to test the current-steering evaluation: clean
   and with A/A_N swapped.
+- A synthetic mirror-loaded comparator + inverter (FSCL-to-CMOS restorer): clean, A/A_N swapped,
+  the mirror's diode connection cut, a wrong model; and the real ug130_cml__fscl_out_1 when its
+  layout generator exists.
 - Synthetic double mcon and double via pairs, one of each deleted."""
 from __future__ import annotations
 
@@ -195,14 +198,17 @@ FSCL_DEVS = [("n", "VBN", "VGND", "T"), ("n", "A", "T", "X"), ("n", "A_N", "T", 
 
 
 def fscl_inverter(swap=False):
-    labels = {"A": "A_N", "A_N": "A"} if swap else {}
+    return bus_cell(FSCL_DEVS, FSCL_NETS, {"A": "A_N", "A_N": "A"} if swap else {}, {"T"})
 
+
+def bus_cell(devs, nets, labels, internal):
+    """one transistor per column, every net on a met1 bus (labelled unless internal; labels renames)"""
     def build(c, L):
-        bus_y = {n: 2.0 + 0.5 * j for j, n in enumerate(FSCL_NETS)}
-        xmax = 2.0 * len(FSCL_DEVS)
+        bus_y = {n: 2.0 + 0.5 * j for j, n in enumerate(nets)}
+        xmax = 2.0 * len(devs)
         for n, y in bus_y.items():
             c.shapes(L(68, 20)).insert(_b(-0.2, y, xmax, y + 0.3))
-            if n != "T":
+            if n not in internal:
                 c.shapes(L(68, 5)).insert(db.Text(labels.get(n, n), db.Trans(db.Vector(0, int(round((y + 0.15) * DBU))))))
 
         def stub(x, y0, net):                       # li1 from y0 up to the net's bus, mcon at the bus
@@ -210,7 +216,7 @@ def fscl_inverter(swap=False):
             c.shapes(L(67, 20)).insert(_b(x - 0.125, y0, x + 0.125, yb + 0.3))
             c.shapes(L(67, 44)).insert(_b(x - 0.085, yb + 0.065, x + 0.085, yb + 0.235))
 
-        for i, (t, gnet, s, d) in enumerate(FSCL_DEVS):
+        for i, (t, gnet, s, d) in enumerate(devs):
             x0 = 2.0 * i
             c.shapes(L(65, 20)).insert(_b(x0, 0, x0 + 1.2, 0.6))
             c.shapes(L(93, 44) if t == "n" else L(94, 20)).insert(_b(x0 - 0.13, -0.13, x0 + 1.33, 0.73))
@@ -263,6 +269,82 @@ def test_fscl_tail_missing_neither_branch(tmp_path):
     (tmp_path / "fscl_inv.v").write_text(FSCL_V)
     rc, fs = run(tmp_path, "--checks", "function", "--verilog", str(tmp_path / "fscl_inv.v"))
     assert rc == 1 and any("neither branch conducts" in f["message"] for f in fs)
+
+
+# FSCL-to-CMOS restorer: NMOS pair on a VBN tail, PMOS current-mirror load (diode on D), the output
+# side O into a CMOS inverter. A = 1: O's branch conducts, O low, Y = 1.
+MIRROR_NETS = ["VGND", "VPWR", "VBN", "A", "A_N", "Y", "S", "D", "O", "G"]
+MIRROR_DEVS = [("n", "VBN", "VGND", "S"), ("n", "A", "S", "O"), ("n", "A_N", "S", "D"),
+               ("p", "D", "VPWR", "D"), ("p", "D", "VPWR", "O"),
+               ("n", "O", "VGND", "Y"), ("p", "O", "VPWR", "Y")]
+MIRROR_V = """module fscl_out (Y, A, A_N, VBN);
+  output Y;
+  input A, A_N, VBN;
+  assign Y = A & ~A_N;
+endmodule
+"""
+
+
+@pytest.mark.parametrize("damage", ["", "swap", "diode_cut", "model_inverted"])
+def test_mirror_loaded_comparator(tmp_path, damage):
+    devs = list(MIRROR_DEVS)
+    if damage == "diode_cut":       # the mirror gates (G) no longer tied to the diode side's drain D
+        devs[3:5] = [("p", "G", "VPWR", "D"), ("p", "G", "VPWR", "O")]
+    labels = {"A": "A_N", "A_N": "A"} if damage == "swap" else {}
+    pins = {"A": "INPUT", "A_N": "INPUT", "VBN": "INPUT", "Y": "OUTPUT"}
+    write_synth(tmp_path, {"fscl_out": (bus_cell(devs, MIRROR_NETS, labels, {"S", "D", "O", "G"}),
+                                        14.0, 7.0, pins)})
+    v = MIRROR_V.replace("A & ~A_N", "~A & A_N") if damage == "model_inverted" else MIRROR_V
+    (tmp_path / "fscl_out.v").write_text(v)
+    rc, fs = run(tmp_path, "--checks", "function", "--verilog", str(tmp_path / "fscl_out.v"))
+    hits = [f for f in fs if f["rule"] == "function.mismatch"]
+    if not damage:
+        assert rc == 0 and not fs, fs
+    elif damage == "diode_cut":     # the mirror is not recognised: O and Y stay unknown
+        assert rc == 1 and len(hits) == 1 and "layout gives X (static CMOS)" in hits[0]["message"]
+        assert "2 of 2" in hits[0]["message"]
+    else:                           # a true/complement swap or a wrong model: Y is the complement
+        assert rc == 1 and len(hits) == 1
+        got = 1 if damage == "swap" else 0
+        assert f"output Y at A=0: layout gives {got} (static CMOS)" in hits[0]["message"]
+        assert f"gives {1 - got};" in hits[0]["message"] and "2 of 2" in hits[0]["message"]
+
+
+def test_mirror_both_branches_conduct_stays_unknown():
+    # pair gates tied together (both on): the mirror output cannot be resolved and stays X
+    from ulna_gauge.checks.function import resolve_mirrors
+    nm = {n: i for i, n in enumerate(MIRROR_NETS)}
+    devs = [(t, nm[g], nm[s], nm[d], None) for t, g, s, d in MIRROR_DEVS]
+    fixed = {nm["VPWR"]: 1, nm["VGND"]: 0, nm["A"]: 1, nm["A_N"]: 1}
+    vals, notes = resolve_mirrors(devs, fixed, {nm["VPWR"]}, simulate(devs, fixed), {nm["VBN"]}, {nm["VGND"]})
+    assert vals[nm["O"]] == "X" and vals[nm["Y"]] == "X"
+    assert notes == {nm["O"]: "mirror-loaded pair: both branches conduct"}
+    fixed[nm["A_N"]] = 0
+    vals, notes = resolve_mirrors(devs, fixed, {nm["VPWR"]}, simulate(devs, fixed), {nm["VBN"]}, {nm["VGND"]})
+    assert vals[nm["O"]] == 0 and vals[nm["Y"]] == 1 and not notes
+
+
+def test_ug130_fscl_out_real_cell(tmp_path):
+    """the real restorer, generated from cells/layout, against its Verilog (and against a wrong one)"""
+    cell = "ug130_cml__fscl_out_1"
+    lst = subprocess.run([sys.executable, "-m", "ug130.build", "--list"], capture_output=True, text=True, check=True)
+    if cell not in lst.stdout.split():
+        pytest.skip(f"no layout generator for {cell}")
+    gds = tmp_path / f"{cell}.gds"
+    subprocess.run([sys.executable, "-m", "ug130.build", cell, str(gds)], check=True)
+    lef = tmp_path / "fo.lef"
+    subprocess.run([sys.executable, "-m", "ug130.lefgen", str(lef), str(gds)], check=True)
+    vsrc = ROOT / "cells/verilog" / f"{cell}.v"
+    js = tmp_path / "f.json"
+    args = ["check", "--gds", str(gds), "--lef", str(lef), "--checks", "function", "--json", str(js), "-j", "1"]
+    rc = main(args + ["--verilog", str(vsrc), "--out", str(tmp_path / "o")])
+    fs = json.loads(js.read_text())
+    assert rc == 0 and not fs, fs
+    bad = tmp_path / f"{cell}.v"
+    bad.write_text(vsrc.read_text().replace("assign Y = A & ~A_N;", "assign Y = ~A & A_N;"))
+    rc = main(args + ["--verilog", str(bad), "--out", str(tmp_path / "o2")])
+    fs = json.loads(js.read_text())
+    assert rc == 1 and [f["rule"] for f in fs] == ["function.mismatch"], fs
 
 
 def double_cuts(drop_mcon=False, drop_via=False):

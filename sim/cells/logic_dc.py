@@ -46,21 +46,12 @@ CELLS = {
 
 
 def render(cell):
-    """The cell's schematic rendered with tech/sizing.toml: cells/spice/<cell>.spice.in, or,
-    for a cell whose layout is not done yet (so it must not enter the library's cell list),
-    sim/cells/<cell>.spice.in with the same {section.key} fields."""
-    if (ROOT / "cells" / "spice" / f"{cell}.spice.in").exists():
-        return netlist.render(cell)
-    tpl = ROOT / "sim" / "cells" / f"{cell}.spice.in"
-    if not tpl.exists():
-        raise SystemExit(f"cells/spice/{cell}.spice.in: missing schematic (nor in sim/cells/)")
-
-    def sub(m):
-        try:
-            return f"{SZ[m.group(1)][m.group(2)]:g}"
-        except KeyError:
-            raise SystemExit(f"{tpl}: {{{m.group(1)}.{m.group(2)}}} is not in tech/sizing.toml")
-    return re.sub(r"\{(\w+)\.(\w+)\}", sub, tpl.read_text())
+    """The cell's schematic rendered with tech/sizing.toml (cells/spice/, or sim/cells/pending/
+    while its layout is not drawn)."""
+    try:
+        return netlist.render(cell, pending=True)
+    except (FileNotFoundError, KeyError) as e:
+        raise SystemExit(str(e))
 
 
 def bias_subckt():

@@ -10,11 +10,19 @@ import tomllib
 from .template import ROOT, TECH
 
 
-def render(cell):
+PENDING = ROOT / "sim" / "cells" / "pending"
+
+
+def render(cell, pending=False):
+    """The schematic of `cell` with sizes filled in.  With pending=True a cell whose layout is
+    not drawn yet may also come from sim/cells/pending/ (kept out of cells/spice/ so that it
+    does not enter the library's cell list); the DC checkers use that."""
     src = ROOT / "cells" / "spice" / f"{cell}.spice"
     if src.exists():
         return src.read_text()
     tpl = ROOT / "cells" / "spice" / f"{cell}.spice.in"
+    if not tpl.exists() and pending and (PENDING / f"{cell}.spice.in").exists():
+        tpl = PENDING / f"{cell}.spice.in"
     if not tpl.exists():
         raise FileNotFoundError(f"{tpl}: no schematic for {cell}")
     sz = tomllib.load(open(TECH / "sizing.toml", "rb"))

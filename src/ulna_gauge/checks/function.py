@@ -20,7 +20,17 @@ net, a rail, one of their own terminals (diode load) or an output (cross-coupled
 sources; the others steer. A tail is VGND or a net tied to VGND by a bias-gated nfet. The branch of an
 output conducts when a path of on steering devices runs from the output to a tail without crossing a
 rail or another output; that output is LOW and its partner HIGH (the sign of O - O_N). Neither or
-both branches conducting is a mismatch too."""
+both branches conducting is a mismatch too.
+
+Differential pair with a current-mirror load (single-ended output, e.g. the FSCL-to-CMOS restorer):
+recognised in the transistor graph as a diode-connected pfet (gate net D, terminals D and a power
+rail) whose gate net D also gates another pfet from a power rail to a node O (O not D, not a rail).
+Where static simulation leaves O at X, the branches of D and O are evaluated as above (a path of on
+steering devices to a tail; the mirror pfets, gated by D, are loads). Only D's branch conducting:
+the mirror copies the tail current into O's side, whose pair device is off, so O is HIGH. Only O's
+branch conducting: O is LOW (the diode side carries nothing). Neither or both: O stays X. O is
+then driven with that value and the static simulation continues downstream (the restoring
+inverter); whatever still comes out X is a mismatch."""
 from __future__ import annotations
 
 import itertools
@@ -237,6 +247,53 @@ def steer(devs, fixed, supply, values, outs, bias, ground):
     return res
 
 
+def mirrors(devs, supply):
+    """current-mirror loads: list of (diode net D, output net O) -- a pfet with gate D between D and a
+    supply net, and another pfet with gate D between a supply net and O (O not D, not a supply)"""
+    diode = set()
+    for t, gt, a, b, _bx in devs:
+        if t == "p" and gt in (a, b) and (b if gt == a else a) in supply:
+            diode.add(gt)
+    out = []
+    for d in sorted(diode):
+        for t, gt, a, b, _bx in devs:
+            if t != "p" or gt != d or d in (a, b):
+                continue
+            if len({a, b} & supply) == 1:
+                o = b if a in supply else a
+                if (d, o) not in out:
+                    out.append((d, o))
+    return out
+
+
+def resolve_mirrors(devs, fixed, supply, values, bias, ground):
+    """drive the output node of every mirror-loaded pair that static simulation leaves X by which pair
+    branch conducts, then re-simulate downstream. Returns (values, notes: output net -> reason)"""
+    notes = {}
+    mir = mirrors(devs, supply)
+    if not mir:
+        return values, notes
+    fixed = dict(fixed)
+    for _ in range(len(mir) + 1):
+        new = {}
+        for d, o in mir:
+            if o in fixed or values.get(o, "X") != "X":
+                continue
+            br = steer(devs, fixed, supply, values, {d, o}, bias, ground)
+            if br[d] != br[o]:
+                new[o] = 0 if br[o] else 1
+            else:
+                notes[o] = "mirror-loaded pair: " + ("both branches conduct" if br[d] else
+                                                     "neither branch conducts")
+        if not new:
+            break
+        for o in new:
+            notes.pop(o, None)
+        fixed.update(new)
+        values = simulate(devs, fixed)
+    return values, notes
+
+
 def _fmt(env, order):
     return " ".join(f"{k}={env[k]}" for k in order)
 
@@ -282,6 +339,7 @@ def run(ctx: Ctx):
                                  f"{p} is on the same net as a power rail"))
             fixed_rail[n] = 0
     gnd_nets = {n for n, v in fixed_rail.items() if v == 0}
+    supply_nets = {n for n, v in fixed_rail.items() if v == 1}
     bias = {n for p in bias_pins for n in pin_nets.get(p, ())}
     # complement pairs
     comp_in = {i: i[:-2] for i in ins if i.endswith("_N") and i[:-2] in ins}
@@ -316,6 +374,7 @@ def run(ctx: Ctx):
             for n in pin_nets.get(p, ()):
                 fixed.setdefault(n, v)
         values = simulate(devs, fixed)
+        values, mnotes = resolve_mirrors(devs, fixed, supply_nets, values, bias, gnd_nets)
         got = {}
         for o in outs:
             ns = pin_nets.get(o)
@@ -323,6 +382,8 @@ def run(ctx: Ctx):
                 continue
             vs = {values.get(n, "Z") for n in ns}
             got[o] = vs.pop() if len(vs) == 1 else "X"
+            if got[o] == "X" and mnotes:
+                got[o + "#note"] = "; ".join(sorted(set(mnotes.values())))
         for o, on in pairs.items():
             if o not in pin_nets or on not in pin_nets:
                 continue
@@ -347,13 +408,13 @@ def run(ctx: Ctx):
                 want = "Z"
             if o not in diff_outs and got[o] != want:
                 count[o] += 1
-                worst.setdefault(o, (env, got[o], want, text, "static"))
+                worst.setdefault(o, (env, got[o], want, text, "static", got.get(o + "#note", "")))
             elif o in diff_outs and got[o] != want:
                 count[o] += 1
-                worst.setdefault(o, (env, got[o], want, text, got.get(o + "#why", "")))
+                worst.setdefault(o, (env, got[o], want, text, got.get(o + "#why", ""), ""))
     order = free
-    for o, (env, g_, w, text, how) in worst.items():
-        mode = "static CMOS" if how == "static" else f"current steering: {how}"
+    for o, (env, g_, w, text, how, note) in worst.items():
+        mode = ("static CMOS" + (f"; {note}" if note else "")) if how == "static" else f"current steering: {how}"
         out.append(ctx.f(CHECK, "function.mismatch", "", pts.get(o), "hard",
                          f"output {o} at {_fmt(env, order)}: layout gives {g_} ({mode}), {sp.source} function "
                          f"'{text}' gives {w}; {count[o]} of {2 ** len(free)} vectors differ"))

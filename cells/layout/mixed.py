@@ -1,0 +1,301 @@
+"""Generator input for the mixed cells of ug130_cml: the FSCL bias-mirror cell, the CMOS-to-FSCL
+input converter, the FSCL-to-CMOS restorer, CVSL inv/xor2 and DSLL inv.
+
+Built with ug130.diff.Diff and the pieces of ug130.layout.  `Mixed` (below) subclasses Diff where
+these cells need more than Diff gives: several PMOS strips of their own width and nets (the bias
+cell's PMOS diode and replica source, cross-coupled PMOS whose gates are outputs), an x offset so
+a CMOS inverter stage can sit at the left end, and a few routing pieces (a met1 riser from an
+NMOS column to a met2 strap, a diode pad joined in li1, an li1 run over the PMOS row).
+Device sizes come from tech/sizing.toml (ug130.diff.SZ); nothing is retyped here.  Helper
+functions start with '_' so that ug130.build does not take them for cells."""
+import math
+
+from ug130.diff import (BAND, GAP, N_Y0, PG, ROW_HI, ROW_LO, SZ, Diff, F, grid_x, row_y, span)
+from ug130.layout import Cell, bias_strap, inverter_stage, mcon, strip, via
+from ug130.template import HEIGHT, SITE, T, snap
+
+B = T["bias"]
+INSET = T["cell"]["diff_rail_inset"]
+
+
+class Mixed(Diff):
+    """Diff with a list of PMOS strips [(seq, w)] placed left to right after the NMOS strips
+    (each top-aligned under VPWR), and an optional left margin for an inverter stage."""
+
+    def build(self, pstrips, x0=0.72, sites_min=0, pre=None):
+        """pre(cell): draws what sits left of x0 (an inverter stage) once the Cell exists."""
+        x = x0
+        xs = []
+        for kind, seq, w, y0, align in self.items:
+            if align is not None:
+                off, k = 0.0, None
+                for it in seq:
+                    if isinstance(it, tuple):
+                        off += it[1] + 0.33
+                    elif it == align:
+                        k = off
+                        break
+                xg = x + k
+                i = math.ceil((xg - PG["x_offset"]) / PG["x_pitch"] - 1e-9)
+                x = snap(x + grid_x(i) - xg)
+            xs.append(x)
+            x = snap(x + span(seq) + GAP)
+        xp = snap(x + 0.24)
+        pxs = []
+        for seq, w in pstrips:
+            pxs.append(xp)
+            xp = snap(xp + span(seq) + GAP)
+        width = xp - GAP + 0.085 + 0.06 + 0.155
+        c = self.c = Cell(self.name, max(sites_min, math.ceil(width / SITE - 1e-9)))
+        if pre is not None:
+            self.pre = pre(c)
+        for i, ((kind, seq, w, y0, _), xx) in enumerate(zip(self.items, xs)):
+            cl, gl = strip(c, xx, y0, w, seq)
+            self.cols += [(n, x_, b, i, "n") for n, x_, b in cl]
+            self.gates += [(n, x_, L, p, i, "n") for n, x_, L, p in gl]
+        for j, ((seq, w), xx) in enumerate(zip(pstrips, pxs)):
+            cl, gl = strip(c, xx, snap(HEIGHT - INSET - w), w, seq)
+            self.cols += [(n, x_, b, -1 - j, "p") for n, x_, b in cl]
+            self.gates += [(n, x_, L, p, -1 - j, "p") for n, x_, L, p in gl]
+        for n, x_, b, _, row in self.cols:
+            if n == "VGND":
+                c.rect("li1", b[0], 0, b[2], b[3])
+            elif n == "VPWR":
+                c.rect("li1", b[0], b[1], b[2], HEIGHT)
+        return c
+
+    # ---- routing pieces of the mixed cells --------------------------------------------
+    def gates_in(self, net, strip_i):
+        return [g for g in self.gates if g[0] == net and g[4] == strip_i]
+
+    def join_gates(self, gs):
+        """Poly of the gates gs taken into the band and joined there."""
+        ps = [g[3] for g in gs]
+        for p in ps:
+            self.c.rect("poly", p[0], min(p[1], BAND[0]), p[2], max(p[3], BAND[1]))
+        self.c.rect("poly", min(p[0] for p in ps), BAND[0], max(p[2] for p in ps), BAND[1])
+
+    def pad(self, x, n=1):
+        """Poly contact at (x, ROW_HI) on a joined band; returns its li rect."""
+        return self.c.polycon(x, ROW_HI, n=n)[1]
+
+    def to_strap(self, net, x, y_from):
+        """mcon at (x, y_from) (on li1 already there), met1 to the met2 strap of `net`, via."""
+        c = self.c
+        mcon(c, x, y_from)
+        yb = B[net.lower() + "_y"]
+        c.rect("met1", x - 0.07, min(yb, y_from), x + 0.07, max(yb, y_from))
+        via(c, x, yb)
+
+    def col_up(self, x, b, y):
+        """Extend a column's li1 bar up (or down, for a PMOS column) to cover y +- 0.085."""
+        return self.c.rect("li1", b[0], min(b[1], y - 0.085), b[2], max(b[3], y + 0.085))
+
+    def li_run(self, x0, x1, y):
+        return self.c.rect("li1", min(x0, x1) - 0.085, y - 0.085, max(x0, x1) + 0.085, y + 0.085)
+
+
+def _grid_in(lo, hi, avoid=(), clear=0.37):
+    """A pin-grid x in [lo, hi] at least `clear` from every x in avoid."""
+    i = math.ceil((lo - PG["x_offset"]) / PG["x_pitch"] - 1e-9)
+    while grid_x(i) <= hi + 1e-9:
+        if all(abs(grid_x(i) - a) >= clear - 1e-9 for a in avoid):
+            return grid_x(i)
+        i += 1
+    raise ValueError(f"no pin-grid x in [{lo}, {hi}] clear of {avoid}")
+
+
+# ---- 1. the bias-mirror cell -----------------------------------------------------------
+
+def fscl_bias_1(name):
+    """The `fscl_bias` circuit of the sizing (sim/sizing/fscl_tb.sp.in): reference diode XNR and
+    tail replica XNM (one strip, gates VBN), pair replica XNP, load replica XLH + start-up XSU
+    (one strip), PMOS source replica XPH and PMOS diode XPR at the right end.  VBN and VBP leave
+    on the met2 straps; the reference current enters on VBN (the diode's node)."""
+    b = SZ["bias"]
+    assert (b["nf_nref"], b["nf_nmir"], b["nf_npr"], b["nf_lr"], b["nf_su"], b["nf_pref"],
+            b["nf_psr"]) == (3, 3, 2, 1, 1, 1, 1), "fscl_bias_1 is drawn for the finger counts 3,3,2,1,1,1,1"
+    assert b["w_nref"] == b["w_nmir"] and b["l_nref"] == b["l_nmir"], "XNR and XNM share one strip"
+    assert b["w_lr"] == b["w_su"], "XLH and XSU share one strip"
+    d = Mixed(name)
+    ln = b["l_nref"]
+    # S0: XNR (3 fingers, drains VBN) then XNM (3 fingers, drains TR)
+    d.nstrip(["VBN", ("VBN", ln), "VGND", ("VBN", ln), "VBN", ("VBN", ln), "VGND",
+              ("VBN", ln), "TR", ("VBN", ln), "VGND", ("VBN", ln), "TR"], b["w_nref"])
+    # S1: XNP (2 fingers)
+    d.nstrip(["TR", ("VOHR", b["l_npr"]), "VBP", ("VOHR", b["l_npr"]), "TR"], b["w_npr"])
+    # S2: XLH (diode VOHR) and XSU (gate VBN, VOHR -> VBP)
+    d.nstrip(["VGND", ("VOHR", b["l_lr"]), "VOHR", ("VBN", b["l_su"]), "VBP"], b["w_lr"])
+    c = d.build([(["VOHR", ("VBP", b["l_psr"]), "VPWR"], b["w_psr"]),
+                 (["VPWR", ("VBP", b["l_pref"]), "VBP"], b["w_pref"])])
+    cols = lambda net, i: [(x, bb) for n, x, bb, s, _ in d.cols if n == net and s == i]
+    # VBN: S0's gates joined in the band; IREF pad on the pin grid, met1 down to the VBN strap
+    g0 = d.gates_in("VBN", 0)
+    d.join_gates(g0)
+    lo, hi = g0[0][3][0] + 0.135, g0[-1][3][2] - 0.135
+    xi = _grid_in(lo + 0.6, hi)
+    d.pad(xi)
+    # IREF: this pad (li1, on the pin grid) is the reference diode's node, i.e. the VBN net.  It is
+    # not labelled as a second port: Magic's `extresist` (the sign-off's R+C extraction) crashes
+    # (exit -11) on two port labels on one net (reports/cells_dc_mixed.md); the reference current
+    # enters on VBN (strap or this pad).
+    d.to_strap("VBN", xi, ROW_HI)
+    # the diode: VBN drain columns joined by met1 at row 1, then to the strap
+    vb = cols("VBN", 0)
+    d.track("VBN", row_y(1), vb)
+    c.rect("met1", vb[0][0] - 0.07, row_y(1), vb[0][0] + 0.07, B["vbn_y"])
+    via(c, vb[0][0], B["vbn_y"])
+    # TR: S0's TR columns and S1's source columns on met1 row 1
+    d.track("TR", row_y(1), cols("TR", 0) + cols("TR", 1))
+    # VOHR: S1's gates joined, pad; li1 up to row 5, run right to XPH's drain
+    g1 = d.gates_in("VOHR", 1)
+    d.join_gates(g1)
+    (xvbp1, bvbp1), = cols("VBP", 1)
+    xo = _grid_in(g1[0][3][0] + 0.135, g1[-1][3][2] - 0.135, avoid=[xvbp1], clear=0.4)
+    li = d.pad(xo)
+    y5 = row_y(6)
+    c.rect("li1", li[0], li[1], li[2], y5 + 0.085)
+    (xph, bph), = [(x, bb) for n, x, bb, s, r in d.cols if n == "VOHR" and r == "p"]
+    d.li_run(xo, xph, y5)
+    d.col_up(xph, bph, y5)
+    # S2: XLH diode (its gate pad joined in li1 to the VOHR column, which rises to the row-5 run)
+    (xv2, bv2), = cols("VOHR", 2)
+    glh, = d.gates_in("VOHR", 2)
+    c.rect("poly", glh[3][0], glh[3][1], glh[3][2], BAND[1])
+    li = d.pad(glh[1], n=2 if glh[2] >= 0.61 else 1)
+    c.rect("li1", li[0], li[1], xv2 + 0.085, li[3])
+    d.col_up(xv2, bv2, y5)
+    # XSU gate VBN: its own pad, met1 down to the VBN strap
+    gsu, = d.gates_in("VBN", 2)
+    c.rect("poly", gsu[3][0], gsu[3][1], gsu[3][2], BAND[1])
+    d.pad(gsu[1])
+    d.to_strap("VBN", gsu[1], ROW_HI)
+    # VBP from the NMOS side: S1's drain and XSU's drain rise in li1 to row 3, met1 to the strap
+    # (XSU's drain takes its mcon on row 1, clear of XSU's own via onto VBN)
+    for (x, bb), y in [(xb, ROW_LO) for xb in cols("VBP", 1)] + [(xb, row_y(1)) for xb in cols("VBP", 2)]:
+        d.col_up(x, bb, y)
+        d.to_strap("VBP", x, y)
+    # PMOS gates (XPH, XPR) joined in the band; the pad on XPR's gate, li1 to XPR's drain (diode),
+    # met1 up to the VBP strap
+    gp = d.gates_of("VBP", "p")
+    d.join_gates(gp)
+    gpr = gp[-1]
+    li = d.pad(gpr[1])
+    (xpr, bpr), = [(x, bb) for n, x, bb, s, r in d.cols if n == "VBP" and r == "p"]
+    c.rect("li1", li[0], li[1], xpr + 0.085, li[3])
+    c.rect("li1", bpr[0], li[1], bpr[2], bpr[3])
+    d.to_strap("VBP", gpr[1], ROW_HI)
+    bias_strap(c, "VBN", B["vbn_y"])
+    bias_strap(c, "VBP", B["vbp_y"])
+    return c
+
+
+# ---- 2. CMOS-to-FSCL input converter ------------------------------------------------------
+
+def fscl_in_1(name):
+    """CMOS-to-FSCL input converter: a CMOS inverter (A -> AB, rail to rail) at the left end; an
+    FSCL gate whose pair, one finger a side (it is driven rail to rail, so one finger steers all
+    of I1), is driven by AB and A: A = 1 pulls X_N down (X = 1).
+    Strips: inverter | pair X |AB| S |A| X_N | tail | loads | PMOS sources.
+    AB reaches its gate in poly along the band (a poly contact beside the inverter's drain);
+    A: the pin is a pad on the pair's A gate; a met1 route on row 6 takes A from a second pad on
+    that gate to the inverter's input pad."""
+    assert F["nf_load"] == 1 and F["nf_src"] == 1, "pieces written for one load / source finger"
+    from ug130.diff import tail_seq
+    d = Mixed(name)
+    xs = 0.72
+    xd = snap(xs + SITE)
+    d.nstrip(["X", ("AB", F["l_pair"]), "S", ("A", F["l_pair"]), "X_N"], F["w_pair"], align="X_N")
+    d.nstrip(tail_seq(F["nf_tail"], F["l_tail"]), F["w_tail"])
+    d.nstrip(["X_N", ("X_N", F["l_load"]), "VGND", ("X", F["l_load"]), "X"], F["w_load"])
+    c = d.build([(["X", ("VBP", F["l_src"]), "VPWR", ("VBP", F["l_src"]), "X_N"], F["w_src"])],
+                x0=snap(xd + 0.72),
+                pre=lambda c: inverter_stage(c, xs, 1, 0.74, 1.0, ROW_HI))
+    li_a, xd2, _, _ = d.pre
+    assert abs(xd2 - xd) < 1e-6
+    d.track("S", row_y(1), d.ncols("S"))
+    d.diode("X")
+    d.diode("X_N")
+    d.output_li("X", row_y(6))
+    d.output_met1("X_N", row_y(7))
+    # AB: poly contact 0.28 right of the inverter's drain column (li1 bridge), poly along the band
+    # to the AB gate
+    gab, = d.gates_of("AB")
+    xp = snap(xd + 0.28)
+    pad = c.polycon(xp, ROW_HI)[1]
+    c.rect("li1", xd - 0.085, pad[1], pad[2], pad[3])
+    p = gab[3]
+    c.rect("poly", p[0], min(p[1], BAND[0]), p[2], max(p[3], BAND[1]))
+    c.rect("poly", xp - 0.135, BAND[0], p[2], BAND[1])
+    # A: the pin is a pad on the A gate on the pin grid, 0.48 left of the (grid-aligned) X_N riser,
+    # with nothing above it; a second pad on the same gate takes the met1 route on row 6 to the
+    # inverter's input pad
+    ga = d.join("A")
+    (xn, _), = [(x, b) for n, x, b, s, r in d.cols if n == "X_N" and s == 0]
+    lo, hi = ga[0][3][0] + 0.135, ga[0][3][2] - 0.135
+    xpin = snap(xn - SITE)
+    assert lo - 1e-9 <= xpin <= hi + 1e-9, "A pin pad off the A gate"
+    c.pin("A", "li1", d.pad(xpin))
+    xa = snap(lo)
+    assert xpin - xa >= 0.55 - 1e-9, "A route pad too near the A pin pad"
+    d.pad(xa)
+    y6 = row_y(6)
+    for x in (xa, xs):
+        mcon(c, x, ROW_HI)
+        c.rect("met1", x - 0.07, ROW_HI, x + 0.07, y6)
+    c.rect("met1", xs - 0.145, y6 - 0.115, xa + 0.145, y6 + 0.115)
+    d.bias("VBN", "n")
+    d.bias("VBP", "p")
+    return c
+
+
+# ---- 3. FSCL-to-CMOS restorer ------------------------------------------------------------
+
+def fscl_out_1(name):
+    """FSCL-to-CMOS restorer: differential amplifier (pair O |A| S |A_N| D on the FSCL tail at
+    VBN, PMOS current mirror D |D| VPWR |D| O at the right end) and a CMOS inverter O -> Y at the
+    left end.  O runs in met1 on row 7 (inverter input pad, pair column, mirror column); D in li1
+    on row 6 (pair column to the mirror's diode column).  VBP passes through on its strap."""
+    from ug130.diff import tail_seq
+    d = Mixed(name)
+    xs = 0.72
+    xd = snap(xs + SITE)
+    d.nstrip(["O", ("A", F["l_pair"]), "S", ("A_N", F["l_pair"]), "D"], F["w_pair"])
+    d.nstrip(tail_seq(F["nf_tail"], F["l_tail"]), F["w_tail"])
+    c = d.build([(["D", ("D", F["l_src"]), "VPWR", ("D", F["l_src"]), "O"], F["w_src"])],
+                x0=snap(xd + 0.6),
+                pre=lambda c: inverter_stage(c, xs, 1, 0.74, 1.0, ROW_HI))
+    li_o, xd2, _, _ = d.pre
+    assert abs(xd2 - xd) < 1e-6
+    c.pin("Y", "li1", (xd - 0.085, row_y(1) - 0.085, xd + 0.085, row_y(7) + 0.085), ly=ROW_LO)
+    d.track("S", row_y(1), d.ncols("S"))
+    risers = [x for n, x, b, s, r in d.cols if n in ("O", "D") and s == 0]
+    for net in ("A", "A_N"):
+        g = d.join(net)
+        xp = _grid_in(g[0][3][0] + 0.135, g[-1][3][2] - 0.135, avoid=risers)
+        c.pin(net, "li1", d.pad(xp))
+    y6, y7 = row_y(6), row_y(7)
+    # O: met1 on row 7 from the inverter's input pad over the pair's O column to the mirror's O
+    (xo, bo), = [(x, b) for n, x, b, s, r in d.cols if n == "O" and r == "n"]
+    (xpo, bpo), = [(x, b) for n, x, b, s, r in d.cols if n == "O" and r == "p"]
+    d.col_up(xo, bo, ROW_HI)
+    for x in (xs, xo):
+        mcon(c, x, ROW_HI)
+        c.rect("met1", x - 0.07, ROW_HI, x + 0.07, y7)
+    d.col_up(xpo, bpo, y7)
+    mcon(c, xpo, y7)
+    c.rect("met1", xs - 0.145, y7 - 0.115, xpo + 0.145, y7 + 0.115)
+    # D: pair column up to row 6, li1 run to the mirror's diode column; mirror gates joined, pad
+    # on the first gate, li1 to the diode column
+    (xdn, bdn), = [(x, b) for n, x, b, s, r in d.cols if n == "D" and r == "n"]
+    (xdp, bdp), = [(x, b) for n, x, b, s, r in d.cols if n == "D" and r == "p"]
+    d.col_up(xdn, bdn, y6)
+    d.li_run(xdn, xdp, y6)
+    gp = d.gates_of("D", "p")
+    d.join_gates(gp)
+    li = d.pad(gp[0][1])
+    c.rect("li1", xdp - 0.085, li[1], li[2], li[3])
+    c.rect("li1", bdp[0], li[1], bdp[2], bdp[3])
+    d.bias("VBN", "n")
+    bias_strap(c, "VBP", B["vbp_y"])
+    return c
