@@ -21,6 +21,23 @@ sign-off uses the tools already on the machine: `magic`, `netgen`, `klayout`, `n
 kit at `$PDK_ROOT` (`sky130A`) and OpenROAD-flow-scripts at `$FLOW_HOME` (read in place, never
 copied into the repo).
 
+## The QA kit
+
+```sh
+build/venv/bin/ulna-gauge check --gds LIB.gds --lef LIB.lef [--lib LIB.lib] [--verilog DIR] \
+    [--tech tech/template.toml | TECH.lef] --out DIR [--json FILE]
+```
+
+Checks, one module each in `src/ulna_gauge/checks/`: `grid` (5 nm vertices, site grid, pins on
+the pin grid, bias straps on their rows), `lef_vs_layout`, `contacts` (a single cut where a second
+fits), `pin_access`, `abutment` (left, right, mirrored, flipped rows), `wells` (well/implant
+continuity, tap reach), `relaxed`, `function` (switch-level evaluation of the layout's transistor
+graph against the Liberty or Verilog function; static CMOS, current steering, mirror-loaded
+pairs). Findings are records (cell, check, rule, layer, location, severity, message); the report
+gives a per-cell yield with its model stated. Exit 0: no hard finding; 1: hard findings; 2: bad
+input or tool failure (one line naming the file). Reports on our library and on the kit's hd and
+hs libraries are in `reports/qa/`; `make qa-bench` times it against Magic.
+
 ## Where things are
 
 | path | what |
@@ -43,6 +60,11 @@ copied into the repo).
 | `make cells` | `build/gds/<cell>.gds` for every cell (`python -m ug130.build CELL OUT`) |
 | `make signoff` | per cell (file target `build/signoff/<cell>.csv`): Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid on) between two tap cells; both again on an abutment array (cell, cell, mirrored cell between taps, and a second row flipped about the shared VPWR rail); our relaxed deck on the array; Magic extraction + netgen LVS against `cells/spice/` (fails on "do not match" and on property errors); Magic R+C extraction; KLayout XOR of diff/poly/li1/met1 against every same-size cell of `sky130_fd_sc_hd` and `sky130_fd_sc_hs` in four orientations. Then `reports/signoff.{md,csv}`. |
 | `make lib` | LEF from the layout into `lib/` |
+| `make area` | `reports/area.md`: area and device count beside the kit's hd/hs cells and the thesis's Table 2.1 |
+| `make sizing` | FSCL/CVSL/DSLL sizing by the thesis's method in ngspice: `tech/sizing.toml`, `reports/sizing.md` |
+| `make cells-dc-logic`, `cells-dc-arith`, `cells-dc-mixed` | schematic-level DC check of every input vector of each differential cell (driven and loaded by real cells, biased by the bias cell): `reports/cells_dc_*.md` |
+| `make qa` | the QA kit on our library (`reports/qa/ug130_cml.md`, must have no hard finding), on sky130_fd_sc_hd and on sky130_fd_sc_hs (`reports/qa/`) |
+| `make lclayout` | the two lclayout proof cells under `build/lclayout/` |
 | `make test` | sign-off of every cell, then pytest |
 
 One cell alone: `make build/signoff/ug130_cml__cmos_inv_1.csv`.
@@ -52,7 +74,14 @@ One cell alone: `make build/signoff/ug130_cml__cmos_inv_1.csv`.
 | cells | layout from |
 |---|---|
 | `cmos_inv_1/2`, `cmos_buf_1/2`, `cmos_tiehi_1`, `cmos_tielo_1`, `decap_6/12`, `fill_1/2/4/8`, `tap_1` | our gdstk generator: pieces in `src/ug130/layout.py`, inputs in `cells/layout/support.py` |
-| `fscl_buf_1` | the same gdstk pieces (`strip`, `polycon`, `mcon`, `via`, `bias_strap`), inputs in `cells/layout/fscl.py`, sizes read from `tech/sizing.toml` |
+| `fscl_buf_1` | the `Diff` builder (`src/ug130/diff.py`) on the same pieces (`strip`, `polycon`, `mcon`, `via`, `bias_strap`), inputs in `cells/layout/fscl.py` |
+| `fscl_and2_1`, `fscl_or2_1` | `Diff` subclass in `cells/layout/fscl_logic.py` |
+| `fscl_xor2_1` | `Diff` subclass in `cells/layout/fscl_arith.py` |
+| `fscl_bias_1`, `fscl_in_1`, `fscl_out_1` | `Diff` subclass in `cells/layout/mixed.py` |
+
+Sizes always come from `tech/sizing.toml`. Cells whose schematic is written and DC-checked but
+whose layout is not drawn yet keep the schematic in `sim/cells/pending/` (out of the library's
+cell list): `fscl_mux2_1`, `fscl_latch_1`, `fscl_fasum_1`, `fscl_facarry_1`.
 
 lclayout (PyPI 0.0.18) runs with our technology file `tech/lclayout_tech.py` (every number read
 from `tech/template.toml`, relaxed spacings beside the kit rules, `multi_via = 2` asked for) through
