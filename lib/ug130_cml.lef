@@ -1206,6 +1206,360 @@ MACRO ug130_cml__fscl_in_1
   END
 END ug130_cml__fscl_in_1
 
+MACRO ug130_cml__fscl_latch_1
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN ug130_cml__fscl_latch_1 ;
+  SIZE 14.880 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE ug130_cml_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.515 1.490 3.685 1.840 ;
+    END
+  END CLK
+  PIN CLK_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.475 1.490 4.645 1.840 ;
+    END
+  END CLK_N
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 6.395 1.490 6.565 1.840 ;
+    END
+  END D
+  PIN D_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 8.315 1.490 8.485 1.840 ;
+    END
+  END D_N
+  PIN Q
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 11.575 0.325 11.745 1.490 ;
+        RECT 10.740 1.490 11.745 1.840 ;
+        RECT 5.435 1.490 5.605 2.320 ;
+        RECT 7.835 0.340 8.005 2.320 ;
+        RECT 11.575 1.840 11.745 2.320 ;
+        RECT 12.415 2.215 12.585 2.320 ;
+        RECT 5.435 2.320 12.585 2.490 ;
+        RECT 12.415 2.490 12.585 2.885 ;
+    END
+  END Q
+  PIN Q_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 5.915 0.340 6.085 1.750 ;
+    END
+  END Q_N
+  PIN VBN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 1.060 14.880 1.340 ;
+    END
+  END VBN
+  PIN VBP
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 2.020 14.880 2.300 ;
+    END
+  END VBP
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 14.880 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.090 14.880 3.570 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.850 14.880 3.330 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+          RECT 1.265 0.340 1.435 1.010 ;
+          RECT 0.000 -0.085 14.880 0.085 ;
+          RECT 10.245 0.085 10.415 0.655 ;
+          RECT 0.635 0.085 0.805 1.010 ;
+          RECT 1.895 0.085 2.065 1.010 ;
+          RECT 2.525 0.340 2.695 1.010 ;
+          RECT 3.515 0.340 3.685 1.010 ;
+          RECT 3.995 0.340 4.165 1.010 ;
+          RECT 4.475 0.340 4.645 1.010 ;
+          RECT 5.435 0.340 5.605 1.010 ;
+          RECT 6.395 0.340 6.565 1.010 ;
+          RECT 7.355 0.340 7.525 1.010 ;
+          RECT 8.315 0.340 8.485 1.010 ;
+          RECT 1.580 1.490 1.750 1.840 ;
+          RECT 7.355 1.490 7.525 1.840 ;
+          RECT 8.915 0.325 9.085 1.490 ;
+          RECT 8.915 1.490 9.920 1.840 ;
+          RECT 13.245 1.490 13.415 1.840 ;
+          RECT 14.075 2.215 14.245 2.885 ;
+          RECT 13.245 2.215 13.415 3.245 ;
+          RECT 0.000 3.245 14.880 3.415 ;
+      LAYER met1 ;
+          RECT 1.205 0.440 1.495 0.485 ;
+          RECT 2.465 0.440 2.755 0.485 ;
+          RECT 3.935 0.440 4.225 0.485 ;
+          RECT 1.205 0.485 4.225 0.625 ;
+          RECT 1.205 0.625 1.495 0.670 ;
+          RECT 2.465 0.625 2.755 0.670 ;
+          RECT 3.935 0.625 4.225 0.670 ;
+          RECT 4.415 0.440 4.705 0.485 ;
+          RECT 5.375 0.440 5.665 0.485 ;
+          RECT 7.295 0.440 7.585 0.485 ;
+          RECT 4.415 0.485 7.585 0.625 ;
+          RECT 4.415 0.625 4.705 0.670 ;
+          RECT 5.375 0.625 5.665 0.670 ;
+          RECT 7.295 0.625 7.585 0.670 ;
+          RECT 3.455 0.810 3.745 0.855 ;
+          RECT 6.335 0.810 6.625 0.855 ;
+          RECT 8.255 0.810 8.545 0.855 ;
+          RECT 3.455 0.855 8.545 0.995 ;
+          RECT 3.455 0.995 3.745 1.040 ;
+          RECT 6.335 0.995 6.625 1.040 ;
+          RECT 8.255 0.995 8.545 1.040 ;
+          RECT 1.535 1.040 1.795 1.360 ;
+          RECT 1.595 1.360 1.735 1.550 ;
+          RECT 1.520 1.550 1.810 1.780 ;
+          RECT 13.185 1.550 13.475 1.780 ;
+          RECT 13.260 1.780 13.400 2.000 ;
+          RECT 13.200 2.000 13.460 2.320 ;
+          RECT 5.855 1.550 6.145 1.780 ;
+          RECT 7.295 1.550 7.585 1.780 ;
+          RECT 8.855 1.550 9.145 1.780 ;
+          RECT 5.930 1.780 6.070 2.660 ;
+          RECT 7.370 1.780 7.510 2.660 ;
+          RECT 8.930 1.780 9.070 2.660 ;
+          RECT 5.855 2.660 14.305 2.890 ;
+  END
+END ug130_cml__fscl_latch_1
+
+MACRO ug130_cml__fscl_mux2_1
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  FOREIGN ug130_cml__fscl_mux2_1 ;
+  SIZE 14.880 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE ug130_cml_site ;
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 5.435 1.490 5.605 1.840 ;
+    END
+  END A0
+  PIN A0_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 7.355 1.490 7.525 1.840 ;
+    END
+  END A0_N
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 6.395 1.490 6.565 1.840 ;
+    END
+  END A1
+  PIN A1_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 8.315 1.490 8.485 1.840 ;
+    END
+  END A1_N
+  PIN S
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.515 1.490 3.685 1.840 ;
+    END
+  END S
+  PIN S_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.475 1.490 4.645 1.840 ;
+    END
+  END S_N
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 11.575 0.325 11.745 1.490 ;
+        RECT 10.740 1.490 11.745 1.840 ;
+        RECT 7.835 0.340 8.005 2.320 ;
+        RECT 11.575 1.840 11.745 2.320 ;
+        RECT 12.415 2.215 12.585 2.320 ;
+        RECT 7.835 2.320 12.585 2.490 ;
+        RECT 12.415 2.490 12.585 2.885 ;
+    END
+  END X
+  PIN X_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 5.915 0.340 6.085 1.750 ;
+    END
+  END X_N
+  PIN VBN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 1.060 14.880 1.340 ;
+    END
+  END VBN
+  PIN VBP
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 2.020 14.880 2.300 ;
+    END
+  END VBP
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 14.880 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.090 14.880 3.570 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.850 14.880 3.330 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+          RECT 1.265 0.340 1.435 1.010 ;
+          RECT 0.000 -0.085 14.880 0.085 ;
+          RECT 10.245 0.085 10.415 0.655 ;
+          RECT 0.635 0.085 0.805 1.010 ;
+          RECT 1.895 0.085 2.065 1.010 ;
+          RECT 2.525 0.340 2.695 1.010 ;
+          RECT 3.515 0.340 3.685 1.010 ;
+          RECT 3.995 0.340 4.165 1.010 ;
+          RECT 4.475 0.340 4.645 1.010 ;
+          RECT 5.435 0.340 5.605 1.010 ;
+          RECT 6.395 0.340 6.565 1.010 ;
+          RECT 7.355 0.340 7.525 1.010 ;
+          RECT 8.315 0.340 8.485 1.010 ;
+          RECT 1.580 1.490 1.750 1.840 ;
+          RECT 8.915 0.325 9.085 1.490 ;
+          RECT 8.915 1.490 9.920 1.840 ;
+          RECT 13.245 1.490 13.415 1.840 ;
+          RECT 14.075 2.215 14.245 2.885 ;
+          RECT 13.245 2.215 13.415 3.245 ;
+          RECT 0.000 3.245 14.880 3.415 ;
+      LAYER met1 ;
+          RECT 1.205 0.440 1.495 0.485 ;
+          RECT 2.465 0.440 2.755 0.485 ;
+          RECT 3.935 0.440 4.225 0.485 ;
+          RECT 1.205 0.485 4.225 0.625 ;
+          RECT 1.205 0.625 1.495 0.670 ;
+          RECT 2.465 0.625 2.755 0.670 ;
+          RECT 3.935 0.625 4.225 0.670 ;
+          RECT 4.415 0.440 4.705 0.485 ;
+          RECT 5.375 0.440 5.665 0.485 ;
+          RECT 7.295 0.440 7.585 0.485 ;
+          RECT 4.415 0.485 7.585 0.625 ;
+          RECT 4.415 0.625 4.705 0.670 ;
+          RECT 5.375 0.625 5.665 0.670 ;
+          RECT 7.295 0.625 7.585 0.670 ;
+          RECT 3.455 0.810 3.745 0.855 ;
+          RECT 6.335 0.810 6.625 0.855 ;
+          RECT 8.255 0.810 8.545 0.855 ;
+          RECT 3.455 0.855 8.545 0.995 ;
+          RECT 3.455 0.995 3.745 1.040 ;
+          RECT 6.335 0.995 6.625 1.040 ;
+          RECT 8.255 0.995 8.545 1.040 ;
+          RECT 1.535 1.040 1.795 1.360 ;
+          RECT 1.595 1.360 1.735 1.550 ;
+          RECT 1.520 1.550 1.810 1.780 ;
+          RECT 13.185 1.550 13.475 1.780 ;
+          RECT 13.260 1.780 13.400 2.000 ;
+          RECT 13.200 2.000 13.460 2.320 ;
+          RECT 5.855 1.550 6.145 1.780 ;
+          RECT 8.855 1.550 9.145 1.780 ;
+          RECT 5.930 1.780 6.070 2.660 ;
+          RECT 8.930 1.780 9.070 2.660 ;
+          RECT 5.855 2.660 14.305 2.890 ;
+  END
+END ug130_cml__fscl_mux2_1
+
 MACRO ug130_cml__fscl_or2_1
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;

@@ -208,8 +208,11 @@ def main():
            "Pair sizing (tech/sizing.toml [fscl_logic]): with the inverter's pair (0.63 x 2 / 1.0) "
            "on both levels the stacked path measured, at tt, A=B=1: X - X_N = +0.278 V (< 0.280) and "
            "tail VDS - VDSAT = 1 mV (triode); both levels therefore use 2 x 0.74 / 0.15 a side "
-           "(W/L 9.9), which lowers the VGS of the two stacked devices so the tail stays saturated. "
-           "mux2 and latch: schematic checked here (sim/cells/<cell>.spice.in); layout not done yet.", ""]
+           "(W/L 9.9), which lowers the VGS of the two stacked devices so the tail stays saturated "
+           "(and2, or2). mux2 and latch have three pair strips: with two fingers a side they are wider "
+           "than the template's 31 sites, so their pairs use one finger a side of 0.74 / 0.15 "
+           "(W/L 4.9; tech/sizing.toml [fscl_mux2], [fscl_latch]), checked below: the swing stays at "
+           "target and the tail in saturation at tt and ss.", ""]
     bad = 0
     for c, corner in itertools.product(cells, corners):
         rows = latch_vectors(c, corner, bdir) if CELLS[c][0] == ["D", "CLK"] else \

@@ -161,13 +161,136 @@ def check_out(corner):
     return rows, fails
 
 
-CHECKS = {"fscl_bias_1": check_bias, "fscl_in_1": check_in, "fscl_out_1": check_out}
+# ---- CVSL and DSLL -------------------------------------------------------------------------
+
+def cvsl(inst, a, an, x, xn):
+    return f"{inst} {a} {an} {x} {xn} 0 0 vdd vdd {P}cvsl_inv_1\n"
+
+
+def lvl(b):
+    return ("hi", "lo") if b else ("lo", "hi")
+
+
+def check_cvsl_inv(corner):
+    """CVSL inverter: A / A_N driven from the rails (CMOS levels, the family is rail to rail),
+    X / X_N loaded by a cvsl_inv_1 (L1) whose own outputs are loaded by another (L2)."""
+    rows, fails = [], []
+    for a in (0, 1):
+        body = cvsl("XD", *lvl(a), "x", "xn") + cvsl("XL1", "x", "xn", "l1", "lb1") + \
+            cvsl("XL2", "l1", "lb1", "l2", "lb2")
+        pr = ["v(x)", "v(xn)", "v(l1)", "v(lb1)", "i(vdd)"]
+        v = run(f"cvsl_inv_{a}", corner, ["cvsl_inv_1"], body, pr)
+        want = 1 - a
+        ok = _full_rail(v["v(x)"], want) and _full_rail(v["v(xn)"], 1 - want) and \
+            _full_rail(v["v(l1)"], 1 - want) and _full_rail(v["v(lb1)"], want)
+        rows.append(("cvsl_inv_1", f"A = {a}", f"X/X_N {v['v(x)']:.3f} / {v['v(xn)']:.3f} V (want X = {want})",
+                     f"load X/X_N {v['v(l1)']:.3f} / {v['v(lb1)']:.3f} V",
+                     f"{abs(v['i(vdd)']) * 1e9:.3f} nA (3 gates)", "OK" if ok else "FAIL"))
+        if not ok:
+            fails.append(f"cvsl_inv_1 {corner} A={a}: X/X_N {v['v(x)']:.3f} / {v['v(xn)']:.3f} V")
+    return rows, fails
+
+
+def _full_rail(v, bit):
+    return v >= 0.9 * VDD if bit else v <= 0.1 * VDD
+
+
+def check_cvsl_xor2(corner):
+    """CVSL xor2: the four input pairs from the rails; X / X_N loaded by a cvsl_inv_1."""
+    rows, fails = [], []
+    for a in (0, 1):
+        for b in (0, 1):
+            body = f"XD {' '.join(lvl(a))} {' '.join(lvl(b))} x xn 0 0 vdd vdd {P}cvsl_xor2_1\n" + \
+                cvsl("XL1", "x", "xn", "l1", "lb1")
+            pr = ["v(x)", "v(xn)", "v(l1)", "v(lb1)", "v(xd.p)", "v(xd.q)", "i(vdd)"]
+            v = run(f"cvsl_xor2_{a}{b}", corner, ["cvsl_inv_1", "cvsl_xor2_1"], body, pr)
+            want = a ^ b
+            ok = _full_rail(v["v(x)"], want) and _full_rail(v["v(xn)"], 1 - want) and \
+                _full_rail(v["v(l1)"], 1 - want) and _full_rail(v["v(lb1)"], want)
+            rows.append(("cvsl_xor2_1", f"A = {a}, B = {b}",
+                         f"X/X_N {v['v(x)']:.3f} / {v['v(xn)']:.3f} V (want X = {want})",
+                         f"P/Q {v['v(xd.p)']:.3f} / {v['v(xd.q)']:.3f} V",
+                         f"load X/X_N {v['v(l1)']:.3f} / {v['v(lb1)']:.3f} V",
+                         f"{abs(v['i(vdd)']) * 1e9:.3f} nA", "OK" if ok else "FAIL"))
+            if not ok:
+                fails.append(f"cvsl_xor2_1 {corner} A={a} B={b}: X/X_N {v['v(x)']:.3f} / {v['v(xn)']:.3f} V")
+    return rows, fails
+
+
+VREF_GEN = """* VREF generator of tech/sizing.toml [vref] (bench circuit: the same as vref_gen in
+* sim/sizing/diff_tb.sp.in; not a library cell): VM = VDD/2 from two diode PMOS (body to
+* source), a diode-connected replica of the DSLL clamp from VREF to VM fed by a PMOS at VBP.
+.subckt vref_gen vref vbp vdd vss
+XDU vm vm vdd vdd sky130_fd_pr__pfet_01v8 w={w_div} l={l_div} m={nf_div}
+XDL vss vss vm vm sky130_fd_pr__pfet_01v8 w={w_div} l={l_div} m={nf_div}
+XS vref vbp vdd vdd sky130_fd_pr__pfet_01v8 w={w_src} l={l_src} m={nf_src}
+XR vref vref vm vss sky130_fd_pr__nfet_01v8 w={w_cl} l={l_cl} m={nf_cl}
+.ends
+"""
+
+
+def dsll(inst, a, an, x, xn):
+    return f"{inst} {a} {an} vref {x} {xn} 0 0 vdd vdd {P}dsll_inv_1\n"
+
+
+def check_dsll_inv(corner):
+    """DSLL inverter, per the thesis: driven at DSLL levels by a DSLL gate (XA, itself driven
+    from the rails), loaded by a DSLL gate (XL); VREF from the [vref] generator at VBP of the
+    bias cell (Iref into VBN)."""
+    rows, fails = [], []
+    gen = VREF_GEN.format(**SZ["vref"], w_cl=SZ["dsll"]["w_cl"], l_cl=SZ["dsll"]["l_cl"],
+                          nf_cl=SZ["dsll"]["nf_cl"])
+    for a in (0, 1):
+        # XA: in = not a, so its X (= not in) = a drives the DUT's A
+        body = gen + bias_block() + "XVR vref vbp vdd 0 vref_gen\n" + \
+            dsll("XA", *lvl(1 - a), "a", "an") + dsll("XD", "a", "an", "x", "xn") + \
+            dsll("XL", "x", "xn", "l", "lb")
+        pr = ["v(vref)", "v(xvr.vm)", "v(a)", "v(an)", "v(x)", "v(xn)", "v(l)", "v(lb)"]
+        v = run(f"dsll_inv_{a}", corner, ["fscl_bias_1", "dsll_inv_1"], body, pr)
+        want = 1 - a
+        hi, lo = (v["v(x)"], v["v(xn)"]) if want else (v["v(xn)"], v["v(x)"])
+        lhi, llo = (v["v(lb)"], v["v(l)"]) if want else (v["v(l)"], v["v(lb)"])
+        ok = lo <= 0.1 * VDD and hi >= 0.5 * VDD and llo <= 0.1 * VDD and lhi >= 0.5 * VDD
+        half = abs(hi - VDD / 2) <= 0.1 * VDD / 2
+        rows.append(("dsll_inv_1", f"A = {a}", f"VREF {v['v(vref)']:.3f} V (VM {v['v(xvr.vm)']:.3f} V)",
+                     f"A/A_N {v['v(a)']:.3f} / {v['v(an)']:.3f} V",
+                     f"X/X_N {v['v(x)']:.3f} / {v['v(xn)']:.3f} V (want X = {want})",
+                     f"load X/X_N {v['v(l)']:.3f} / {v['v(lb)']:.3f} V",
+                     f"{hi:.3f} V: {'yes' if half else 'NO'}", "OK" if ok else "FAIL"))
+        if not ok:
+            fails.append(f"dsll_inv_1 {corner} A={a}: X/X_N {v['v(x)']:.3f} / {v['v(xn)']:.3f} V, "
+                         f"load {v['v(l)']:.3f} / {v['v(lb)']:.3f} V")
+        if not half:
+            DEVIATIONS.append(f"dsll_inv_1 {corner} A={a}: high level {hi:.3f} V, not VDD/2 = "
+                              f"{VDD / 2:.2f} V +- 10 % (VREF {v['v(vref)']:.3f} V)")
+    return rows, fails
+
+
+DEVIATIONS = []
+
+
+CHECKS = {"fscl_bias_1": check_bias, "fscl_in_1": check_in, "fscl_out_1": check_out,
+          "cvsl_inv_1": check_cvsl_inv, "cvsl_xor2_1": check_cvsl_xor2, "dsll_inv_1": check_dsll_inv}
 HEAD = {"fscl_bias_1": ("cell", "vector", "bias out", "in a loaded fscl_buf_1 (X1)", "levels", "verdict")}
 HEAD["fscl_in_1"] = ("cell", "vector", "DUT output (loaded by fscl_buf_1)", "reference levels",
                      "load gate", "verdict")
 HEAD["fscl_out_1"] = ("cell", "vector", "driven by a hard-driven fscl_buf_1", "driven by a gate-driven fscl_buf_1",
                       "verdict")
-CRIT = {"fscl_out_1": f"Y = A with VOH >= 0.9 VDD ({0.9 * VDD:.2f} V) and VOL <= 0.1 VDD ({0.1 * VDD:.2f} V), "
+HEAD["cvsl_inv_1"] = ("cell", "vector", "DUT output (driven from the rails)", "load cvsl_inv_1",
+                      "VDD current", "verdict")
+HEAD["cvsl_xor2_1"] = ("cell", "vector", "DUT output (driven from the rails)", "internal nodes",
+                       "load cvsl_inv_1", "VDD current", "verdict")
+HEAD["dsll_inv_1"] = ("cell", "vector", "reference", "DUT input (from a DSLL gate)", "DUT output",
+                      "load dsll_inv_1", "high level = VDD/2 +- 10 % (thesis)", "verdict")
+CRIT = {"cvsl_inv_1": f"X = not A, X_N = A at full rail: high >= 0.9 VDD ({0.9 * VDD:.2f} V), low <= "
+                      f"0.1 VDD ({0.1 * VDD:.2f} V), on the DUT and on the loading cvsl_inv_1",
+        "cvsl_xor2_1": f"X = A xor B, X_N = not X at full rail (>= {0.9 * VDD:.2f} V / <= {0.1 * VDD:.2f} V) "
+                       "on the DUT and on the loading cvsl_inv_1, all four input vectors",
+        "dsll_inv_1": f"X = not A, X_N = A: low <= 0.1 VDD ({0.1 * VDD:.2f} V), high >= VDD/2 "
+                      f"({VDD / 2:.2f} V), on the DUT and on the loading dsll_inv_1 (function). "
+                      "Reported beside it, not a pass criterion: the thesis's half swing (high level "
+                      "VDD/2 +- 10 %)",
+"fscl_out_1": f"Y = A with VOH >= 0.9 VDD ({0.9 * VDD:.2f} V) and VOL <= 0.1 VDD ({0.1 * VDD:.2f} V), "
                       "Y loaded by cmos_inv_1",
         "fscl_in_1": "sign of X-X_N = A, |X-X_N| >= the swing target "
                      f"{SWING} V, and the loading fscl_buf_1 switches to within 10 % of the target swing",
@@ -232,6 +355,9 @@ def main(argv=None):
         return 2
     md += NOTES.splitlines() + [""]
     md += ["## Result", ""] + ([f"- FAIL: {f}" for f in fails] or ["All criteria met."]) + [""]
+    if DEVIATIONS:
+        md += ["Known deviation from the thesis (not a pass criterion; see the DSLL note):", ""] + \
+            [f"- {d}" for d in DEVIATIONS] + [""]
     Path(a.report).write_text("\n".join(md))
     for f in fails:
         print(f"mixed_dc: FAIL {f}", file=sys.stderr)
