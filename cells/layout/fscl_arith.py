@@ -122,3 +122,193 @@ def fscl_xor2_1(name):
     d.bias("VBP", "p")
     d.input_pins(["B", "B_N", "A", "A_N"])
     return d.c
+
+
+# ---- full-adder carry half (one pair finger a side, [fscl_carry]) ---------------------------
+# Five NMOS strips, the tail merged into the third (its width equals the pairs'):
+#
+#   L [T |A| A1 |B| CO_N]   M [A0 |B| P1 |B_N| A1]   R [CO |B_N| A0 |A_N| T |VBN| VGND |VBN| T |VBN| VGND]
+#   C [CO_N |CI| P1 |CI_N| CO]   loads [CO_N |CO_N| VGND |CO| CO]
+#
+# and the PMOS sources over the loads (their CO column above the load's CO column), not after
+# them.  The two B gates (L, M) and the two B_N gates (M, R) sit side by side across a diffusion
+# break, so their pads sit on the join between the strips.  A pads over L's end column T, A_N on
+# its own gate, CI / CI_N over C's end columns: every input pad is on the pin grid.
+# Routing: met1 row 1 (0.555): T (L, R, tail), then CO_N (C -> load); met1 at 0.95: A0 (M, R),
+# then CO (C -> load); A1 rises in li1 from L and M to a li1 lane at y = 2.2 (above the pads'
+# li1, left of the CO run); P1 rises from M and C through a mcon in the band and met1 risers to a
+# met1 lane at row 6 (0.14 wide); CO on li1 at row 6 (R, load, PMOS); CO_N on met1 at row 7 (L,
+# load, PMOS).  Every pad keeps >= 0.37 from li1 risers and >= 0.40 from met1 risers (pin access).
+CARRY_A1_Y = 2.2
+M1W = 0.14
+
+
+def _ceil_grid(x, off=0.0):
+    """smallest x' >= x with x' - off on the pin grid"""
+    i = math.ceil((x - off - PG["x_offset"]) / PG["x_pitch"] - 1e-9)
+    return round(grid_x(i) + off, 4)
+
+
+class CDiff(ADiff):
+    def place(self, strips, ws, src_at):
+        """strips: list of (seq, w, x of first column); PMOS sources with their first column at
+        src_at.  Returns the Cell."""
+        from ug130.diff import span
+        from ug130.layout import Cell, strip
+        from ug130.template import HEIGHT, SITE, snap
+        width = src_at + span(ws[0]) + 0.085 + 0.06 + 0.155
+        c = self.c = Cell(self.name, math.ceil(width / SITE - 1e-9))
+        for i, (seq, w, x0) in enumerate(strips):
+            y0 = 0.305 if w >= 0.63 else T["cell"]["diff_rail_inset"]
+            cl, gl = strip(c, x0, y0, w, seq)
+            self.cols += [(n, x, b, i, "n") for n, x, b in cl]
+            self.gates += [(n, x, L, p, i, "n") for n, x, L, p in gl]
+        cl, gl = strip(c, src_at, snap(HEIGHT - T["cell"]["diff_rail_inset"] - ws[1]), ws[1], ws[0])
+        self.cols += [(n, x, b, -1, "p") for n, x, b in cl]
+        self.gates += [(n, x, L, p, -1, "p") for n, x, L, p in gl]
+        for n, x, b, _, row in self.cols:
+            if n == "VGND":
+                c.rect("li1", b[0], 0, b[2], b[3])
+            elif n == "VPWR":
+                c.rect("li1", b[0], b[1], b[2], HEIGHT)
+        return c
+
+    def col(self, net, k):
+        """the k-th NMOS column of net (left to right)"""
+        return sorted(self.ncols(net))[k]
+
+    def pad_at(self, net, gx, pin=True):
+        """Join the gates of `net` and put its pad at the pin-grid x gx (checked, not searched)."""
+        assert abs(grid_x(round((gx - PG["x_offset"]) / PG["x_pitch"])) - gx) < 1e-6, f"{self.name}: {net} pad off grid"
+        for k in self.riser_x():
+            if abs(gx - k) < 0.37 - 1e-9:
+                raise ValueError(f"{self.name}: pad {net} at {gx} is {abs(gx - k):.3f} from a riser")
+        for k in self._met1_risers:
+            if abs(gx - k) < 0.40 - 1e-9:
+                raise ValueError(f"{self.name}: pad {net} at {gx} is {abs(gx - k):.3f} from a met1 riser")
+        gs = self.join(net)
+        jl, jr = min(g[3][0] for g in gs), max(g[3][2] for g in gs)
+        el, er = min(jl, gx - PAD_POLY), max(jr, gx + PAD_POLY)
+        for n, x, L, p, _, row in self.gates:
+            if n != net and p[0] < er + RX["poly_space"] - 1e-6 and p[2] > el - RX["poly_space"] + 1e-6 \
+                    and p[3] > BAND[0]:
+                raise ValueError(f"{self.name}: pad/join of {net} within the poly space of gate {n} at {x}")
+        self.c.rect("poly", el, BAND[0], er, BAND[1])
+        _, li = self.c.polycon(gx, ROW_HI)
+        if pin:
+            self.c.pin(net, "li1", li)
+        return li
+
+    def m1_riser(self, x, b, y):
+        """NMOS column up to the band (li1), mcon there, met1 riser (0.14) up to y."""
+        from ug130.layout import mcon
+        self.rise(x, b, ROW_HI + 0.085)
+        self._met1_risers.append(x)
+        mcon(self.c, x, ROW_HI)
+        self.c.rect("met1", x - M1W / 2, ROW_HI, x + M1W / 2, y + M1W / 2)
+
+    def m1_lane(self, y, x0, x1, ends):
+        """met1 lane (0.14 wide) at y from x0 to x1 with a landing (0.29 x 0.23) at each x in ends"""
+        self.c.rect("met1", min(x0, x1), y - M1W / 2, max(x0, x1), y + M1W / 2)
+        for x in ends:
+            self.c.rect("met1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)
+
+
+def fscl_facarry_1(name):
+    """FSCL full-adder carry half (thesis Section 4.6, eq. 4.20): CO = maj(A, B, CI), CO_N = not CO.
+    Bottom level A (T -> A1 / A0), middle B (A1: B -> CO_N, B_N -> P1; A0: B -> P1, B_N -> CO),
+    top CI on P1 (CI -> CO_N, CI_N -> CO)."""
+    from ug130.diff import span
+    from ug130.layout import mcon
+    g = SZ["fscl_carry"]
+    assert F["nf_load"] == 1 and F["nf_src"] == 1 and g["nf_pair"] == 1 and F["nf_tail"] == 3, \
+        "tech/sizing.toml: fscl_facarry_1 is written for [fscl_carry] nf_pair = 1, 3 tail fingers, 1 load / source finger"
+    assert F["w_tail"] == g["w_pair"], "tech/sizing.toml: the tail shares the pair diffusion ([fscl] w_tail = [fscl_carry] w_pair)"
+    w, L, lt = g["w_pair"], g["l_pair"], F["l_tail"]
+    sL = ["T", ("A", L), "A1", ("B", L), "CO_N"]
+    sM = ["A0", ("B", L), "P1", ("B_N", L), "A1"]
+    sR = ["CO", ("B_N", L), "A0", ("A_N", L), "T", ("VBN", lt), "VGND", ("VBN", lt), "T", ("VBN", lt), "VGND"]
+    sC = ["CO_N", ("CI", L), "P1", ("CI_N", L), "CO"]
+    sLd = ["CO_N", ("CO_N", F["l_load"]), "VGND", ("CO", F["l_load"]), "CO"]
+    sP = ["CO", ("VBP", F["l_src"]), "VPWR", ("VBP", F["l_src"]), "CO_N"]
+    pitch = L + 0.33                                   # column pitch of the pair strips
+    gap = 0.6
+    xL = grid_x(1)                                     # A pad over L's first column (T)
+    cL = xL + span(sL)                                 # L's CO_N (met1 riser)
+    pB = _ceil_grid(cL + 0.40)                         # B pad: 0.40 from the CO_N met1 riser
+    xM = _snap(max(cL + gap, pB + 0.40 - pitch))       # M's P1 (met1 riser) 0.40 from the B pad
+    a1M = xM + span(sM)                                # M's A1 (li1 riser)
+    pBN = _ceil_grid(a1M + 0.37)
+    # R: CO riser >= 0.37 right of the B_N pad, A_N gate (R.CO + 1.5 pitch) on the pin grid
+    xR = _ceil_grid(max(a1M + gap, pBN + 0.37) + 1.5 * pitch, 0.0) - 1.5 * pitch
+    xR = _snap(xR)
+    endR = xR + span(sR)
+    xC = _ceil_grid(endR + gap)                        # CI pad over C's CO_N
+    xLd = _snap(xC + span(sC) + gap)
+    xP = _snap(xLd + span(sLd))                        # PMOS CO column over the load's CO column
+    d = CDiff(name)
+    d._met1_risers = []
+    d.place([(sL, w, xL), (sM, w, xM), (sR, w, xR), (sC, w, xC), (sLd, F["w_load"], xLd)],
+            (sP, F["w_src"]), xP)
+    c = d.c
+    y6, y7 = row_y(6), row_y(7)
+    # NMOS tracks
+    d.track("T", row_y(1), d.ncols("T"))
+    d.track("CO_N", row_y(1), [d.col("CO_N", 1), d.col("CO_N", 2)])
+    d.track2("A0")
+    d.track("CO", TRACK2_Y, [d.col("CO", 1), d.col("CO", 2)])
+    # loads
+    d.diode("CO")
+    d.diode("CO_N")
+    # CO on li1 at row 6: R's CO and the load's CO rise, the run ends on the PMOS CO column
+    xs = []
+    for k in (0, 2):
+        x, b = d.col("CO", k)
+        d.rise(x, b, y6 + 0.085)
+        xs.append(x)
+    px, pb = d.pcols("CO")[0]
+    run = c.rect("li1", min(xs) - 0.085, y6 - 0.085, px + 0.085, y6 + 0.085)
+    c.rect("li1", pb[0], y6 - 0.085, pb[2], pb[3])
+    c.pin("CO", "li1", run, lx=_ceil_grid(min(xs)), ly=y6)
+    # CO_N on met1 at row 7: L's CO_N and the load's CO_N, mcon onto the PMOS CO_N column
+    ends = []
+    for k in (0, 2):
+        x, b = d.col("CO_N", k)
+        d.m1_riser(x, b, y7)
+        ends.append(x)
+    qx, _ = d.pcols("CO_N")[0]
+    mcon(c, qx, y7)
+    d.m1_lane(y7, ends[0], qx, ends + [qx])
+    x, b = d.col("CO_N", 0)
+    c.pin("CO_N", "li1", (b[0], b[1], b[2], ROW_HI + 0.085), ly=row_y(2))
+    # P1: M's and C's P1 through the band, met1 lane at row 6
+    ends = []
+    for k in (0, 1):
+        x, b = d.col("P1", k)
+        d.m1_riser(x, b, y6)
+        ends.append(x)
+    d.m1_lane(y6, ends[0], ends[1], ends)
+    # A1: L's and M's A1 rise in li1 to the lane at CARRY_A1_Y
+    xs = []
+    for k in (0, 1):
+        x, b = d.col("A1", k)
+        d.rise(x, b, CARRY_A1_Y + 0.085)
+        xs.append(x)
+    c.rect("li1", xs[0] - 0.085, CARRY_A1_Y - 0.085, xs[1] + 0.085, CARRY_A1_Y + 0.085)
+    assert xs[1] + 0.085 + RX["li1_space"] <= d.col("CO", 0)[0] - 0.085 + 1e-6, "A1 lane runs into the CO run"
+    d.bias("VBN", "n")
+    d.bias("VBP", "p")
+    # pads (all joins first, so every check sees every gate)
+    for n in ("A", "A_N", "B", "B_N", "CI", "CI_N"):
+        d.join(n)
+    d.pad_at("A", xL)
+    d.pad_at("B", pB)
+    d.pad_at("B_N", pBN)
+    d.pad_at("A_N", _snap(xR + 1.5 * pitch))
+    d.pad_at("CI", xC)
+    d.pad_at("CI_N", _snap(xC + span(sC)))
+    return c
+
+
+def _snap(v):
+    return round(round(v / 0.005) * 0.005, 4)

@@ -299,3 +299,163 @@ def fscl_out_1(name):
     d.bias("VBN", "n")
     bias_strap(c, "VBP", B["vbp_y"])
     return c
+
+
+# ---- 4. CVSL and DSLL: cross-coupled PMOS, NMOS pull-down strips -------------------------
+# Every strip here has L = 0.15, so its column pitch (L + 0.33 = 0.48) is the pin-grid pitch:
+# with one column aligned on the grid, every column is, and input pads land on column x.
+
+def _cross_pmos(d, t, tn, tn_li_col=None):
+    """The cross-coupled PMOS strip t |tn| VPWR |t| tn (already built as the last strip) wired:
+    - gate tn (left): poly down past the band to ROW_LO and left to a pad 0.48 left of the strip;
+      the pad's li joins the NMOS column tn_li_col (x, bar) of net tn (which rises to the band)
+      in li1, or (tn_li_col None) an mcon and a met1 riser take it up to row 7 (net tn's met1);
+    - gate t (right): pad at ROW_HI; met1 on row 5 from an mcon on t's drain column (extended
+      down to row 5) to an mcon on the pad.
+    The drains are reached by the caller (li1 run on row 6 onto t's column, met1 on row 7 onto
+    tn's column)."""
+    c = d.c
+    (px, pb), = d.pcols(t)
+    g_tn, = d.gates_of(tn, "p")
+    g_t, = d.gates_of(t, "p")
+    assert abs(g_tn[1] - px - 0.24) < 1e-6 and abs(g_t[1] - px - 0.72) < 1e-6, "PMOS strip t |tn| VPWR |t| tn"
+    # gate tn: pad at (px - 0.48, ROW_LO)
+    xq = snap(px - 0.48)
+    p = g_tn[3]
+    c.rect("poly", p[0], ROW_LO - 0.165, p[2], p[3])
+    c.rect("poly", xq - 0.135, ROW_LO - 0.165, p[2], ROW_LO - 0.015)
+    li = c.polycon(xq, ROW_LO)[1]
+    if tn_li_col is not None:
+        x, b = tn_li_col
+        c.rect("li1", min(x - 0.085, li[0]), li[1], max(x + 0.085, li[2]), li[3])
+    else:
+        mcon(c, xq, ROW_LO)
+        c.rect("met1", xq - 0.07, ROW_LO, xq + 0.07, row_y(7))
+    # gate t: pad at ROW_HI on the gate, met1 on row 5 to t's drain column
+    p = g_t[3]
+    c.rect("poly", p[0], BAND[0], p[2], p[3])
+    gx = g_t[1]
+    c.polycon(gx, ROW_HI)
+    mcon(c, gx, ROW_HI)
+    y5 = row_y(5)
+    d.col_up(px, pb, y5)
+    mcon(c, px, y5)
+    c.rect("met1", gx - 0.145, ROW_HI, gx + 0.145, y5)
+    c.rect("met1", px - 0.145, y5 - 0.115, gx + 0.145, y5 + 0.115)
+
+
+def _cvsl(name, strips, internal):
+    """A CVSL cell: NMOS pull-down strips (seq, align net) left to right, the cross-coupled PMOS
+    strip X |X_N| VPWR |X| X_N at the right end.  X: every NMOS X column rises in li1 to row 6,
+    li1 run onto the PMOS X drain (the pin); X_N: every NMOS X_N column rises into the band, met1
+    risers to row 7, met1 run onto the PMOS X_N drain (pin: a riser bar).  Internal nets of the
+    tree: met1 tracks at the given pin rows over the NMOS row.  The last NMOS column must be
+    X_N (it takes the gate X_N's pad in li1); the X_N pin lands on pin row 2 of the last strip's
+    first column, clear of the internal tracks' met1 (which end at or before that strip's middle).  Inputs: every net of an NMOS gate, each on a
+    contiguous run of gates, joined in the band with its pad (the pin) on a column x."""
+    cv = SZ["cvsl"]
+    assert cv["nf_pu"] == 1, "the cross-coupled PMOS strip is drawn for one finger a side"
+    assert cv["l_pd"] == 0.15 and cv["l_pu"] == 0.15, "CVSL strips are drawn for L = 0.15 (grid pitch)"
+    d = Mixed(name)
+    for seq, align in strips:
+        d.nstrip(seq, cv["w_pd"], align=align)
+    L = cv["l_pu"]
+    d.build([(["X", ("X_N", L), "VPWR", ("X", L), "X_N"], cv["w_pu"])])
+    assert d.items[-1][1][-1] == "X_N"
+    for net, y in internal:
+        d.track(net, y, d.ncols(net))
+    d.output_li("X", row_y(6))
+    d.output_met1("X_N", row_y(7), pin_col=len(d.ncols("X_N")) - 2)
+    _cross_pmos(d, "X", "X_N", tn_li_col=d.ncols("X_N")[-1])
+    for net in sorted({g[0] for g in d.gates if g[5] == "n"}):
+        d.input_pin(net)
+    return d.c
+
+
+def cvsl_inv_1(name):
+    """CVSL inverter (thesis Fig. 2.8): X |A| VGND |A| X, X_N |A_N| VGND |A_N| X_N (cvsl.nf_pd = 2
+    fingers a side), cross-coupled PMOS.  X = not A."""
+    assert SZ["cvsl"]["nf_pd"] == 2, "cvsl_inv_1 is drawn for two pull-down fingers a side"
+    L = SZ["cvsl"]["l_pd"]
+    return _cvsl(name, [(["X", ("A", L), "VGND", ("A", L), "X"], "VGND"),
+                        (["X_N", ("A_N", L), "VGND", ("A_N", L), "X_N"], "VGND")], [])
+
+
+Q_Y = snap(row_y(2) + 0.025)
+
+
+def cvsl_xor2_1(name):
+    """CVSL xor2: bottom level A (node P), A_N (node Q); top level from P: B -> X, B_N -> X_N;
+    from Q: B -> X_N, B_N -> X; two fingers per device.  Strips ordered so that each input's
+    gates are contiguous (B: P->X, Q->X_N; B_N: Q->X, P->X_N) and the last column is X_N.
+    P on met1 row 1, Q on a met1 track 0.025 above row 2 (Q_Y), so the two 0.23 tracks keep the
+    relaxed met1 space (0.165)."""
+    assert SZ["cvsl"]["nf_pd"] == 2, "cvsl_xor2_1 is drawn for two fingers per device"
+    L = SZ["cvsl"]["l_pd"]
+    two = lambda d, g, s: ([d, (g, L), s, (g, L), d], s)
+    return _cvsl(name, [two("P", "A", "VGND"), two("Q", "A_N", "VGND"),
+                        two("X", "B", "P"), two("X_N", "B", "Q"),
+                        two("X", "B_N", "Q"), two("X_N", "B_N", "P")], [("P", row_y(1)), ("Q", Q_Y)])
+
+
+def dsll_inv_1(name):
+    """DSLL inverter (thesis Fig. 2.9): pull-downs VGND |A| X |A| VGND |A| X (dsll.nf_pd = 3),
+    clamps X |VREF| U |VREF| X and X_N |VREF| U_N |VREF| X_N (nf_cl = 2, gate VREF), pull-downs
+    X_N |A_N| VGND ..., cross-coupled PMOS U |U_N| VPWR |U| U_N.  X on met1 row 1 (S1 and the
+    clamp's ends), X_N likewise; the pins are li1 bars of pull-down X / X_N columns on the pin
+    grid, extended up to pin row 2 (clear of the row-1 met1).  U: the clamp's middle column rises in li1 to row 6, run onto the PMOS U drain; U_N:
+    riser into the band, met1 to row 7, run onto the PMOS U_N drain.  VREF: the clamp gates
+    joined in the band, pad at ROW_LO between the two clamp strips, met1 up to its own met2
+    strap at template [bias] vref_y.  The reference generator is not in this cell."""
+    ds = SZ["dsll"]
+    assert (ds["nf_pd"], ds["nf_cl"], ds["nf_pu"]) == (3, 2, 1), "dsll_inv_1 is drawn for 3 / 2 / 1 fingers"
+    assert ds["l_pd"] == ds["l_cl"] == ds["l_pu"] == 0.15, "DSLL strips are drawn for L = 0.15 (grid pitch)"
+    L = 0.15
+    d = Mixed(name)
+    d.nstrip(["VGND", ("A", L), "X", ("A", L), "VGND", ("A", L), "X"], ds["w_pd"], align="X")
+    d.nstrip(["X", ("VREF", L), "U", ("VREF", L), "X"], ds["w_cl"], align="X")
+    d.nstrip(["X_N", ("VREF", L), "U_N", ("VREF", L), "X_N"], ds["w_cl"], align="X_N")
+    d.nstrip(["X_N", ("A_N", L), "VGND", ("A_N", L), "X_N", ("A_N", L), "VGND"], ds["w_pd"], align="X_N")
+    c = d.build([(["U", ("U_N", L), "VPWR", ("U", L), "U_N"], ds["w_pu"])])
+    y1, y2 = row_y(1), row_y(2)
+    for net in ("X", "X_N"):
+        cols = d.ncols(net)
+        d.track(net, y1, cols)
+        # the pin: a pull-down column's bar up to pin row 2 (no met1 over it there)
+        x, b = cols[0] if net == "X" else cols[-1]
+        c.pin(net, "li1", d.col_up(x, b, y2), lx=x, ly=y2)
+    # U: clamp middle column up to row 6, li1 run onto the PMOS U drain
+    (xu, bu), = d.ncols("U")
+    d.rise(xu, bu, row_y(6) + 0.085)
+    (pu, pbu), = d.pcols("U")
+    d.li_run(xu, pu, row_y(6))
+    d.col_up(pu, pbu, row_y(6))
+    # U_N: riser into the band, met1 to row 7, run onto the PMOS U_N drain
+    (xun, bun), = d.ncols("U_N")
+    d.rise(xun, bun, ROW_HI + 0.085)
+    mcon(c, xun, ROW_HI)
+    y7 = row_y(7)
+    c.rect("met1", xun - 0.07, ROW_HI, xun + 0.07, y7)
+    (pun, _), = d.pcols("U_N")
+    mcon(c, pun, y7)
+    xq = snap(pu - 0.48)
+    c.rect("met1", xun - 0.145, y7 - 0.115, pun + 0.145, y7 + 0.115)
+    _cross_pmos(d, "U", "U_N", tn_li_col=None)
+    assert xq > d.ncols("X_N")[-1][0] + 0.3
+    # VREF: both clamps' gates joined in the band; a poly stub down in the gap between the clamp
+    # strips to a pad at ROW_LO; met1 up to the strap
+    gv = d.join("VREF")
+    xr_l = max(x for x, _ in d.ncols("X") if x < xun)
+    xr_r = min(x for x, _ in d.ncols("X_N"))
+    xv = snap((xr_l + xr_r) / 2)
+    assert xr_r - xr_l >= 0.6 - 1e-9
+    c.rect("poly", xv - 0.135, ROW_LO, xv + 0.135, BAND[1])
+    c.polycon(xv, ROW_LO)
+    mcon(c, xv, ROW_LO)
+    yv = B["vref_y"]
+    c.rect("met1", xv - 0.07, ROW_LO, xv + 0.07, yv)
+    via(c, xv, yv)
+    bias_strap(c, "VREF", yv)
+    d.input_pin("A")
+    d.input_pin("A_N")
+    return c

@@ -320,6 +320,21 @@ NOTES = """## Design notes (fixed text of sim/cells/mixed_dc.py)
   The QA kit's switch-level function check reports `function.mismatch` (hard) on fscl_out_1: Y
   evaluates to X, because the amplifier (mirror load, bias-gated tail) is beyond switch level;
   the kit was not changed. This DC check is the functional test of that cell.
+- cvsl_inv_1, cvsl_xor2_1: CVSL is rail to rail, so the DUT's input pairs come straight from the
+  rails (CMOS levels) and the criterion is full rail (0.9 / 0.1 VDD) on the DUT and on its
+  cvsl_inv_1 load. xor2 is the shared two-level tree (A / A_N at the bottom, nodes P / Q, B / B_N
+  above), 2 PMOS / 12 NMOS fingers (6 devices of the inverter's pull-down size); P / Q in the
+  table are the tree nodes (the off one floats up to about VDD - VTN through the tree).
+- dsll_inv_1: driven at DSLL levels by a DSLL gate (itself driven from the rails) and loaded by a
+  DSLL gate, as the thesis uses the family. VREF comes from the [vref] generator of
+  tech/sizing.toml (two diode PMOS halving VDD, a diode replica of the clamp fed by a long-L
+  PMOS at the bias cell's VBP), written in this bench as a subcircuit: the generator is NOT part
+  of dsll_inv_1 and is not (yet) a library cell; the DSLL cell takes VREF on its own met2 strap
+  (template [bias] vref_y) so one generator can serve a row. At 1.8 V the thesis's reference
+  VDD/2 + VTN(body) is about VDD (VTN at VSB ~0.9 V is ~0.9 V in sky130; reports/sizing.md), so
+  the clamp does not stop the high side at VDD/2: the high level settles at ~1.34..1.39 V, not
+  0.9 V. The cell works as a logic gate (function criterion met, full low level, the load
+  switches), but it does NOT give the thesis's half swing at 1.8 V; the table says so per vector.
 """
 
 

@@ -76,12 +76,18 @@ One cell alone: `make build/signoff/ug130_cml__cmos_inv_1.csv`.
 | `cmos_inv_1/2`, `cmos_buf_1/2`, `cmos_tiehi_1`, `cmos_tielo_1`, `decap_6/12`, `fill_1/2/4/8`, `tap_1` | our gdstk generator: pieces in `src/ug130/layout.py`, inputs in `cells/layout/support.py` |
 | `fscl_buf_1` | the `Diff` builder (`src/ug130/diff.py`) on the same pieces (`strip`, `polycon`, `mcon`, `via`, `bias_strap`), inputs in `cells/layout/fscl.py` |
 | `fscl_and2_1`, `fscl_or2_1` | `Diff` subclass in `cells/layout/fscl_logic.py` |
-| `fscl_xor2_1` | `Diff` subclass in `cells/layout/fscl_arith.py` |
-| `fscl_bias_1`, `fscl_in_1`, `fscl_out_1` | `Diff` subclass in `cells/layout/mixed.py` |
+| `fscl_mux2_1`, `fscl_latch_1` | the same subclass (`_two_level`), one pair finger a side |
+| `fscl_xor2_1`, `fscl_facarry_1` | `Diff` subclasses in `cells/layout/fscl_arith.py` |
+| `fscl_bias_1`, `fscl_in_1`, `fscl_out_1`, `cvsl_inv_1`, `cvsl_xor2_1`, `dsll_inv_1` | `Diff` subclass in `cells/layout/mixed.py` |
 
 Sizes always come from `tech/sizing.toml`. Cells whose schematic is written and DC-checked but
 whose layout is not drawn yet keep the schematic in `sim/cells/pending/` (out of the library's
-cell list): `fscl_mux2_1`, `fscl_latch_1`, `fscl_fasum_1`, `fscl_facarry_1`.
+cell list): `fscl_fasum_1`.
+
+Known limits: DSLL at 1.8 V does not give the thesis's half swing (VREF = VDD/2 + VTN with body
+effect is about VDD; `reports/sizing.md`, `reports/cells_dc_mixed.md`), and its VREF generator is
+not a library cell yet; CVSL and DSLL cells carry no VBN/VBP straps, so they break the straps of
+an FSCL row.
 
 lclayout (PyPI 0.0.18) runs with our technology file `tech/lclayout_tech.py` (every number read
 from `tech/template.toml`, relaxed spacings beside the kit rules, `multi_via = 2` asked for) through

@@ -35,6 +35,43 @@ Criterion: Y = A with VOH >= 0.9 VDD (1.62 V) and VOL <= 0.1 VDD (0.18 V), Y loa
 | ss | fscl_out_1 | A = 0 | A/A_N 0.737 / 1.207 V: O 1.797 V, Y 0.000 V (load out 1.800 V) | A/A_N 0.839 / 1.206 V (gate-driven): Y 0.000 V | OK |
 | ss | fscl_out_1 | A = 1 | A/A_N 1.207 / 0.737 V: O 0.027 V, Y 1.800 V (load out 0.000 V) | A/A_N 1.206 / 0.839 V (gate-driven): Y 1.800 V | OK |
 
+## cvsl_inv_1
+
+Criterion: X = not A, X_N = A at full rail: high >= 0.9 VDD (1.62 V), low <= 0.1 VDD (0.18 V), on the DUT and on the loading cvsl_inv_1.
+
+| corner | cell | vector | DUT output (driven from the rails) | load cvsl_inv_1 | VDD current | verdict |
+|---|---|---|---|---|---|---|
+| tt | cvsl_inv_1 | A = 0 | X/X_N 1.800 / 0.000 V (want X = 1) | load X/X_N 0.000 / 1.800 V | 0.044 nA (3 gates) | OK |
+| tt | cvsl_inv_1 | A = 1 | X/X_N 0.000 / 1.800 V (want X = 0) | load X/X_N 1.800 / 0.000 V | 0.044 nA (3 gates) | OK |
+| ss | cvsl_inv_1 | A = 0 | X/X_N 1.800 / 0.000 V (want X = 1) | load X/X_N 0.000 / 1.800 V | 0.009 nA (3 gates) | OK |
+| ss | cvsl_inv_1 | A = 1 | X/X_N 0.000 / 1.800 V (want X = 0) | load X/X_N 1.800 / 0.000 V | 0.009 nA (3 gates) | OK |
+
+## cvsl_xor2_1
+
+Criterion: X = A xor B, X_N = not X at full rail (>= 1.62 V / <= 0.18 V) on the DUT and on the loading cvsl_inv_1, all four input vectors.
+
+| corner | cell | vector | DUT output (driven from the rails) | internal nodes | load cvsl_inv_1 | VDD current | verdict |
+|---|---|---|---|---|---|---|---|
+| tt | cvsl_xor2_1 | A = 0, B = 0 | X/X_N 0.000 / 1.800 V (want X = 0) | P/Q 1.470 / 0.000 V | load X/X_N 1.800 / 0.000 V | 0.029 nA | OK |
+| tt | cvsl_xor2_1 | A = 0, B = 1 | X/X_N 1.800 / 0.000 V (want X = 1) | P/Q 1.470 / 0.000 V | load X/X_N 0.000 / 1.800 V | 0.029 nA | OK |
+| tt | cvsl_xor2_1 | A = 1, B = 0 | X/X_N 1.800 / 0.000 V (want X = 1) | P/Q 0.000 / 1.470 V | load X/X_N 0.000 / 1.800 V | 0.029 nA | OK |
+| tt | cvsl_xor2_1 | A = 1, B = 1 | X/X_N 0.000 / 1.800 V (want X = 0) | P/Q 0.000 / 1.470 V | load X/X_N 1.800 / 0.000 V | 0.029 nA | OK |
+| ss | cvsl_xor2_1 | A = 0, B = 0 | X/X_N 0.000 / 1.800 V (want X = 0) | P/Q 1.398 / 0.000 V | load X/X_N 1.800 / 0.000 V | 0.006 nA | OK |
+| ss | cvsl_xor2_1 | A = 0, B = 1 | X/X_N 1.800 / 0.000 V (want X = 1) | P/Q 1.398 / 0.000 V | load X/X_N 0.000 / 1.800 V | 0.006 nA | OK |
+| ss | cvsl_xor2_1 | A = 1, B = 0 | X/X_N 1.800 / 0.000 V (want X = 1) | P/Q 0.000 / 1.398 V | load X/X_N 0.000 / 1.800 V | 0.006 nA | OK |
+| ss | cvsl_xor2_1 | A = 1, B = 1 | X/X_N 0.000 / 1.800 V (want X = 0) | P/Q 0.000 / 1.398 V | load X/X_N 1.800 / 0.000 V | 0.006 nA | OK |
+
+## dsll_inv_1
+
+Criterion: X = not A, X_N = A: low <= 0.1 VDD (0.18 V), high >= VDD/2 (0.90 V), on the DUT and on the loading dsll_inv_1 (function). Reported beside it, not a pass criterion: the thesis's half swing (high level VDD/2 +- 10 %).
+
+| corner | cell | vector | reference | DUT input (from a DSLL gate) | DUT output | load dsll_inv_1 | high level = VDD/2 +- 10 % (thesis) | verdict |
+|---|---|---|---|---|---|---|---|---|
+| tt | dsll_inv_1 | A = 0 | VREF 1.712 V (VM 0.958 V) | A/A_N 0.000 / 1.385 V | X/X_N 1.385 / 0.000 V (want X = 1) | load X/X_N 0.000 / 1.385 V | 1.385 V: NO | OK |
+| tt | dsll_inv_1 | A = 1 | VREF 1.712 V (VM 0.958 V) | A/A_N 1.385 / 0.000 V | X/X_N 0.000 / 1.385 V (want X = 0) | load X/X_N 1.385 / 0.000 V | 1.385 V: NO | OK |
+| ss | dsll_inv_1 | A = 0 | VREF 1.753 V (VM 0.946 V) | A/A_N 0.000 / 1.339 V | X/X_N 1.339 / 0.000 V (want X = 1) | load X/X_N 0.000 / 1.339 V | 1.339 V: NO | OK |
+| ss | dsll_inv_1 | A = 1 | VREF 1.753 V (VM 0.946 V) | A/A_N 1.339 / 0.000 V | X/X_N 0.000 / 1.339 V (want X = 0) | load X/X_N 1.339 / 0.000 V | 1.339 V: NO | OK |
+
 ## Design notes (fixed text of sim/cells/mixed_dc.py)
 
 - fscl_bias_1 is exactly the `fscl_bias` circuit of sim/sizing/fscl_tb.sp.in (one schematic line
@@ -57,7 +94,29 @@ Criterion: Y = A with VOH >= 0.9 VDD (1.62 V) and VOL <= 0.1 VDD (0.18 V), Y loa
   The QA kit's switch-level function check reports `function.mismatch` (hard) on fscl_out_1: Y
   evaluates to X, because the amplifier (mirror load, bias-gated tail) is beyond switch level;
   the kit was not changed. This DC check is the functional test of that cell.
+- cvsl_inv_1, cvsl_xor2_1: CVSL is rail to rail, so the DUT's input pairs come straight from the
+  rails (CMOS levels) and the criterion is full rail (0.9 / 0.1 VDD) on the DUT and on its
+  cvsl_inv_1 load. xor2 is the shared two-level tree (A / A_N at the bottom, nodes P / Q, B / B_N
+  above), 2 PMOS / 12 NMOS fingers (6 devices of the inverter's pull-down size); P / Q in the
+  table are the tree nodes (the off one floats up to about VDD - VTN through the tree).
+- dsll_inv_1: driven at DSLL levels by a DSLL gate (itself driven from the rails) and loaded by a
+  DSLL gate, as the thesis uses the family. VREF comes from the [vref] generator of
+  tech/sizing.toml (two diode PMOS halving VDD, a diode replica of the clamp fed by a long-L
+  PMOS at the bias cell's VBP), written in this bench as a subcircuit: the generator is NOT part
+  of dsll_inv_1 and is not (yet) a library cell; the DSLL cell takes VREF on its own met2 strap
+  (template [bias] vref_y) so one generator can serve a row. At 1.8 V the thesis's reference
+  VDD/2 + VTN(body) is about VDD (VTN at VSB ~0.9 V is ~0.9 V in sky130; reports/sizing.md), so
+  the clamp does not stop the high side at VDD/2: the high level settles at ~1.34..1.39 V, not
+  0.9 V. The cell works as a logic gate (function criterion met, full low level, the load
+  switches), but it does NOT give the thesis's half swing at 1.8 V; the table says so per vector.
 
 ## Result
 
 All criteria met.
+
+Known deviation from the thesis (not a pass criterion; see the DSLL note):
+
+- dsll_inv_1 tt A=0: high level 1.385 V, not VDD/2 = 0.90 V +- 10 % (VREF 1.712 V)
+- dsll_inv_1 tt A=1: high level 1.385 V, not VDD/2 = 0.90 V +- 10 % (VREF 1.712 V)
+- dsll_inv_1 ss A=0: high level 1.339 V, not VDD/2 = 0.90 V +- 10 % (VREF 1.753 V)
+- dsll_inv_1 ss A=1: high level 1.339 V, not VDD/2 = 0.90 V +- 10 % (VREF 1.753 V)
