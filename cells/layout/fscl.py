@@ -10,7 +10,7 @@ def fscl_buf_1(name):
     d.nstrip(tail_seq(F["nf_tail"], F["l_tail"]), F["w_tail"])
     d.nstrip(pair_seq("S", "A", "X_N", "A_N", "X", F["l_pair"]), F["w_pair"], align="X_N")
     d.nstrip(["X_N", ("X_N", F["l_load"]), "VGND", ("X", F["l_load"]), "X"], F["w_load"])
-    d.build(["X", ("VBP", F["l_src"]), "VPWR", ("VBP", F["l_src"]), "X_N"], F["w_src"])
+    d.build([(["X", ("VBP", F["l_src"]), "VPWR", ("VBP", F["l_src"]), "X_N"], F["w_src"])])
     d.track("S", row_y(1), d.ncols("S"))
     d.diode("X")
     d.diode("X_N")

@@ -24,28 +24,17 @@ back from the cell's own geometry."""
 import math
 
 from ug130.diff import BAND, F, PG, ROW_HI, SZ, Diff, grid_x, row_y, tail_seq
-from ug130.template import LAYERS, T
+from ug130.template import T
 
 G = SZ["fscl_arith"]
 R = T["rules"]
 RX = T["relaxed"]
 PAD_POLY = R["licon"] / 2 + R["licon_poly_enc"]      # poly pad half width
 PAD_LI = R["licon"] / 2                               # li pad half width
-REACH = 1.0                                           # how far a join may run past its gates
 TRACK2_Y = 0.95       # second met1 track: 0.555 + 0.23 + 0.165 (relaxed met1 space)
 
 
 class ADiff(Diff):
-    def _band(self, layer, y0, y1):
-        l, dt = LAYERS[layer]
-        out = []
-        for p in self.c.cell.polygons:
-            if p.layer == l and p.datatype == dt:
-                (a, b), (c, d) = p.bounding_box()
-                if b < y1 and d > y0:
-                    out.append((a, c))
-        return out
-
     def track2(self, net):
         self.track(net, TRACK2_Y, self.ncols(net))
 
@@ -54,33 +43,6 @@ class ADiff(Diff):
         for n in nets:
             self.join(n)
         return [self.input_pin(n) for n in nets]
-
-    def input_pin(self, net):
-        gs = self.join(net)
-        jl, jr = min(g[3][0] for g in gs), max(g[3][2] for g in gs)
-        poly = [(a, b) for a, b in self._band("poly", BAND[0], BAND[1])
-                if not (a >= jl - 1e-6 and b <= jr + 1e-6)]
-        li = self._band("li1", ROW_HI - 0.175 - RX["li1_space"], ROW_HI + 0.175 + RX["li1_space"])
-        mid = (jl + jr) / 2
-        i = math.floor((jl - REACH - PG["x_offset"]) / PG["x_pitch"])
-        cands = []
-        while grid_x(i) <= jr + REACH:
-            cands.append(grid_x(i))
-            i += 1
-        for gx in sorted(cands, key=lambda x: abs(x - mid)):
-            el, er = min(jl, gx - PAD_POLY), max(jr, gx + PAD_POLY)
-            if any(b > el - RX["poly_space"] + 1e-6 and a < er + RX["poly_space"] - 1e-6 for a, b in poly):
-                continue
-            if any(b > gx - PAD_LI - RX["li1_space"] + 1e-6 and a < gx + PAD_LI + RX["li1_space"] - 1e-6
-                   for a, b in li):
-                continue
-            if any(abs(gx - k) < 0.37 - 1e-9 for k in self.riser_x()):
-                continue
-            self.c.rect("poly", el, BAND[0], er, BAND[1])
-            _, lirect = self.c.polycon(gx, ROW_HI)
-            self.c.pin(net, "li1", lirect)
-            return gx
-        raise ValueError(f"{self.name}: no pin-grid x for input {net} within {REACH} um of [{jl}, {jr}]")
 
 
 def xor_level(d, s1, s0, g, g_n, d1, d2, w, L, align=None):
@@ -93,7 +55,7 @@ def xor_level(d, s1, s0, g, g_n, d1, d2, w, L, align=None):
 
 def _loads_sources(d, o, on):
     d.nstrip([on, (on, F["l_load"]), "VGND", (o, F["l_load"]), o], F["w_load"], align=on)
-    d.build([o, ("VBP", F["l_src"]), "VPWR", ("VBP", F["l_src"]), on], F["w_src"])
+    d.build([([o, ("VBP", F["l_src"]), "VPWR", ("VBP", F["l_src"]), on], F["w_src"])])
 
 
 def _outputs(d, o, on):

@@ -10,38 +10,18 @@ upper pairs on the met1 track y = 0.925 (row 2); X on li1 at row 6, X_N on met1 
 
 mux2 and latch (one pair finger a side, [fscl_mux2] / [fscl_latch]; two fingers do not fit the
 template's 31 sites): see _two_level() below."""
-import math
 
-import gdstk
 
-from ug130.diff import BAND, F, PG, ROW_HI, SZ, Diff, grid_x, pair_seq, row_y, tail_seq
+from ug130.diff import F, ROW_HI, SZ, Diff, pair_seq, row_y, tail_seq
 from ug130.layout import mcon
-from ug130.template import LAYERS, T
+from ug130.template import T
 
 G = SZ["fscl_logic"]
-RX = T["relaxed"]
 M1W = 0.14             # met1.1 minimum width
-PAD_HALF = (T["rules"]["licon"] / 2 + T["rules"]["licon_poly_enc"],   # poly pad half width
-            T["rules"]["licon"] / 2)                                   # li pad half width
-REACH = 1.0          # how far a poly join may be carried past its outer gates to a pad
 
 
 class LDiff(Diff):
-    """Diff whose input pad may sit beyond the outer gates of its join: with the short pair L of
-    [fscl_logic] the pin-grid x between two gates of one input is never 0.37 from the riser
-    between them.  The join is extended in the band to the nearest pin-grid x whose pad keeps the
-    relaxed poly space from every other poly and the relaxed li1 space from every li1 shape in
-    the band (read back from the cell's geometry, not assumed)."""
-
-    def _band_shapes(self, layer, y0, y1):
-        l, dt = LAYERS[layer]
-        out = []
-        for p in self.c.cell.polygons:
-            if p.layer == l and p.datatype == dt:
-                (a, b), (c, d) = p.bounding_box()
-                if b < y1 and d > y0:
-                    out.append((a, c))
-        return out
+    """Diff with thin met1 tracks (two tracks overlapping in x keep the relaxed met1 space)."""
 
     def track(self, net, y, xs_bars):
         """met1 track at y joining li1 bars: like Diff.track, but the wire between the mcon
@@ -54,37 +34,6 @@ class LDiff(Diff):
             mcon(c, x, y)
         xs = [x for x, _ in xs_bars]
         c.rect("met1", min(xs), y - M1W / 2, max(xs), y + M1W / 2)
-
-    def input_pin(self, net, pin=True):
-        """Pad for the gates of `net` (see the class doc); a pin unless pin=False (a gate driven
-        from inside the cell, e.g. the latch's hold pair).  Returns (pad x, pad li1 rect)."""
-        gs = self.join(net)
-        jl, jr = min(g[3][0] for g in gs), max(g[3][2] for g in gs)
-        poly = [(a, b) for a, b in self._band_shapes("poly", BAND[0], BAND[1])
-                if not (a >= jl - 1e-6 and b <= jr + 1e-6)]
-        li = self._band_shapes("li1", ROW_HI - 0.175 - RX["li1_space"], ROW_HI + 0.175 + RX["li1_space"])
-        ph, lh = PAD_HALF
-        mid = (jl + jr) / 2
-        cands = []
-        i = math.floor((jl - REACH - PG["x_offset"]) / PG["x_pitch"])
-        while grid_x(i) <= jr + REACH:
-            cands.append(grid_x(i))
-            i += 1
-        for gx in sorted(cands, key=lambda x: (round(abs(x - mid), 4), x)):   # ties: left
-            el, er = min(jl, gx - ph), max(jr, gx + ph)
-            if any(b > el - RX["poly_space"] + 1e-6 and a < er + RX["poly_space"] - 1e-6 for a, b in poly):
-                continue
-            if any(b > gx - lh - RX["li1_space"] + 1e-6 and a < gx + lh + RX["li1_space"] - 1e-6
-                   for a, b in li):
-                continue
-            if any(abs(gx - k) < 0.37 - 1e-9 for k in self.riser_x()):
-                continue
-            self.c.rect("poly", el, BAND[0], er, BAND[1])
-            _, lirect = self.c.polycon(gx, ROW_HI)
-            if pin:
-                self.c.pin(net, "li1", lirect)
-            return gx, lirect
-        raise ValueError(f"{self.name}: no pin-grid x for input {net} within {REACH} um of [{jl}, {jr}]")
 
 
 def _check():
@@ -99,7 +48,7 @@ def _strips(d, tail, pairs, outs=("X", "X_N")):
     for args, align in pairs:
         d.nstrip(pair_seq(*args, G["l_pair"]), G["w_pair"], align=align or args[0])
     d.nstrip([on, (on, F["l_load"]), "VGND", (o, F["l_load"]), o], F["w_load"])
-    d.build([o, ("VBP", F["l_src"]), "VPWR", ("VBP", F["l_src"]), on], F["w_src"])
+    d.build([([o, ("VBP", F["l_src"]), "VPWR", ("VBP", F["l_src"]), on], F["w_src"])])
 
 
 def _finish(d, tracks, inputs, outs=("X", "X_N")):
@@ -170,7 +119,7 @@ def _two_level(name, sec, lower, upper0, upper1, outs):
     d.nstrip(["T0", (upper0[0], L), on, (upper0[1], L), "T1"], w, align="T0")
     d.nstrip(["T0", (upper1[0], L), o, (upper1[1], L), "T1"], w, align="T0")
     d.nstrip([on, (on, F["l_load"]), "VGND", (o, F["l_load"]), o], F["w_load"])
-    d.build([o, ("VBP", F["l_src"]), "VPWR", ("VBP", F["l_src"]), on], F["w_src"])
+    d.build([([o, ("VBP", F["l_src"]), "VPWR", ("VBP", F["l_src"]), on], F["w_src"])])
     d.track("ST", row_y(1), d.ncols("ST"))
     d.track("T0", row_y(1), d.ncols("T0"))
     d.track("T1", row_y(2), d.ncols("T1"))

@@ -10,59 +10,16 @@ Device sizes come from tech/sizing.toml (ug130.diff.SZ); nothing is retyped here
 functions start with '_' so that ug130.build does not take them for cells."""
 import math
 
-from ug130.diff import (BAND, GAP, N_Y0, PG, ROW_HI, ROW_LO, SZ, Diff, F, grid_x, row_y, span)
-from ug130.layout import Cell, bias_strap, inverter_stage, mcon, strip, via
-from ug130.template import HEIGHT, SITE, T, snap
+from ug130.diff import BAND, PG, ROW_HI, ROW_LO, SZ, Diff, F, grid_x, row_y
+from ug130.layout import bias_strap, inverter_stage, mcon, via
+from ug130.template import SITE, T, snap
 
 B = T["bias"]
 INSET = T["cell"]["diff_rail_inset"]
 
 
 class Mixed(Diff):
-    """Diff with a list of PMOS strips [(seq, w)] placed left to right after the NMOS strips
-    (each top-aligned under VPWR), and an optional left margin for an inverter stage."""
-
-    def build(self, pstrips, x0=0.72, sites_min=0, pre=None):
-        """pre(cell): draws what sits left of x0 (an inverter stage) once the Cell exists."""
-        x = x0
-        xs = []
-        for kind, seq, w, y0, align in self.items:
-            if align is not None:
-                off, k = 0.0, None
-                for it in seq:
-                    if isinstance(it, tuple):
-                        off += it[1] + 0.33
-                    elif it == align:
-                        k = off
-                        break
-                xg = x + k
-                i = math.ceil((xg - PG["x_offset"]) / PG["x_pitch"] - 1e-9)
-                x = snap(x + grid_x(i) - xg)
-            xs.append(x)
-            x = snap(x + span(seq) + GAP)
-        xp = snap(x + 0.24)
-        pxs = []
-        for seq, w in pstrips:
-            pxs.append(xp)
-            xp = snap(xp + span(seq) + GAP)
-        width = xp - GAP + 0.085 + 0.06 + 0.155
-        c = self.c = Cell(self.name, max(sites_min, math.ceil(width / SITE - 1e-9)))
-        if pre is not None:
-            self.pre = pre(c)
-        for i, ((kind, seq, w, y0, _), xx) in enumerate(zip(self.items, xs)):
-            cl, gl = strip(c, xx, y0, w, seq)
-            self.cols += [(n, x_, b, i, "n") for n, x_, b in cl]
-            self.gates += [(n, x_, L, p, i, "n") for n, x_, L, p in gl]
-        for j, ((seq, w), xx) in enumerate(zip(pstrips, pxs)):
-            cl, gl = strip(c, xx, snap(HEIGHT - INSET - w), w, seq)
-            self.cols += [(n, x_, b, -1 - j, "p") for n, x_, b in cl]
-            self.gates += [(n, x_, L, p, -1 - j, "p") for n, x_, L, p in gl]
-        for n, x_, b, _, row in self.cols:
-            if n == "VGND":
-                c.rect("li1", b[0], 0, b[2], b[3])
-            elif n == "VPWR":
-                c.rect("li1", b[0], b[1], b[2], HEIGHT)
-        return c
+    """Diff with the routing pieces of the bias, converter, CVSL and DSLL cells."""
 
     # ---- routing pieces of the mixed cells --------------------------------------------
     def gates_in(self, net, strip_i):

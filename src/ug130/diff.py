@@ -13,7 +13,7 @@ import math
 import tomllib
 
 from .layout import Cell, bias_strap, mcon, strip, via
-from .template import HEIGHT, SITE, TECH, T, snap
+from .template import HEIGHT, LAYERS, SITE, TECH, T, snap
 
 SZ = tomllib.load(open(TECH / "sizing.toml", "rb"))
 F = SZ["fscl"]
@@ -21,6 +21,8 @@ R = T["rules"]
 ROW_LO, ROW_HI = T["npc"]["poly_contact_rows"]
 PG = T["pin_grid"]
 B = T["bias"]
+RX = T["relaxed"]
+REACH = 1.0          # how far a poly join may be carried past its outer gates to reach a pad
 GAP = 0.6            # contact centre to contact centre across a diffusion break (0.31 relaxed diff)
 N_Y0 = 0.305         # NMOS strips with W >= 0.63 start here: two licons fit, li1 clear of VGND
 BAND = (ROW_HI - 0.165, ROW_HI + 0.165)     # poly joins share the pad's poly extent
@@ -68,9 +70,11 @@ class Diff:
     def nstrip(self, seq, w, align=None):
         self.items.append(("n", seq, w, N_Y0 if w >= 0.63 else T["cell"]["diff_rail_inset"], align))
 
-    def build(self, src_seq, ws):
-        """Place the strips; the PMOS sources go at the right end.  Returns the Cell."""
-        x = 0.72
+    def build(self, pstrips, x0=0.72, sites_min=0, pre=None):
+        """Place the NMOS strips from x0 and then the PMOS strips [(seq, w)] left to right after
+        them, each top-aligned under VPWR.  pre(cell) draws what sits left of x0 (e.g. an inverter
+        stage) once the Cell exists.  Returns the Cell."""
+        x = x0
         xs = []
         for kind, seq, w, y0, align in self.items:
             if align is not None:     # put the first column of net `align` on the pin grid
@@ -86,17 +90,24 @@ class Diff:
                 x = snap(x + grid_x(i) - xg)
             xs.append(x)
             x = snap(x + span(seq) + GAP)
-        xsrc = snap(x + 0.24)
-        width = xsrc + span(src_seq) + 0.085 + 0.06 + 0.155
-        c = self.c = Cell(self.name, math.ceil(width / SITE - 1e-9))
-        for i, ((kind, seq, w, y0, _), x0) in enumerate(zip(self.items, xs)):
-            cl, gl = strip(c, x0, y0, w, seq)
-            self.cols += [(n, x, b, i, "n") for n, x, b in cl]
-            self.gates += [(n, x, L, p, i, "n") for n, x, L, p in gl]
-        cl, gl = strip(c, xsrc, HEIGHT - T["cell"]["diff_rail_inset"] - ws, ws, src_seq)
-        self.cols += [(n, x, b, -1, "p") for n, x, b in cl]
-        self.gates += [(n, x, L, p, -1, "p") for n, x, L, p in gl]
-        for n, x, b, _, row in self.cols:           # rails
+        xp = snap(x + 0.24)
+        pxs = []
+        for seq, w in pstrips:
+            pxs.append(xp)
+            xp = snap(xp + span(seq) + GAP)
+        width = xp - GAP + 0.085 + 0.06 + 0.155
+        c = self.c = Cell(self.name, max(sites_min, math.ceil(width / SITE - 1e-9)))
+        if pre is not None:
+            self.pre = pre(c)
+        for i, ((kind, seq, w, y0, _), xx) in enumerate(zip(self.items, xs)):
+            cl, gl = strip(c, xx, y0, w, seq)
+            self.cols += [(n, x_, b, i, "n") for n, x_, b in cl]
+            self.gates += [(n, x_, L, p, i, "n") for n, x_, L, p in gl]
+        for j, ((seq, w), xx) in enumerate(zip(pstrips, pxs)):
+            cl, gl = strip(c, xx, snap(HEIGHT - T["cell"]["diff_rail_inset"] - w), w, seq)
+            self.cols += [(n, x_, b, -1 - j, "p") for n, x_, b in cl]
+            self.gates += [(n, x_, L, p, -1 - j, "p") for n, x_, L, p in gl]
+        for n, x_, b, _, row in self.cols:           # rails
             if n == "VGND":
                 c.rect("li1", b[0], 0, b[2], b[3])
             elif n == "VPWR":
@@ -136,21 +147,51 @@ class Diff:
         self.c.rect("poly", min(g[0] for g in xs), BAND[0], max(g[2] for g in xs), BAND[1])
         return gs
 
-    def input_pin(self, net):
-        """Join the gates of an input and put its pad (the pin) on a pin-grid x on the join,
-        0.37 from any riser."""
+    def band_shapes(self, layer, y0, y1):
+        """x extents of the cell's shapes on `layer` that overlap the band y0..y1 (read back
+        from the geometry drawn so far, not assumed)."""
+        l, dt = LAYERS[layer]
+        out = []
+        for p in self.c.cell.polygons:
+            if p.layer == l and p.datatype == dt:
+                (a, b), (c, d) = p.bounding_box()
+                if b < y1 and d > y0:
+                    out.append((a, c))
+        return out
+
+    def input_pin(self, net, pin=True):
+        """Join the gates of `net` and put its pad on the nearest pin-grid x to the join's middle
+        that keeps the relaxed poly space from every other poly, the relaxed li1 space from every
+        li1 shape in the band and 0.37 from every riser; the join may be carried up to REACH past
+        its outer gates to get there.  The pad is a pin unless pin=False (a gate driven from
+        inside the cell).  Returns (pad x, pad li1 rect)."""
         gs = self.join(net)
-        lo = min(g[3][0] for g in gs) + 0.135
-        hi = max(g[3][2] for g in gs) - 0.135
-        i = math.floor((lo - PG["x_offset"]) / PG["x_pitch"])
-        while grid_x(i) <= hi + 1e-9:
-            gx = grid_x(i)
-            if gx >= lo - 1e-9 and all(abs(gx - k) >= 0.37 - 1e-9 for k in self.riser_x()):
-                _, li = self.c.polycon(gx, ROW_HI)
-                self.c.pin(net, "li1", li)
-                return gx
+        jl, jr = min(g[3][0] for g in gs), max(g[3][2] for g in gs)
+        poly = [(a, b) for a, b in self.band_shapes("poly", BAND[0], BAND[1])
+                if not (a >= jl - 1e-6 and b <= jr + 1e-6)]
+        li = self.band_shapes("li1", ROW_HI - 0.175 - RX["li1_space"], ROW_HI + 0.175 + RX["li1_space"])
+        ph, lh = R["licon"] / 2 + R["licon_poly_enc"], R["licon"] / 2
+        mid = (jl + jr) / 2
+        cands = []
+        i = math.floor((jl - REACH - PG["x_offset"]) / PG["x_pitch"])
+        while grid_x(i) <= jr + REACH:
+            cands.append(grid_x(i))
             i += 1
-        raise ValueError(f"{self.name}: no pin-grid x for input {net} in [{lo}, {hi}]")
+        for gx in sorted(cands, key=lambda x: (round(abs(x - mid), 4), x)):   # ties: left
+            el, er = min(jl, gx - ph), max(jr, gx + ph)
+            if any(b > el - RX["poly_space"] + 1e-6 and a < er + RX["poly_space"] - 1e-6 for a, b in poly):
+                continue
+            if any(b > gx - lh - RX["li1_space"] + 1e-6 and a < gx + lh + RX["li1_space"] - 1e-6
+                   for a, b in li):
+                continue
+            if any(abs(gx - k) < 0.37 - 1e-9 for k in self.riser_x()):
+                continue
+            self.c.rect("poly", el, BAND[0], er, BAND[1])
+            _, lirect = self.c.polycon(gx, ROW_HI)
+            if pin:
+                self.c.pin(net, "li1", lirect)
+            return gx, lirect
+        raise ValueError(f"{self.name}: no pin-grid x for input {net} within {REACH} um of [{jl}, {jr}]")
 
     def bias(self, net, row):
         """Gates of `net` joined and taken up (VBP) or down (VBN) to its met2 strap."""
