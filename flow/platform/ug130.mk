@@ -1,0 +1,27 @@
+# ug130_cml on sky130hs: appended to the run-time copy of the platform's config.mk
+# (build/orfs/platform/sky130hs/config.mk, made by mk/block.mk).  Everything here overrides
+# the platform's own settings; nothing under $(FLOW_HOME) is edited.
+UG130_ROOT ?= $(abspath $(PLATFORM_DIR)/../../../..)
+
+# Our cells join through ADDITIONAL_LEFS / ADDITIONAL_LIBS / ADDITIONAL_GDS (set per block).
+# The copied tech LEF carries our SITE and the nwell/pwell MASTERSLICE layers
+# (mk/block.mk patches it), so the cells' VPB (nwell) and VNB (pwell) pins survive.
+export PLACE_SITE = ug130_cml_site
+
+# Keep every kit cell out.  No kit cell is needed by the platform once the variables below
+# point at our cells (tap, fill, tie, buffer); the flow checks the final DEF for kit cells.
+export DONT_USE_CELLS += sky130_fd_sc_hs__*
+
+export TAP_CELL_NAME = ug130_cml__tap_1
+export TAPCELL_TCL = $(UG130_ROOT)/flow/platform/tapcell.tcl
+export PDN_TCL = $(UG130_ROOT)/flow/platform/pdn.tcl
+export FILL_CELLS = ug130_cml__fill_1 ug130_cml__fill_2 ug130_cml__fill_4 ug130_cml__fill_8
+export TIEHI_CELL_AND_PORT = ug130_cml__cmos_tiehi_1 HI
+export TIELO_CELL_AND_PORT = ug130_cml__cmos_tielo_1 LO
+export MIN_BUF_CELL_AND_PORTS = ug130_cml__cmos_buf_1 A X
+export ABC_DRIVER_CELL = ug130_cml__cmos_buf_1
+export REMOVE_CELLS_FOR_LEC = ug130_cml__tap_1
+
+# The supply nets are VPWR/VGND, as the cells name them.
+export PWR_NETS_VOLTAGES = VPWR 1.8
+export GND_NETS_VOLTAGES = VGND 0.0
