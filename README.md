@@ -65,6 +65,7 @@ hs libraries are in `reports/qa/`; `make qa-bench` times it against Magic.
 | `make cells-dc-logic`, `cells-dc-arith`, `cells-dc-mixed` | schematic-level DC check of every input vector of each differential cell (driven and loaded by real cells, biased by the bias cell): `reports/cells_dc_*.md` |
 | `make qa` | the QA kit on our library (`reports/qa/ug130_cml.md`, must have no hard finding), on sky130_fd_sc_hd and on sky130_fd_sc_hs (`reports/qa/`) |
 | `make lclayout` | the two lclayout proof cells under `build/lclayout/` |
+| `make block` | `allcells_cmos` (every CMOS row cell) placed and routed by OpenROAD-flow-scripts on a run-time copy of `sky130hs` (`build/orfs/`), then Magic `drc(full)`, the kit's KLayout deck and netgen LVS on the merged GDS (`flow/README.md`); needs the CMOS Liberty in `lib/` |
 | `make test` | sign-off of every cell, then pytest |
 
 One cell alone: `make build/signoff/ug130_cml__cmos_inv_1.csv`.
