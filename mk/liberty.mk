@@ -1,0 +1,34 @@
+# Liberty (NLDM) views of the row cells at tt and ss (issue 5). Included by the top Makefile.
+#   make lib-liberty   characterise on the Magic R+C extracted netlists (sim/char/char.py, ngspice)
+#                      and write lib/ug130_cml__tt_025C_1v80.lib and lib/ug130_cml__ss_025C_1v80.lib
+# The characterisation lands in build/char/regen/ first; `make test` compares it with lib/.
+# Corners (model, VDD, temperature) and the cells characterised are in sim/extract/cells.toml.
+CHAR_JOBS ?= 2
+LIBERTY_NAMES := $(LIB)__tt_025C_1v80 $(LIB)__ss_025C_1v80
+LIBERTY := $(patsubst %,lib/%.lib,$(LIBERTY_NAMES))
+LIBERTY_REGEN := $(patsubst %,build/char/regen/%.lib,$(LIBERTY_NAMES))
+LIBERTY_CELLS := $(shell python3 sim/extract/ugsim.py liberty-cells)
+CHAR_SRC := sim/char/char.py sim/extract/ugsim.py sim/extract/cells.toml \
+	$(patsubst %,cells/verilog/%.v,$(LIBERTY_CELLS))
+LIBERTY_EXTRACTED := $(patsubst %,build/extract/%.done,$(LIBERTY_CELLS))
+
+.PHONY: lib-liberty
+lib-liberty: $(LIBERTY_REGEN)
+	cp $(LIBERTY_REGEN) lib/
+
+build/char/regen/$(LIB)__tt_025C_1v80.lib: $(LIBERTY_EXTRACTED) $(CHAR_SRC) $(VENV)
+	@mkdir -p $(@D)
+	CHAR_JOBS=$(CHAR_JOBS) $(PY) sim/char/char.py tt $@.tmp && mv $@.tmp $@
+
+build/char/regen/$(LIB)__ss_025C_1v80.lib: $(LIBERTY_EXTRACTED) $(CHAR_SRC) $(VENV)
+	@mkdir -p $(@D)
+	CHAR_JOBS=$(CHAR_JOBS) $(PY) sim/char/char.py ss $@.tmp && mv $@.tmp $@
+
+TEST_DEPS += $(LIBERTY_REGEN)
+
+# reports/cells.md: our CMOS cells beside sky130_fd_sc_hd (extracted and simulated the same way,
+# one ngspice run) and sky130_fd_sc_hs (its Liberty only: no SPICE in this install).
+.PHONY: cells-compare
+cells-compare: reports/cells.md
+reports/cells.md: $(LIBERTY_EXTRACTED) sim/char/compare.py sim/char/char.py sim/char/libcheck.py $(VENV)
+	$(PY) sim/char/compare.py $@

@@ -1,0 +1,153 @@
+"""Liberty checks for the tests and make targets.
+
+  python sim/char/libcheck.py compare A.lib B.lib    same text but for numbers within tolerance
+  python sim/char/libcheck.py resim CORNER LIB        one arc per cell re-simulated, within 10 %
+
+Tolerance for `compare`: ngspice is bit-stable on one machine and build, but its adaptive time
+step and BSIM4 OpenMP evaluation may differ in the last digits across hosts; numbers may differ by
+REL_TOL relative (or ABS_TOL absolute for values near zero). Every non-numeric token must be equal."""
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "extract"))
+import ugsim  # noqa: E402
+from ugsim import SimError  # noqa: E402
+
+REL_TOL = 0.01
+ABS_TOL = 1e-6
+NUM = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+# The arc re-simulated per cell: off the table grid on both axes, so the table is interpolated.
+RESIM_SLEW = 0.2        # ns (between 0.122 and 0.282)
+RESIM_LOAD = 0.015      # pF (between 0.0095 and 0.0254)
+RESIM_TOL = 0.10
+
+
+def compare(a, b):
+    """List of differences (empty when equal within tolerance)."""
+    ta, tb = Path(a).read_text(), Path(b).read_text()
+    la, lb = ta.splitlines(), tb.splitlines()
+    if len(la) != len(lb):
+        return [f"{a} has {len(la)} lines, {b} has {len(lb)}"]
+    diffs = []
+    for n, (x, y) in enumerate(zip(la, lb), 1):
+        if x == y:
+            continue
+        if NUM.sub("#", x) != NUM.sub("#", y):
+            diffs.append(f"line {n}: text differs: {x.strip()!r} vs {y.strip()!r}")
+            continue
+        for u, v in zip(NUM.findall(x), NUM.findall(y)):
+            fu, fv = float(u), float(v)
+            if abs(fu - fv) > max(ABS_TOL, REL_TOL * max(abs(fu), abs(fv))):
+                diffs.append(f"line {n}: {u} vs {v} beyond {REL_TOL:.0%}: {x.strip()[:60]}")
+                break
+    return diffs
+
+
+def _floats(s):
+    return [float(x) for x in str(s).replace("\\", "").replace('"', "").split(",") if x.strip()]
+
+
+def tables(lib_path):
+    """{cell: {(related_pin, output, table name): (index_1, index_2, rows)}} via liberty-parser."""
+    from liberty.parser import parse_liberty
+    try:
+        lib = parse_liberty(Path(lib_path).read_text())
+    except Exception as e:  # parser errors have many types
+        raise SimError(f"{lib_path}: cannot parse Liberty ({str(e).splitlines()[0] if str(e) else e})")
+    out = {}
+    for cell in lib.get_groups("cell"):
+        cname = str(cell.args[0]).strip('"')
+        d = out.setdefault(cname, {})
+        for pin in cell.get_groups("pin"):
+            pname = str(pin.args[0]).strip('"')
+            for t in pin.get_groups("timing"):
+                rp = str(t["related_pin"]).strip('"')
+                for g in t.groups:
+                    if g.group_name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                        i1 = _floats(g["index_1"][0] if isinstance(g["index_1"], list) else g["index_1"])
+                        i2 = _floats(g["index_2"][0] if isinstance(g["index_2"], list) else g["index_2"])
+                        rows = [_floats(r) for r in g["values"]]
+                        d[(rp, pname, g.group_name)] = (i1, i2, rows)
+    return out
+
+
+def interp(tbl, x, y):
+    """Bilinear interpolation (extrapolation at the edges), as STA tools do."""
+    i1, i2, rows = tbl
+
+    def seg(idx, v):
+        k = 0
+        while k < len(idx) - 2 and v > idx[k + 1]:
+            k += 1
+        return k, (v - idx[k]) / (idx[k + 1] - idx[k])
+    i, fx = seg(i1, x)
+    j, fy = seg(i2, y)
+    a = rows[i][j] + (rows[i][j + 1] - rows[i][j]) * fy
+    b = rows[i + 1][j] + (rows[i + 1][j + 1] - rows[i + 1][j]) * fy
+    return a + (b - a) * fx
+
+
+def resim(corner, cells=None, netlists=None, workdir=None):
+    """Simulate every characterised cell's first arc at (RESIM_SLEW, RESIM_LOAD) on the extracted
+    netlist. Returns {cell: (pin, out, {'cell_rise': ns, 'cell_fall': ns})}."""
+    import char
+    wd = Path(workdir or ugsim.BUILD / "char" / f"resim_{corner}")
+    deck, info = char.run(corner, cells=cells, netlists=netlists, workdir=wd,
+                          points=[(RESIM_SLEW, RESIM_LOAD)])
+    res = {}
+    for cell, ci in info.items():
+        for o, od in ci["outs"].items():
+            if od["arcs"]:
+                a = od["arcs"][0]
+                r = a["res"][(RESIM_SLEW, RESIM_LOAD)]
+                res[cell] = (a["pin"], o, {"cell_rise": r["rise"]["delay"], "cell_fall": r["fall"]["delay"]})
+                break
+    return res
+
+
+def check_resim(lib_path, sims):
+    """Failures (strings) where a table value is off the simulated delay by more than 10 %."""
+    tb = tables(lib_path)
+    fails = []
+    for cell, (pin, out, d) in sims.items():
+        for name, sim in d.items():
+            key = (pin, out, name)
+            if cell not in tb or key not in tb[cell]:
+                fails.append(f"{lib_path}: {cell}: no {name} table for {pin}->{out}")
+                continue
+            t = interp(tb[cell][key], RESIM_SLEW, RESIM_LOAD)
+            if abs(t - sim) > RESIM_TOL * sim:
+                fails.append(f"{lib_path}: {cell} {pin}->{out} {name} at slew {RESIM_SLEW} ns, load "
+                             f"{RESIM_LOAD} pF: table {t:.4f} ns, extracted netlist {sim:.4f} ns "
+                             f"({(t - sim) / sim:+.1%}, limit {RESIM_TOL:.0%})")
+    return fails
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if len(argv) == 3 and argv[0] == "compare":
+            for p in argv[1:]:
+                if not Path(p).exists():
+                    raise SimError(f"{p}: no such Liberty file")
+            d = compare(argv[1], argv[2])
+            for x in d[:20]:
+                print(x, file=sys.stderr)
+            return 1 if d else 0
+        if len(argv) == 3 and argv[0] == "resim":
+            f = check_resim(argv[2], resim(argv[1]))
+            for x in f:
+                print(x, file=sys.stderr)
+            return 1 if f else 0
+    except SimError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    print("usage: libcheck.py compare A.lib B.lib | resim CORNER LIB", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
