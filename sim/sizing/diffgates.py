@@ -42,7 +42,7 @@ def results(sz, name, proc, builddir=spice.BUILD):
     for fam, t, tb, d1, db1, key in (("cvsl", "c0", "cb0", "c1", "cb1", "i_cvsl"),
                                       ("dsll", "d0", "db0", "d1", "db1", "i_dsll")):
         voh, vol = max(m[t], m[tb]), min(m[t], m[tb])
-        vin, vout = spice.read_wrdata(builddir / f"{name}_{fam}")
+        vin, vout = spice.read_wrdata(spice.rundir(name, builddir) / f"{name}_{fam}")
         res = vtc.analyse(vin, vout, voh, vol)
         res.update(voh=voh, vol=vol, swing=abs(m[d1] - m[db1]), i_static=abs(m[key]))
         r[fam] = res

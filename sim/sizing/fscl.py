@@ -49,7 +49,7 @@ def start(sz, corner, tag="fscl", builddir=spice.BUILD):
 
 def results(sz, name, proc, builddir=spice.BUILD):
     m = spice.measures(proc, name, MEAS, builddir)
-    a3, ab3, q3, qb3 = spice.read_wrdata(builddir / f"{name}.dat")
+    a3, ab3, q3, qb3 = spice.read_wrdata(spice.rundir(name, builddir) / f"{name}.dat")
     d = sz["design"]
     r = {"meas": m}
     i1 = abs(m["i1"])

@@ -102,7 +102,7 @@ def solve_i1(design, name, proc):
     VGS(alpha I1) - VGS((alpha-1) I1) = swing target."""
     a = design["alpha"]
     spice.finish(proc, name)
-    (vd,) = spice.read_wrdata(spice.BUILD / f"{name}.dat")
+    (vd,) = spice.read_wrdata(spice.rundir(name) / f"{name}.dat")
     cur = [0.25e-6 * (k + 1) for k in range(len(vd))]
 
     def vgs(i):
@@ -227,6 +227,10 @@ def write_toml(sz, path=TOML):
             if m:
                 cur = m.group(1)
                 if cur not in sz:
+                    # one blank line before each carried section: drop the blanks that ended
+                    # the previous one, or every run would add another (not idempotent)
+                    while keep and not keep[-1].strip():
+                        keep.pop()
                     keep.append("")
             if cur is not None and cur not in sz:
                 keep.append(line)

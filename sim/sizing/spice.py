@@ -19,21 +19,35 @@ def render(template: str, **kw) -> str:
     return string.Template(text).substitute({k: str(v) for k, v in kw.items()})
 
 
+def rundir(name: str, builddir: Path = BUILD) -> Path:
+    """Each run has a work directory of its own, build/sizing/<name>/: its deck, its .spiceinit,
+    its wrdata outputs and its log. Runs go in parallel, so nothing may be shared between them:
+    with one .spiceinit rewritten in place by every start(), an ngspice starting while another
+    run truncated it read an empty file, lost the kit's `set ngbehavior=hsa`, and gave other
+    numbers from run to run."""
+    return builddir / name
+
+
 def start(name: str, deck: str, builddir: Path = BUILD) -> subprocess.Popen:
-    """Write build/sizing/<name>.sp (+ .spiceinit) and start ngspice on it."""
-    builddir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(SPINIT, builddir / ".spiceinit")
-    (builddir / f"{name}.sp").write_text(deck)
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=builddir,
+    """Write build/sizing/<name>/<name>.sp (+ its own .spiceinit) and start ngspice in there."""
+    work = rundir(name, builddir)
+    if work.exists():
+        shutil.rmtree(work)  # no output of an earlier run can be read as this run's
+    work.mkdir(parents=True)
+    (work / ".spiceinit").write_text(Path(SPINIT).read_text())
+    (work / f"{name}.sp").write_text(deck)
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
 
 def finish(proc: subprocess.Popen, name: str, builddir: Path = BUILD) -> dict:
-    """Wait; return {printed expression (lower case): float}. Raise on ngspice failure."""
+    """Wait for the process to end; return {printed expression (lower case): float}.
+    Raise on ngspice failure. Output files of the run are complete once this returns."""
     out, _ = proc.communicate(timeout=600)
-    (builddir / f"{name}.log").write_text(out)
+    log = rundir(name, builddir) / f"{name}.log"
+    log.write_text(out)
     if proc.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {name}, see {builddir / (name + '.log')}")
+        raise RuntimeError(f"ngspice failed on {name}, see {log}")
     vals = {}
     for line in out.splitlines():
         if " = " in line:

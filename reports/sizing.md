@@ -44,33 +44,33 @@ Iref = 15.5 uA into the bias cell (fscl.i1_ua, design value; I2 design = alpha x
 
 | figure | tt | ss | ff | method |
 |---|---|---|---|---|
-| VOH / VOL delivered by X0 (V) | 1.158 / 0.709 | 1.207 / 0.737 | 1.110 / 0.677 | .op of X0 outputs, loaded by X1 |
+| VOH / VOL delivered by X0 (V) | 1.158 / 0.709 | 1.207 / 0.737 | 1.108 / 0.674 | .op of X0 outputs, loaded by X1 |
 | swing of X1 (V) | 0.346 | 0.367 | 0.330 | |v(q1)-v(qb1)| at .op (target 0.35, +-10 %) |
 | I1 in gate (uA) | 12.9 | 12.9 | 13.0 | 0 V ammeter in X1 tail |
-| I2 on high / low side (uA) | 15.1 / 15.6 | 15.0 / 15.5 | 15.3 / 15.7 | 0 V ammeters at X1's PMOS sources |
-| alpha high side / low side / mean | 1.170 / 1.208 / 1.189 | 1.161 / 1.203 / 1.182 | 1.176 / 1.209 / 1.192 | I2/I1 in X1 at its own drain voltages |
-| gain formula sqrt(b)(sqrt(a)-sqrt(a-1)) | 1.123 (meas. a: 1.136) | 1.123 (meas. a: 1.144) | 1.123 (meas. a: 1.132) | a = 1.2 nominal / alpha measured |
-| gain small-signal at crossing | 1.401 | 1.426 | 1.384 | -dv(qb3)/dv(a3) at v(qb3) = v(a3), complementary drive (= differential gain) |
-| gain large-signal | 0.753 | 0.786 | 0.731 | 0.8 x output span / input span between 10 % and 90 % output |
-| VDSI1 (V) | 0.215 | 0.224 | 0.205 | @m.x1.xt[vds] of X1's tail at .op, X1 driven by X0 |
-| gm chord (uA/V) | 36.2 | 33.8 | 38.2 | (id_hi-id_lo)/(vgs_hi-vgs_lo) of X1's two loads at .op: the slope of the linear model (3.6) |
+| I2 on high / low side (uA) | 15.1 / 15.6 | 15.0 / 15.5 | 15.2 / 15.6 | 0 V ammeters at X1's PMOS sources |
+| alpha high side / low side / mean | 1.170 / 1.208 / 1.189 | 1.161 / 1.203 / 1.182 | 1.172 / 1.206 / 1.189 | I2/I1 in X1 at its own drain voltages |
+| gain formula sqrt(b)(sqrt(a)-sqrt(a-1)) | 1.123 (meas. a: 1.136) | 1.123 (meas. a: 1.144) | 1.123 (meas. a: 1.136) | a = 1.2 nominal / alpha measured |
+| gain small-signal at crossing | 1.401 | 1.426 | 1.381 | -dv(qb3)/dv(a3) at v(qb3) = v(a3), complementary drive (= differential gain) |
+| gain large-signal | 0.753 | 0.786 | 0.729 | 0.8 x output span / input span between 10 % and 90 % output |
+| VDSI1 (V) | 0.215 | 0.224 | 0.203 | @m.x1.xt[vds] of X1's tail at .op, X1 driven by X0 |
+| gm chord (uA/V) | 36.2 | 33.8 | 38.1 | (id_hi-id_lo)/(vgs_hi-vgs_lo) of X1's two loads at .op: the slope of the linear model (3.6) |
 | gm incremental (uA/V) | 39.2 | 36.3 | 41.7 | @m.x3.xlq[gm] of a load at the balanced point (info) |
-| (3.9): alpha-1 < gm VDSI1/I1 < alpha-1/beta | 0.189 < 0.600 < 0.856 OK | 0.182 < 0.587 < 0.849 OK | 0.192 < 0.602 < 0.859 OK | chord gm, measured alpha, beta from the sizes |
-| (3.9) with incremental gm | 0.650 | 0.630 | 0.657 | info |
-| NM_H formula (3.8) / sweep | 92 mV / 99 mV | 100 mV / 103 mV | 87 mV / 95 mV | (3.8) with chord gm / VOH(X0) - VIH(unity slope) of X3 |
-| NM_L formula (3.8) / sweep | 147 mV / 172 mV | 155 mV / 175 mV | 139 mV / 169 mV | (3.8) / VIL(unity slope) - VOL(X0) |
-| VIL / VIH (V) | 0.881 / 1.059 | 0.912 / 1.103 | 0.846 / 1.015 | slope -1 points of v(qb3) vs v(a3) |
-| tail VDS - VDSAT | 97 mV | 100 mV | 92 mV | @m.x1.xt [vds]-[vdsat], X1 driven by X0's levels |
-| PMOS source |VDS|-|VDSAT| (worst side) | 192 mV | 128 mV | 253 mV | @m.x1.xpq/xpqb at .op |
-| static current per gate (uA) | 30.8 | 30.5 | 31.0 | sum of X1's two I2 ammeters (= the tail's I1 + both loads) |
+| (3.9): alpha-1 < gm VDSI1/I1 < alpha-1/beta | 0.189 < 0.600 < 0.856 OK | 0.182 < 0.587 < 0.849 OK | 0.189 < 0.597 < 0.856 OK | chord gm, measured alpha, beta from the sizes |
+| (3.9) with incremental gm | 0.650 | 0.630 | 0.653 | info |
+| NM_H formula (3.8) / sweep | 92 mV / 99 mV | 100 mV / 103 mV | 88 mV / 95 mV | (3.8) with chord gm / VOH(X0) - VIH(unity slope) of X3 |
+| NM_L formula (3.8) / sweep | 147 mV / 172 mV | 155 mV / 175 mV | 139 mV / 171 mV | (3.8) / VIL(unity slope) - VOL(X0) |
+| VIL / VIH (V) | 0.881 / 1.059 | 0.912 / 1.103 | 0.845 / 1.013 | slope -1 points of v(qb3) vs v(a3) |
+| tail VDS - VDSAT | 97 mV | 100 mV | 90 mV | @m.x1.xt [vds]-[vdsat], X1 driven by X0's levels |
+| PMOS source |VDS|-|VDSAT| (worst side) | 192 mV | 128 mV | 256 mV | @m.x1.xpq/xpqb at .op |
+| static current per gate (uA) | 30.8 | 30.5 | 30.8 | sum of X1's two I2 ammeters (= the tail's I1 + both loads) |
 | power per gate (uW) | 55 | 55 | 56 | VDD x that |
 | bias cell current (uA) | 28.1 | 27.9 | 28.3 | Iref + PMOS diode ammeter |
-| VBN / VBP (V) | 0.764 / 0.389 | 0.794 / 0.357 | 0.734 / 0.421 | .op |
-| VBP after power-on ramp / at .op (V) | 0.389 / 0.389 | 0.357 / 0.357 | 0.423 / 0.421 | bias cell alone, VDD and Iref ramped 0 -> final in 1 us, 40 us transient (startup_tb.sp.in) |
-| start-up nfet current when running (nA) | 0.09 | 0.25 | 0.04 | @m.xb.xsu[id] at .op |
-| replica TR vs gate VDSI1 (V) | 0.185 / 0.215 | 0.176 / 0.224 | 0.188 / 0.205 | v(xb.tr) / X1 tail VDS |
-| replica VOH vs gate VOH (V) | 1.158 / 1.157 | 1.207 / 1.206 | 1.110 / 1.110 | v(xb.vohr) / high output of X1 |
-| PMOS ref |VDS| vs gate sources |VDS| (V) | 1.402 / 0.643, 0.989 | 1.434 / 0.594, 0.961 | 1.370 / 0.690, 1.021 | diode: |VDS| = |VGS|; gate: VDD - VOH, VDD - VOL (the residual, trimmed by w_pref at tt) |
+| VBN / VBP (V) | 0.764 / 0.389 | 0.794 / 0.357 | 0.734 / 0.423 | .op |
+| VBP after power-on ramp / at .op (V) | 0.389 / 0.389 | 0.357 / 0.357 | 0.423 / 0.423 | bias cell alone, VDD and Iref ramped 0 -> final in 1 us, 40 us transient (startup_tb.sp.in) |
+| start-up nfet current when running (nA) | 0.09 | 0.25 | 0.03 | @m.xb.xsu[id] at .op |
+| replica TR vs gate VDSI1 (V) | 0.185 / 0.215 | 0.176 / 0.224 | 0.187 / 0.203 | v(xb.tr) / X1 tail VDS |
+| replica VOH vs gate VOH (V) | 1.158 / 1.157 | 1.207 / 1.206 | 1.108 / 1.108 | v(xb.vohr) / high output of X1 |
+| PMOS ref |VDS| vs gate sources |VDS| (V) | 1.402 / 0.643, 0.989 | 1.434 / 0.594, 0.961 | 1.368 / 0.692, 1.022 | diode: |VDS| = |VGS|; gate: VDD - VOH, VDD - VOL (the residual, trimmed by w_pref at tt) |
 
 Noise-margin sweep: X3's inputs a3 = vcm + vx, ab3 = vcm - vx with vcm the mean of X0's real levels, vx swept -0.6..0.6 V in 2 mV; output qb3 loaded by X4. The thesis's (3.8) margins are single-ended first-order estimates, the sweep margins are unity-gain margins per side under complementary drive; they are set side by side, not expected equal.
 
