@@ -15,7 +15,6 @@ import argparse
 import itertools
 import os
 import re
-import shutil
 import string
 import subprocess
 import sys
@@ -25,10 +24,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 from ug130.netlist import render  # noqa: E402
+from ug130.tools import write_spiceinit  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIBSP = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
-SPINIT = f"{PDK_ROOT}/sky130A/libs.tech/ngspice/spinit"
 BUILD = ROOT / "build" / "cells_dc_arith"
 NF = "sky130_fd_pr__nfet_01v8"
 BIAS_ROLES = ("nref", "nmir", "pref", "npr", "psr", "lr", "su")
@@ -120,7 +119,7 @@ def deck(cell, corner, sz):
 def run(cell, corner, sz):
     text, vecs = deck(cell, corner, sz)
     BUILD.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(SPINIT, BUILD / ".spiceinit")
+    write_spiceinit(BUILD)
     name = f"{cell}_{corner}"
     (BUILD / f"{name}.sp").write_text(text)
     p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=BUILD, capture_output=True, text=True)

@@ -13,7 +13,6 @@ import argparse
 import itertools
 import os
 import re
-import shutil
 import string
 import subprocess
 import sys
@@ -24,10 +23,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 from ug130 import netlist  # noqa: E402
+from ug130.tools import write_spiceinit  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
-SPINIT = f"{PDK_ROOT}/sky130A/libs.tech/ngspice/spinit"
 SZ = tomllib.load(open(ROOT / "tech" / "sizing.toml", "rb"))
 VDD = SZ["design"]["vdd"]
 SWING = SZ["design"]["swing_target"]
@@ -99,7 +98,7 @@ def driver(name, src, srcn):
 
 def run(name, deck, bdir):
     bdir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(SPINIT, bdir / ".spiceinit")
+    write_spiceinit(bdir)
     (bdir / f"{name}.sp").write_text(deck)
     p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=bdir, capture_output=True, text=True)
     (bdir / f"{name}.log").write_text(p.stdout + p.stderr)

@@ -8,7 +8,6 @@ by the bias-mirror cell.  Writes reports/cells_dc_mixed.md; exits 1 if a stated 
 """
 import argparse
 import os
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -17,11 +16,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 from ug130 import netlist  # noqa: E402
+from ug130.tools import write_spiceinit  # noqa: E402
 
 BUILD = ROOT / "build" / "cells_dc_mixed"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
-SPINIT = f"{PDK_ROOT}/sky130A/libs.tech/ngspice/spinit"
 P = "ug130_cml__"
 SZ = tomllib.load(open(ROOT / "tech" / "sizing.toml", "rb"))
 VDD = SZ["design"]["vdd"]
@@ -49,7 +48,7 @@ def run(name, corner, cells, body, prints):
     {expression: value}."""
     d = BUILD / corner
     d.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(SPINIT, d / ".spiceinit")
+    write_spiceinit(d)
     deck = (f"* {name} ({corner}, 27 C, VDD {VDD} V), written by sim/cells/mixed_dc.py\n"
             f'.lib "{LIB}" {corner}\n.temp 27\n.option gmin=1e-15\n'
             f"{subckts(cells)}\nVDD vdd 0 {VDD}\nVHI hi 0 {VDD}\nVLO lo 0 0\n{body}\n"

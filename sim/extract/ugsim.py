@@ -5,8 +5,8 @@ Every failure on bad input raises SimError with one line naming the file and the
 import itertools
 import os
 import re
-import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -15,7 +15,8 @@ HERE = Path(__file__).resolve().parent
 BUILD = ROOT / "build"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODEL_LIB = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-SPINIT = PDK_ROOT / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+sys.path.insert(0, str(ROOT / "src"))
+from ug130.tools import write_spiceinit  # noqa: E402
 DESC_FILE = HERE / "cells.toml"
 RAILS = ("VPWR", "VGND", "VPB", "VNB")
 
@@ -257,7 +258,7 @@ def run_ngspice(deck_text, workdir, name, timeout=900):
     return {lower-case name: float} of every `name = value` line printed."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(SPINIT, workdir / ".spiceinit")
+    write_spiceinit(workdir)
     (workdir / f"{name}.sp").write_text(deck_text)
     return _collect(start_ngspice(deck_text, workdir, name), workdir, name, timeout)
 
@@ -265,7 +266,7 @@ def run_ngspice(deck_text, workdir, name, timeout=900):
 def start_ngspice(deck_text, workdir, name):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(SPINIT, workdir / ".spiceinit")
+    write_spiceinit(workdir)
     (workdir / f"{name}.sp").write_text(deck_text)
     # one thread per ngspice: parallelism comes from several processes (make -j, CHAR_JOBS);
     # BSIM4's OpenMP threads would only oversubscribe the CI's two cores

@@ -199,3 +199,19 @@ def _subckt(path, top):
         elif inside and w[0][0].upper() in "XMRCDQ":
             n += 1
     return None
+
+
+SPINIT = TECHDIR / "ngspice" / "spinit"
+
+
+def write_spiceinit(workdir):
+    """Put the kit's spinit beside decks in `workdir` as .spiceinit, atomically: ngspice processes
+    already starting in the same folder never read a half-written file (one that did ran without
+    the kit's `set ngbehavior=hsa`)."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    import tempfile
+    fd, tmp = tempfile.mkstemp(prefix=".spiceinit.", dir=workdir)    # unique per process and thread
+    with os.fdopen(fd, "w") as f:
+        f.write(SPINIT.read_text())
+    os.replace(tmp, workdir / ".spiceinit")
