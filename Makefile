@@ -25,7 +25,8 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/spice/*.spice))) \
                 $(basename $(basename $(notdir $(wildcard cells/spice/*.spice.in)))))
 GDS := $(patsubst %,build/gds/%.gds,$(CELLS))
 SIGNOFF := $(patsubst %,build/signoff/%.csv,$(CELLS))
-GEN_SRC := $(wildcard cells/layout/*.py) src/ug130/layout.py src/ug130/template.py tech/template.toml
+GEN_SRC := $(wildcard cells/layout/*.py) src/ug130/layout.py src/ug130/diff.py src/ug130/template.py \
+           tech/template.toml tech/sizing.toml
 
 .PHONY: all cells signoff lib area qa sizing sim block test clean
 cells: $(GDS)

@@ -18,6 +18,4 @@ sim: reports/electrical.csv
 reports/electrical.csv reports/electrical.md &: $(EXTRACTED) $(SIM_SRC)
 	$(PY) sim/extract/electrical.py run
 
-# Not yet part of `make test`: `make sim` fails on a real fault, fscl_bias_1's alpha in a loaded
-# extracted fscl_buf_1 at ss (1.145 < 1.15; reports/electrical.md).  It joins TEST_DEPS, with
-# tests/test_electrical.py, once the cell is fixed (issue 5).
+TEST_DEPS += reports/electrical.csv

@@ -107,12 +107,43 @@ class Diff:
             cl, gl = strip(c, xx, snap(HEIGHT - T["cell"]["diff_rail_inset"] - w), w, seq)
             self.cols += [(n, x_, b, -1 - j, "p") for n, x_, b in cl]
             self.gates += [(n, x_, L, p, -1 - j, "p") for n, x_, L, p in gl]
-        for n, x_, b, _, row in self.cols:           # rails
+        ext = {i: (y0, w) for i, (_, _, w, y0, _) in enumerate(self.items)}
+        ext.update({-1 - j: (snap(HEIGHT - T["cell"]["diff_rail_inset"] - w), w)
+                    for j, (_, w) in enumerate(pstrips)})
+        for k, (n, x_, b, i, row) in enumerate(self.cols):           # rails
             if n == "VGND":
+                b = self._rail_licons(x_, b, *ext[i])
                 c.rect("li1", b[0], 0, b[2], b[3])
             elif n == "VPWR":
+                b = self._rail_licons(x_, b, *ext[i])
                 c.rect("li1", b[0], b[1], b[2], HEIGHT)
+            self.cols[k] = (n, x_, b, i, row)
         return c
+
+    def _rail_licons(self, x, bar, y0, w):
+        """A source column on VGND/VPWR joins its li1 rail, so it needs no li1 clearance from
+        the rail: fill the whole diffusion height with licons.  The licon-to-diffusion contact
+        resistance is the dominant series resistance of the column (Magic R extraction: the
+        FSCL PMOS source's VPWR column with 2 licons 354 ohm, with 3 240 ohm), and it
+        degenerates the current sources.  Returns the (possibly taller) li bar."""
+        lc, sp, enc = R["licon"], R["licon_space"], R["licon_diff_enc"]
+        n = max(1, int(math.floor((w - 2 * enc + sp) / (lc + sp) + 1e-9)))
+        l, d = LAYERS["licon1"]
+        old = [p for p in self.c.cell.polygons if p.layer == l and p.datatype == d
+               and abs((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2 - x) < 1e-3
+               and bar[1] - 1e-6 <= p.bounding_box()[0][1] and p.bounding_box()[1][1] <= bar[3] + 1e-6]
+        if n <= len(old):
+            return bar
+        self.c.cell.remove(*old)
+        span_ = n * lc + (n - 1) * sp
+        yb = snap(y0 + w / 2 - span_ / 2)
+        for k in range(n):
+            yy = yb + k * (lc + sp)
+            self.c.rect("licon1", x - lc / 2, yy, x + lc / 2, yy + lc)
+        nb = (bar[0], snap(min(bar[1], yb - R["li_enc2"])), bar[2],
+              snap(max(bar[3], yb + span_ + R["li_enc2"])))
+        self.c.rect("li1", *nb)
+        return nb
 
     # ---- queries --------------------------------------------------------------------
     def ncols(self, net):

@@ -1,0 +1,291 @@
+"""Extracted-netlist electrical test (issue 5): the report of `make sim`, and damaged copies that
+must be caught.  Needs `make sim` (TEST_DEPS) to have extracted every cell into build/extract/."""
+import csv
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "sim" / "extract"))
+import electrical  # noqa: E402
+import ugsim  # noqa: E402
+
+CSV = ROOT / "reports" / "electrical.csv"
+DESC = ugsim.load_desc()
+CELLS = ugsim.library_cells()
+CORNERS = list(DESC["corner"])
+HEADER = "cell,corner,vectors,mismatches,min_swing_mv,stated_swing_mv"
+
+
+def rows():
+    assert CSV.exists(), f"{CSV} missing: run make sim"
+    return list(csv.DictReader(CSV.open()))
+
+
+def test_csv_header_exact():
+    assert CSV.read_text().splitlines()[0] == HEADER
+
+
+def test_every_cell_every_corner_passes():
+    got = {(r["cell"], r["corner"]): r for r in rows()}
+    assert set(got) == {(c, k) for c in CELLS for k in CORNERS}
+    for (cell, corner), r in got.items():
+        assert int(r["vectors"]) > 0, (cell, corner)
+        assert int(r["mismatches"]) == 0, f"{cell} at {corner}: see reports/electrical.md"
+
+
+def test_logic_vectors_cover_every_combination_and_swing():
+    for r in rows():
+        cd = DESC["cell"][r["cell"]]
+        if cd["kind"] == "bias":
+            assert float(r["min_swing_mv"]) >= float(r["stated_swing_mv"]) > 0
+            continue
+        if cd["kind"] != "logic":
+            assert r["min_swing_mv"] == "" and r["stated_swing_mv"] == ""
+            continue
+        n = len(ugsim.logical_inputs(r["cell"], cd))
+        if "sequence" in cd:                              # a sequential cell: its own sequence
+            assert int(r["vectors"]) == len(cd["sequence"])
+            assert {tuple(v) for v in cd["sequence"]} == set(ugsim.sequence(n))
+        else:
+            assert int(r["vectors"]) == 2 ** (n + 1) - 1     # every combination up, then back down
+        vdd = DESC["corner"][r["corner"]]["vdd"]
+        fam = DESC["family"][cd["family"]]
+        assert float(r["stated_swing_mv"]) == pytest.approx(1000 * electrical.stated_swing(fam, vdd))
+        assert float(r["min_swing_mv"]) >= float(r["stated_swing_mv"])
+
+
+def test_differential_stated_swing_is_the_sizing_target():
+    """FSCL: |X - X_N| >= 0.8 x design.swing_target (tech/sizing.toml), not a fraction of VDD."""
+    fam = DESC["family"]["fscl"]
+    assert fam["differential"] and fam["stated_swing_of"] == "design.swing_target"
+    target = ugsim.sizing_value("design.swing_target")
+    for r in rows():
+        if DESC["cell"][r["cell"]].get("family") == "fscl" and r["stated_swing_mv"]:
+            assert float(r["stated_swing_mv"]) == pytest.approx(800 * target)
+
+
+def test_every_fscl_cell_is_biased_by_the_extracted_bias_cell(tmp_path):
+    """The deck of a differential cell holds an extracted fscl_bias_1 fed by Iref and no ideal
+    source on a bias net; its inputs come from extracted fscl_in_1 -> fscl_buf_1 drivers."""
+    cell = "ug130_cml__fscl_and2_1"
+    d = electrical.build_deck(DESC, "tt", [cell], {}, tmp_path)
+    text = "\n".join(d.body)
+    iref = ugsim.sizing_value("bias.iref_ua")
+    assert re.search(rf"^I\S+ vdd (\S+_vbn) dc {iref * 1e-6:g}$", text, re.M)
+    assert text.count(" ug130_cml__fscl_bias_1") == 1
+    assert not re.search(r"^V\S* \S*_vb[np] ", text, re.M)
+    assert text.count(" ug130_cml__fscl_in_1") == 2 and text.count(" ug130_cml__fscl_buf_1") == 3
+
+
+def test_latch_sequence_exercises_transparent_and_hold():
+    """The latch's sequence (over [D, CLK]) changes one input per vector; D toggles while CLK = 1
+    (Q follows, by the Icarus model) and while CLK = 0 with Q held at 1 and at 0."""
+    cell = "ug130_cml__fscl_latch_1"
+    cd = DESC["cell"][cell]
+    assert ugsim.logical_inputs(cell, cd) == ["D", "CLK"]
+    seq = ugsim.cell_sequence(cell, cd)
+    assert seq[0][1] == 1                                  # starts transparent: a defined state
+    assert all(sum(a != b for a, b in zip(u, v)) == 1 for u, v in zip(seq, seq[1:]))
+    q = [o["Q"] for o in ugsim.icarus_outputs(cell, cd, seq, ROOT / "build" / "test_el")]
+    trans_d = {d for (d, c) in seq if c == 1}
+    assert trans_d == {0, 1} and all(qq == d for (d, c), qq in zip(seq, q) if c == 1)
+    held = {}
+    for (d, c), qq in zip(seq, q):
+        if c == 0:
+            held.setdefault(qq, set()).add(d)
+    assert held == {0: {0, 1}, 1: {0, 1}}, held            # both held values, D toggling under each
+
+
+def test_dsll_bench_uses_the_vref_generator_and_gates(tmp_path):
+    """dsll_inv_1: VREF from the schematic-level [vref] generator fed by an extracted fscl_bias_1's
+    VBP (no ideal source on VREF), driven and loaded by extracted dsll_inv_1 gates."""
+    cell = "ug130_cml__dsll_inv_1"
+    d = electrical.build_deck(DESC, "tt", [cell], {}, tmp_path)
+    text = "\n".join(d.body)
+    assert re.search(r"^X\S+_vref (\S+_vref) (\S+_vbp) vdd 0 vref_gen$", text, re.M)
+    assert not re.search(r"^V\S* \S*_vref ", text, re.M)
+    assert text.count(" ug130_cml__fscl_bias_1") == 1 and text.count(" ug130_cml__dsll_inv_1") == 3
+    assert any("vref_gen.spice" in i for i in d.includes)
+
+
+def test_dsll_levels_are_checked_per_rail():
+    """A pair with the right sign but a rail outside the stated DSLL levels is a mismatch."""
+    fam = DESC["family"]["dsll"]
+    assert (fam["high_min_v"], fam["low_max_v"]) == (0.9, 0.18)
+    assert electrical.stated_swing(fam, 1.8) == pytest.approx(0.72)
+
+    class D:
+        vdd, cn = 1.8, "tt"
+    cd = DESC["cell"]["ug130_cml__dsll_inv_1"]
+    for x, xn, bad in ((1.0, 0.0, 0), (0.6, 0.0, 1), (1.0, 0.3, 1)):
+        D.plan = {"c": dict(kind="logic", seq=[(0,)], inputs=["A"], outputs=["X"],
+                            expect=[{"X": 1}], samples=[{"X": ["mx", "mxn"]}], fam=fam,
+                            pairs=cd["pairs"], period=8e-9)}
+        r = electrical.check(D, {"mx": x, "mxn": xn}, "test")["c"]
+        assert r["mismatches"] == bad, (x, xn, r)
+
+
+def test_bad_sequence_is_one_clear_error():
+    with pytest.raises(ugsim.SimError, match=r"cells.toml: cell ug130_cml__fscl_latch_1: `sequence`"):
+        ugsim.cell_sequence("ug130_cml__fscl_latch_1", {**DESC["cell"]["ug130_cml__fscl_latch_1"],
+                                                         "sequence": [[0, 1, 1]]})
+
+
+def test_sequence_is_exhaustive():
+    seq = ugsim.sequence(2)
+    assert set(seq) == {(0, 0), (0, 1), (1, 0), (1, 1)} and seq[0] == seq[-1] == (0, 0)
+
+
+def test_icarus_model_is_used():
+    cd = DESC["cell"]["ug130_cml__cmos_inv_1"]
+    out = ugsim.icarus_outputs("ug130_cml__cmos_inv_1", cd, [(0,), (1,)], ROOT / "build" / "test_el")
+    assert out == [{"Y": 1}, {"Y": 0}]
+
+
+# ---------------------------------------------------------------- damaged copies
+def _damage(cell, tmp, edit):
+    src = ugsim.ext_path(cell)
+    text = src.read_text()
+    new = edit(text)
+    assert new != text, f"damage of {cell} changed nothing"
+    dst = tmp / f"{cell}.rc.spice"
+    dst.write_text(new)
+    return dst
+
+
+def _cut_inner_node(text):
+    """Open the wire between the first stage's drains and the second stage's gates of the buffer:
+    the resistor between the two parts of the inner node a_*.n0 - a_*.n1 becomes 1 Tohm."""
+    m = re.search(r"^(R\d+ (a_\w+)\.n0 \2\.n1) \S+$", text, re.M)
+    assert m, "buffer inner node resistor not found"
+    return text.replace(m.group(0), m.group(1) + " 1e12")
+
+
+def _buf_as_inv(_):
+    """A layout of the wrong function: the buffer's extracted body under the inverter's name."""
+    t = ugsim.ext_path("ug130_cml__cmos_buf_1").read_text()
+    return t.replace("ug130_cml__cmos_buf_1", "ug130_cml__cmos_inv_1").replace(" X", " Y")
+
+
+def _open_tie_source(text):
+    """The tie's pull-up no longer reaches VPWR (1 Tohm in the VPWR strap)."""
+    m = re.search(r"^(R\d+ VPWR VPWR\.t0) \S+$", text, re.M)
+    assert m
+    return text.replace(m.group(0), m.group(1) + " 1e12")
+
+
+def _drop_decap_pmos(text):
+    return "\n".join(ln for ln in text.splitlines()
+                     if not (ln.startswith("X") and "pfet_01v8" in ln)) + "\n"
+
+
+def _short_fill(text):
+    return text.replace(".ends", "R_short VPWR VGND 1e6\n.ends")
+
+
+def _swap_a_pair(text):
+    """The true and complement inputs of the asymmetric fscl_and2_1 swapped in the layout: every
+    net A / A.* of the extracted body becomes A_N / A_N.* and back (the ports keep their order,
+    so the bench's A now reaches the devices that A_N drove)."""
+    swap = {"A": "A_N", "A_N": "A"}
+
+    def tok(t):
+        b, dot, rest = t.partition(".")
+        return swap[b] + dot + rest if b in swap else t
+    out = []
+    for ln in text.splitlines():
+        if ln and not ln.startswith((".", "*", "+")):
+            ln = " ".join(tok(t) for t in ln.split())
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def _cut_fscl_inner(text):
+    """Cut the inner node between and2's lower (B) pair and its upper (A) pair: the drains of the
+    B-gated devices that do not touch the tail go to a floating net."""
+    lines = text.splitlines()
+    base = lambda n: n.split(".")[0]
+    tail = {base(t) for ln in lines if ln.startswith("X") and " VBN." in ln for t in ln.split()[1:4:2]}
+    out = []
+    for ln in lines:
+        w = ln.split()
+        if ln.startswith("X") and len(w) > 5 and base(w[2]) == "B":
+            for k in (1, 3):
+                if w[k].startswith("a_") and base(w[k]) not in tail:
+                    w[k] = "cut_node"
+            ln = " ".join(w)
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def _cut_latch_hold(text):
+    """The latch's cross-coupled hold pair loses its tail: the terminal of the CLK_N-gated device
+    that is not the tail node (T0) goes to a floating net, so nothing holds Q while CLK = 0."""
+    lines = text.splitlines()
+    base = lambda n: n.split(".")[0]
+    tail = {base(t) for ln in lines if ln.startswith("X") and " VBN." in ln for t in ln.split()[1:4:2]}
+    out, n = [], 0
+    for ln in lines:
+        w = ln.split()
+        if ln.startswith("X") and len(w) > 5 and base(w[2]) == "CLK_N":
+            for k in (1, 3):
+                if w[k].startswith("a_") and base(w[k]) not in tail:
+                    w[k], n = "cut_node", n + 1
+            ln = " ".join(w)
+        out.append(ln)
+    assert n, "latch hold-pair node not found"
+    return "\n".join(out) + "\n"
+
+
+DAMAGES = {
+    "hold pair cut (fscl_latch_1)": ("ug130_cml__fscl_latch_1", _cut_latch_hold),
+    "A/A_N swapped (fscl_and2_1)": ("ug130_cml__fscl_and2_1", _swap_a_pair),
+    "inner node cut (fscl_and2_1)": ("ug130_cml__fscl_and2_1", _cut_fscl_inner),
+    "inner node cut (cmos_buf_1)": ("ug130_cml__cmos_buf_1", _cut_inner_node),
+    "wrong function (cmos_inv_1 drawn as a buffer)": ("ug130_cml__cmos_inv_1", _buf_as_inv),
+    "tie pull-up open (cmos_tiehi_1)": ("ug130_cml__cmos_tiehi_1", _open_tie_source),
+    "decap PMOS missing (decap_6)": ("ug130_cml__decap_6", _drop_decap_pmos),
+    "1 Mohm VPWR-VGND in fill_4": ("ug130_cml__fill_4", _short_fill),
+}
+
+
+@pytest.fixture(scope="module")
+def damaged(tmp_path_factory):
+    def one(item):
+        label, (cell, edit) = item
+        tmp = tmp_path_factory.mktemp(re.sub(r"\W+", "_", label))
+        net = _damage(cell, tmp, edit)
+        res = electrical.simulate([cell], ["tt"], netlists={cell: net}, workdir=tmp / "run")
+        return label, res[(cell, "tt")]
+    with ThreadPoolExecutor(2) as ex:
+        return dict(ex.map(one, DAMAGES.items()))
+
+
+@pytest.mark.parametrize("label", list(DAMAGES))
+def test_damaged_copy_is_caught(damaged, label):
+    r = damaged[label]
+    assert r["mismatches"] > 0, f"{label} was not caught: {r}"
+    # the failure names the corner and the measured levels
+    assert r["failures"] and all("corner tt" in f for f in r["failures"])
+    assert all(re.search(r"\d\.\d+ (V|fF|nA)|\d+(\.\d+)? nA", f) for f in r["failures"]), r["failures"]
+
+
+def test_vector_is_named_on_logic_failure(damaged):
+    f = damaged["inner node cut (cmos_buf_1)"]["failures"]
+    assert any("vector A=" in x and "Verilog" in x for x in f), f
+
+
+def test_differential_failure_names_vector_and_pair(damaged):
+    f = damaged["A/A_N swapped (fscl_and2_1)"]["failures"]
+    assert any("vector A=" in x and "B=" in x and "X=" in x and "corner tt" in x for x in f), f
+
+
+def test_missing_netlist_is_one_clear_error(tmp_path):
+    with pytest.raises(ugsim.SimError, match=r"no extracted netlist"):
+        electrical.simulate(["ug130_cml__cmos_inv_2"], ["tt"],
+                            netlists={"ug130_cml__cmos_inv_2": tmp_path / "none.spice"},
+                            workdir=tmp_path)

@@ -76,7 +76,7 @@ reduced-swing families are not specified below 1.8 V.
 | ug130_cml__decap_6 | tt | 3 | 0 |  |  | leak_nA -9.615e-07, cap_fF 4.575, cap_devices_fF 2.483, cap_sch_fF 2.483 |
 | ug130_cml__decap_6 | ss | 3 | 0 |  |  | leak_nA -9.617e-07, cap_fF 4.553, cap_devices_fF 2.461, cap_sch_fF 2.461 |
 | ug130_cml__dsll_inv_1 | tt | 3 | 0 | 1031.6 | 720.0 | V_max 1.291, V_min 1.644e-08 |
-| ug130_cml__dsll_inv_1 | ss | 3 | 0 | 972.2 | 720.0 | V_max 1.238, V_min 6.945e-09 |
+| ug130_cml__dsll_inv_1 | ss | 3 | 0 | 972.4 | 720.0 | V_max 1.238, V_min 6.945e-09 |
 | ug130_cml__fill_1 | tt | 2 | 0 |  |  | leak_nA -0 |
 | ug130_cml__fill_1 | ss | 2 | 0 |  |  | leak_nA -0 |
 | ug130_cml__fill_2 | tt | 2 | 0 |  |  | leak_nA -0 |
@@ -85,30 +85,29 @@ reduced-swing families are not specified below 1.8 V.
 | ug130_cml__fill_4 | ss | 2 | 0 |  |  | leak_nA -0 |
 | ug130_cml__fill_8 | tt | 2 | 0 |  |  | leak_nA -0 |
 | ug130_cml__fill_8 | ss | 2 | 0 |  |  | leak_nA -0 |
-| ug130_cml__fscl_and2_1 | tt | 7 | 0 | 357.1 | 280.0 | V_max 1.153, V_min 0.7504 |
-| ug130_cml__fscl_and2_1 | ss | 7 | 0 | 384.2 | 280.0 | V_max 1.2, V_min 0.7819 |
-| ug130_cml__fscl_bias_1 | tt | 10 | 0 | 353.5 | 280.0 | A0_VBN 0.7667, A0_VBP 0.381, A0_I1_uA 12.96, A0_alpha 1.152, A1_VBN 0.7667, A1_VBP 0.381, A1_I1_uA 12.96, A1_alpha 1.152 |
-| ug130_cml__fscl_bias_1 | ss | 10 | 2 | 375.1 | 280.0 | A0_VBN 0.7972, A0_VBP 0.3495, A0_I1_uA 12.91, A0_alpha 1.145, A1_VBN 0.7972, A1_VBP 0.3495, A1_I1_uA 12.91, A1_alpha 1.145 |
-| ug130_cml__fscl_buf_1 | tt | 3 | 0 | 343.9 | 280.0 | V_max 1.152, V_min 0.7942 |
-| ug130_cml__fscl_buf_1 | ss | 3 | 0 | 373.2 | 280.0 | V_max 1.199, V_min 0.8204 |
-| ug130_cml__fscl_facarry_1 | tt | 15 | 0 | 288.3 | 280.0 | V_max 1.153, V_min 0.801 |
-| ug130_cml__fscl_facarry_1 | ss | 15 | 0 | 306.9 | 280.0 | V_max 1.201, V_min 0.8322 |
-| ug130_cml__fscl_in_1 | tt | 3 | 0 | 433.8 | 280.0 | V_max 1.153, V_min 0.697 |
-| ug130_cml__fscl_in_1 | ss | 3 | 0 | 462.2 | 280.0 | V_max 1.201, V_min 0.7275 |
-| ug130_cml__fscl_latch_1 | tt | 15 | 0 | 336.0 | 280.0 | V_max 1.154, V_min 0.8062 |
-| ug130_cml__fscl_latch_1 | ss | 15 | 0 | 354.7 | 280.0 | V_max 1.201, V_min 0.8366 |
-| ug130_cml__fscl_mux2_1 | tt | 15 | 0 | 333.0 | 280.0 | V_max 1.154, V_min 0.8052 |
-| ug130_cml__fscl_mux2_1 | ss | 15 | 0 | 355.1 | 280.0 | V_max 1.201, V_min 0.8371 |
-| ug130_cml__fscl_or2_1 | tt | 7 | 0 | 364.2 | 280.0 | V_max 1.153, V_min 0.7538 |
-| ug130_cml__fscl_or2_1 | ss | 7 | 0 | 387.3 | 280.0 | V_max 1.201, V_min 0.7865 |
-| ug130_cml__fscl_out_1 | tt | 3 | 0 | 1800.0 | 1440.0 | VOH_min 1.8, VOL_max 3.22e-06 |
-| ug130_cml__fscl_out_1 | ss | 3 | 0 | 1800.0 | 1440.0 | VOH_min 1.8, VOL_max 2.237e-06 |
-| ug130_cml__fscl_xor2_1 | tt | 7 | 0 | 330.4 | 280.0 | V_max 1.152, V_min 0.8096 |
-| ug130_cml__fscl_xor2_1 | ss | 7 | 0 | 353.6 | 280.0 | V_max 1.2, V_min 0.8383 |
+| ug130_cml__fscl_and2_1 | tt | 7 | 0 | 352.5 | 280.0 | V_max 1.158, V_min 0.7623 |
+| ug130_cml__fscl_and2_1 | ss | 7 | 0 | 379.2 | 280.0 | V_max 1.205, V_min 0.7931 |
+| ug130_cml__fscl_bias_1 | tt | 10 | 0 | 348.3 | 280.0 | A0_VBN 0.7667, A0_VBP 0.3807, A0_I1_uA 12.99, A0_alpha 1.166, A1_VBN 0.7667, A1_VBP 0.3807, A1_I1_uA 13, A1_alpha 1.166 |
+| ug130_cml__fscl_bias_1 | ss | 10 | 0 | 370.2 | 280.0 | A0_VBN 0.7972, A0_VBP 0.3492, A0_I1_uA 12.94, A0_alpha 1.159, A1_VBN 0.7972, A1_VBP 0.3492, A1_I1_uA 12.94, A1_alpha 1.158 |
+| ug130_cml__fscl_buf_1 | tt | 3 | 0 | 339.6 | 280.0 | V_max 1.156, V_min 0.8039 |
+| ug130_cml__fscl_buf_1 | ss | 3 | 0 | 368.5 | 280.0 | V_max 1.204, V_min 0.8298 |
+| ug130_cml__fscl_facarry_1 | tt | 15 | 0 | 288.8 | 280.0 | V_max 1.154, V_min 0.7998 |
+| ug130_cml__fscl_facarry_1 | ss | 15 | 0 | 307.9 | 280.0 | V_max 1.201, V_min 0.8308 |
+| ug130_cml__fscl_in_1 | tt | 3 | 0 | 426.2 | 280.0 | V_max 1.158, V_min 0.7123 |
+| ug130_cml__fscl_in_1 | ss | 3 | 0 | 453.2 | 280.0 | V_max 1.205, V_min 0.7424 |
+| ug130_cml__fscl_latch_1 | tt | 15 | 0 | 331.8 | 280.0 | V_max 1.158, V_min 0.8146 |
+| ug130_cml__fscl_latch_1 | ss | 15 | 0 | 351.1 | 280.0 | V_max 1.206, V_min 0.8446 |
+| ug130_cml__fscl_mux2_1 | tt | 15 | 0 | 329.4 | 280.0 | V_max 1.158, V_min 0.8136 |
+| ug130_cml__fscl_mux2_1 | ss | 15 | 0 | 351.6 | 280.0 | V_max 1.206, V_min 0.8451 |
+| ug130_cml__fscl_or2_1 | tt | 7 | 0 | 359.2 | 280.0 | V_max 1.158, V_min 0.7658 |
+| ug130_cml__fscl_or2_1 | ss | 7 | 0 | 382.6 | 280.0 | V_max 1.205, V_min 0.7978 |
+| ug130_cml__fscl_out_1 | tt | 3 | 0 | 1800.0 | 1440.0 | VOH_min 1.8, VOL_max 3.21e-06 |
+| ug130_cml__fscl_out_1 | ss | 3 | 0 | 1800.0 | 1440.0 | VOH_min 1.8, VOL_max 2.255e-06 |
+| ug130_cml__fscl_xor2_1 | tt | 7 | 0 | 326.9 | 280.0 | V_max 1.156, V_min 0.8182 |
+| ug130_cml__fscl_xor2_1 | ss | 7 | 0 | 350.1 | 280.0 | V_max 1.204, V_min 0.8464 |
 | ug130_cml__tap_1 | tt | 2 | 0 |  |  | leak_nA -0 |
 | ug130_cml__tap_1 | ss | 2 | 0 |  |  | leak_nA -0 |
 
 ## Failures
 
-- ug130_cml__fscl_bias_1 corner ss: vector A=0 (loaded fscl_buf_1): mean alpha 1.145 (X side 1.166, X_N side 1.125; I1 12.91 uA, I2 15.06/14.52 uA) outside 1.15..1.25
-- ug130_cml__fscl_bias_1 corner ss: vector A=1 (loaded fscl_buf_1): mean alpha 1.145 (X side 1.124, X_N side 1.166; I1 12.91 uA, I2 14.51/15.06 uA) outside 1.15..1.25
+None.

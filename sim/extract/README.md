@@ -35,9 +35,10 @@ stated swing 720 mV, 8 ns per vector at tt and 12 ns at ss (the DSLL pair settle
 
 ngspice's stderr is read apart from its stdout (a gmin-stepping note once cut a printed value).
 
-Known real failure: `fscl_bias_1` at ss (ss models, 1.8 V, 25 C): mean alpha 1.145 in the
-extracted `fscl_buf_1` (window 1.15..1.25). Schematic bias + schematic buffer: 1.182; schematic
-bias + extracted buffer: 1.151; extracted bias + schematic buffer: 1.176 -- the extracted
-`fscl_buf_1` layout costs ~0.03 of alpha (tt: 1.188 -> 1.152). A cell/sizing fix (cells/,
-tech/sizing.toml), not a wider window. At ss 1.6 V / 100 C alpha was 0.98 (PMOS sources out of
+Fixed fault: `fscl_bias_1` at ss (ss models, 1.8 V, 25 C) first gave mean alpha 1.145 in the
+extracted `fscl_buf_1` (window 1.15..1.25). Removing one class of parasitics at a time showed the
+cause: 354 ohm, mostly licon resistance, between VPWR and the source column shared by the two PMOS
+current sources (~30 uA), which degenerated them (I2 -5 %). Rail source columns now carry as many
+licons as the diffusion holds (`Diff._rail_licons`): 250 ohm, alpha 1.166 tt / 1.158 ss. The ss
+margin to the window is thin (0.008). At ss 1.6 V / 100 C alpha was 0.98 (PMOS sources out of
 saturation): the reduced-swing families are not specified below 1.8 V.
