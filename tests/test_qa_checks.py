@@ -195,6 +195,38 @@ def test_abutment_rail_cut(lib):
     assert hits and "VPWR" in hits[0]["message"]
 
 
+
+def test_abutment_neighbour_clean_pair(lib):
+    # nand2_1 beside the tap cell (both orders, each mirrored): no neighbour finding on either
+    rc, fs = lib.run("--checks", "abutment")
+    assert not [f for f in fs if f["rule"].startswith("abutment.neighbour")]
+
+
+def test_abutment_neighbour_damaged_tap(tmp_path, hd_lef_text):
+    # a copy of the tap cell whose tap diffusion is moved to 0.10 um from its left edge; nand2_1's
+    # diffusion is 0.135 um inside its right edge: 0.235 um across the abutment (difftap.3 = 0.27)
+    bad = TAP + "_dmg"
+    lib = Lib(tmp_path, hd_lef_text, [NAND, TAP])
+    c = lib.ly.create_cell(bad)
+    c.copy_tree(lib.ly.cell(TAP))
+    sh = c.shapes(lib.ly.layer(65, 44))
+    for s in list(sh.each()):
+        b = s.box
+        sh.replace(s, db.Box(100, b.bottom, 100 + b.width(), b.top))
+    lib.lef[bad] = lib.lef[TAP].replace(TAP, bad)
+    rc, fs = lib.run("--checks", "abutment")
+    hits = [f for f in rules(fs, NAND, "abutment.neighbour.space:difftap.3") if bad in f["message"]]
+    assert hits, [f["message"] for f in fs if f["cell"] == NAND]
+    assert NAND in hits[0]["message"] and f"{NAND} | {bad}" in hits[0]["message"]
+    assert abs(hits[0]["x"] - 1.38) < 0.2                  # at nand2_1's right edge
+    assert rc == 1
+    # the clean tap cell stays clean against nand2_1
+    assert not [f for f in fs if f["rule"].startswith("abutment.neighbour") and TAP + " " in f["message"] + " "
+                and bad not in f["message"]]
+    # and the damaged tap's own record names nand2_1
+    assert [f for f in rules(fs, bad, "abutment.neighbour.space:difftap.3") if NAND in f["message"]]
+
+
 # ---------------------------------------------------------------- wells
 def test_wells_clean(lib):
     rc, fs = lib.run()

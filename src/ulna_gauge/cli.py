@@ -146,6 +146,7 @@ def check(a):
                     cells.append(name)
         else:
             cells = [c.name for c in ly.top_cells()]
+        lib_cells = list(cells)
         if a.cells:
             rx = re.compile(a.cells)
             cells = [c for c in cells if rx.search(c)]
@@ -164,6 +165,9 @@ def check(a):
     cell_times = {}
     if cells:
         library = LibraryCtx(ly, lef, tech, [c for c in (gds_cells if ly else [])])
+        if "abutment" in names:
+            from .checks.neighbours import NeighbourSet
+            library.neighbours = NeighbourSet(ly, lef, lib_cells, library.tap_cells)
         _STATE.update(layout=ly, lef=lef, tech=tech, lib=lib, library=library, lib_path=a.lib, verilog=verilog, modules=_check_modules(names))
         if a.jobs > 1 and len(cells) > 4:
             ctxm = mp.get_context("fork")

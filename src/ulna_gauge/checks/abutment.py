@@ -6,6 +6,7 @@ from __future__ import annotations
 import klayout.db as db
 
 from . import Ctx
+from . import neighbours
 from .place import configs, new_space_violations
 from ..layers import SPACING
 
@@ -78,4 +79,6 @@ def run(ctx: Ctx):
                     if not x.is_empty():
                         out.append(ctx.f(CHECK, "abutment.short", L, x.bbox(), "hard",
                                          f"{cname}: {L} of {na} overlaps {L} of {nb_} of the neighbour"))
+    # other cells of the library as neighbours (neighbours.py: every distinct edge profile)
+    out.extend(neighbours.run(ctx))
     return out

@@ -1,6 +1,6 @@
 # ulna-gauge QA: sky130_fd_sc_hd
 
-**sky130_fd_sc_hd: 437 cells, 314 without hard findings; findings hard 245, relaxed 0, info 223; median cell yield 0.9995; 48.9 s**
+**sky130_fd_sc_hd: 437 cells, 278 without hard findings; findings hard 338, relaxed 0, info 223; median cell yield 0.9990; 43.5 s**
 
 Inputs: GDS `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds`, LEF `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef`, Liberty `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, tech `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`.
 Checks: grid, lef_vs_layout, contacts, pin_access, abutment, wells, relaxed, function. Tap model: cells matching `/tap(vpwrvgnd)?_\d+$|__tap_\d+$|_tap$/`, every 14.0 um, reach 15.0 um.
@@ -11,6 +11,7 @@ Checks: grid, lef_vs_layout, contacts, pin_access, abutment, wells, relaxed, fun
 |---|---|---|---|---|
 | pin_access | `pin_access.single` | info | 160 | 133 |
 | pin_access | `pin_access.none` | hard | 139 | 95 |
+| abutment | `abutment.neighbour.space:npc.2` | hard | 93 | 61 |
 | abutment | `abutment.rail_join` | hard | 69 | 23 |
 | function | `function.skipped` | info | 63 | 63 |
 | contacts | `contacts.single_cut` | hard | 26 | 23 |
@@ -28,32 +29,32 @@ Yield model: Y = prod_k (1 - p_k) over a cell's findings, with
 
 | cell yield | cells |
 |---|---|
-| = 1 | 216 |
-| [0.999, 1.0) | 91 |
-| [0.99, 0.999) | 19 |
+| = 1 | 199 |
+| [0.999, 1.0) | 74 |
+| [0.99, 0.999) | 17 |
 | [0.95, 0.99) | 31 |
-| [0.9, 0.95) | 47 |
-| [0.0, 0.9) | 33 |
+| [0.9, 0.95) | 76 |
+| [0.0, 0.9) | 40 |
 
 Lowest-yield cells:
 
 | cell | yield | hard | relaxed | info |
 |---|---|---|---|---|
+| sky130_fd_sc_hd__and2_0 | 0.5404 | 12 | 0 | 0 |
+| sky130_fd_sc_hd__conb_1 | 0.6634 | 8 | 0 | 0 |
 | sky130_fd_sc_hd__macro_sparecell | 0.6983 | 7 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0.7351 | 6 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 0.7351 | 6 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | 0.7738 | 5 | 0 | 0 |
+| sky130_fd_sc_hd__lpflow_decapkapwr_12 | 0.7738 | 5 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 0.7738 | 5 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 0.7738 | 5 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 0.7738 | 5 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 | 0.7738 | 5 | 0 | 0 |
+| sky130_fd_sc_hd__a222oi_1 | 0.8121 | 4 | 0 | 3 |
+| sky130_fd_sc_hd__sdfbbn_2 | 0.8137 | 4 | 0 | 2 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 0.8145 | 4 | 0 | 0 |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0.8145 | 4 | 0 | 0 |
-| sky130_fd_sc_hd__a32o_1 | 0.8565 | 3 | 0 | 1 |
-| sky130_fd_sc_hd__fa_2 | 0.8565 | 3 | 0 | 1 |
-| sky130_fd_sc_hd__sdfbbn_2 | 0.8565 | 3 | 0 | 2 |
-| sky130_fd_sc_hd__sedfxbp_1 | 0.8565 | 3 | 0 | 2 |
-| sky130_fd_sc_hd__sedfxbp_2 | 0.8565 | 3 | 0 | 2 |
-| sky130_fd_sc_hd__sedfxtp_1 | 0.8565 | 3 | 0 | 2 |
+| sky130_fd_sc_hd__lpflow_decapkapwr_3 | 0.8145 | 4 | 0 | 0 |
 
 Per-cell figures: `cells.csv`; every finding: `findings.csv` / `findings.json` beside this report.
 
@@ -71,3 +72,11 @@ the copy (recipes of shared/notes/signoff-recipes.md):
 So both second contacts are legal: the findings are true. An earlier version of the check that applied
 only the KLayout reading of licon.5c (0.06 on two adjacent sides) proposed a licon that Magic rejected
 ("in one direction" reading); the check now requires both readings.
+
+### Neighbour abutment (`abutment.neighbour.space:npc.2`)
+Spot-checked with KLayout independently of the kit: `a21bo_1` at the origin and `and2_0` mirrored (M90)
+at x = 0, flattened, drawn npc (95/20) merged, `space_check(0.27 um)`: one marker,
+`(0,1.345;0,1.685)|(-0.16,1.900;-0.16,1.345)`. a21bo_1's npc runs to its left edge up to y = 1.685 while
+and2_0 keeps a 0.16 um npc-free margin at its left edge above y = 1.345: 0.16 um < npc.2 0.27 um. A
+brute-force placement of every hd cell (R0) to the left of `and2_0` finds the same 13 cells the kit reports.
+A random sample of 600 other hd pairs (and 600 hs pairs), placed and checked in full, has no violation.

@@ -13,3 +13,11 @@ the copy (recipes of shared/notes/signoff-recipes.md):
 So both second contacts are legal: the findings are true. An earlier version of the check that applied
 only the KLayout reading of licon.5c (0.06 on two adjacent sides) proposed a licon that Magic rejected
 ("in one direction" reading); the check now requires both readings.
+
+### Neighbour abutment (`abutment.neighbour.space:npc.2`)
+Spot-checked with KLayout independently of the kit: `a21bo_1` at the origin and `and2_0` mirrored (M90)
+at x = 0, flattened, drawn npc (95/20) merged, `space_check(0.27 um)`: one marker,
+`(0,1.345;0,1.685)|(-0.16,1.900;-0.16,1.345)`. a21bo_1's npc runs to its left edge up to y = 1.685 while
+and2_0 keeps a 0.16 um npc-free margin at its left edge above y = 1.345: 0.16 um < npc.2 0.27 um. A
+brute-force placement of every hd cell (R0) to the left of `and2_0` finds the same 13 cells the kit reports.
+A random sample of 600 other hd pairs (and 600 hs pairs), placed and checked in full, has no violation.

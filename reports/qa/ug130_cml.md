@@ -1,6 +1,6 @@
 # ulna-gauge QA: ug130_cml
 
-**ug130_cml: 26 cells, 26 without hard findings; findings hard 0, relaxed 0, info 51; median cell yield 0.9990; 0.9 s**
+**ug130_cml: 26 cells, 26 without hard findings; findings hard 0, relaxed 0, info 51; median cell yield 0.9990; 0.7 s**
 
 Inputs: GDS `build/gds/ug130_cml.gds`, LEF `lib/ug130_cml.lef`, tech `tech/template.toml`.
 Checks: grid, lef_vs_layout, contacts, pin_access, abutment, wells, relaxed, function. Tap model: cells matching `/tap(vpwrvgnd)?_\d+$|__tap_\d+$|_tap$/`, every 14.0 um, reach 15.0 um.
