@@ -65,6 +65,8 @@ hs libraries are in `reports/qa/`; `make qa-bench` times it against Magic.
 | `make cells-dc-logic`, `cells-dc-arith`, `cells-dc-mixed` | schematic-level DC check of every input vector of each differential cell (driven and loaded by real cells, biased by the bias cell): `reports/cells_dc_*.md` |
 | `make qa` | the QA kit on our library (`reports/qa/ug130_cml.md`, must have no hard finding), on sky130_fd_sc_hd and on sky130_fd_sc_hs (`reports/qa/`) |
 | `make lclayout` | the two lclayout proof cells under `build/lclayout/` |
+| `make sim` | Magic R+C extraction of every cell and ngspice on the extracted netlists at tt (1.8 V, 25 C) and ss (ss models, 1.8 V, 25 C): every input vector against the Verilog model run by Icarus, stated swings, DC tests for cells without logic: `reports/electrical.{csv,md}` (part of `make test`) |
+| `make lib-liberty` | NLDM Liberty at tt and ss for the CMOS row cells (our own ngspice characteriser, `sim/char/`) into `lib/`; the tests regenerate and compare, re-simulate one arc per cell and link every cell in OpenSTA |
 | `make block` | `allcells_cmos` (every CMOS row cell) placed and routed by OpenROAD-flow-scripts on a run-time copy of `sky130hs` (`build/orfs/`), then Magic `drc(full)`, the kit's KLayout deck and netgen LVS on the merged GDS (`flow/README.md`); needs the CMOS Liberty in `lib/` |
 | `make test` | sign-off of every cell, then pytest |
 
@@ -118,7 +120,7 @@ LVS; the topology is still written by hand and never derived from layout.
 | liberty-parser | QA kit Liberty reading | PyPI |
 | pytest | tests | PyPI |
 | lclayout | technology file and driver proved on two CMOS cells; no library cell yet (see above) | PyPI, separate venv `build/lclayout-venv` |
-| lctime | not yet used | — |
+| lctime | not used: our own ngspice characteriser (`sim/char/`) batches every point of a corner in one ngspice process and handles the differential cells' pairs | — |
 
 ## Template in short
 
