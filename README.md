@@ -120,7 +120,7 @@ LVS; the topology is still written by hand and never derived from layout.
 | liberty-parser | QA kit Liberty reading | PyPI |
 | pytest | tests | PyPI |
 | lclayout | technology file and driver proved on two CMOS cells; no library cell yet (see above) | PyPI, separate venv `build/lclayout-venv` |
-| lctime | not used: our own ngspice characteriser (`sim/char/`) batches every point of a corner in one ngspice process and handles the differential cells' pairs | — |
+| lctime | not used: our own ngspice characteriser (`sim/char/`) batches every point of a corner in one ngspice process; the differential cells' Liberty (pairs, bias pins) is not written yet | — |
 
 ## Template in short
 
