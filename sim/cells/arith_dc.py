@@ -16,7 +16,6 @@ import itertools
 import os
 import re
 import string
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -24,7 +23,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 from ug130.netlist import render  # noqa: E402
-from ug130.tools import write_spiceinit  # noqa: E402
+from ug130.tools import ngspice_values  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIBSP = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
@@ -119,21 +118,10 @@ def deck(cell, corner, sz):
 def run(cell, corner, sz):
     text, vecs = deck(cell, corner, sz)
     BUILD.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(BUILD)
     name = f"{cell}_{corner}"
-    (BUILD / f"{name}.sp").write_text(text)
-    p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=BUILD, capture_output=True, text=True)
-    (BUILD / f"{name}.log").write_text(p.stdout + p.stderr)
-    if p.returncode != 0:
+    rc, vals = ngspice_values(text, BUILD, name)
+    if rc != 0:
         die(f"ngspice failed on {BUILD / name}.sp (see {name}.log)")
-    vals = {}
-    for line in p.stdout.splitlines():
-        if " = " in line:
-            k, _, v = line.partition(" = ")
-            try:
-                vals[k.strip().lower()] = float(v.split()[0])
-            except (ValueError, IndexError):
-                pass
     return vecs, vals
 
 

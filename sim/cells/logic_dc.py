@@ -14,7 +14,6 @@ import itertools
 import os
 import re
 import string
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -23,7 +22,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 from ug130 import netlist  # noqa: E402
-from ug130.tools import write_spiceinit  # noqa: E402
+from ug130.tools import ngspice_values  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
@@ -98,20 +97,9 @@ def driver(name, src, srcn):
 
 def run(name, deck, bdir):
     bdir.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(bdir)
-    (bdir / f"{name}.sp").write_text(deck)
-    p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=bdir, capture_output=True, text=True)
-    (bdir / f"{name}.log").write_text(p.stdout + p.stderr)
-    if p.returncode != 0:
+    rc, vals = ngspice_values(deck, bdir, name)
+    if rc != 0:
         raise SystemExit(f"{bdir / name}.sp: ngspice failed (see {name}.log)")
-    vals = {}
-    for line in p.stdout.splitlines():
-        m = re.match(r"^\s*(\S+)\s+=\s+(\S+)", line)
-        if m:
-            try:
-                vals[m.group(1).lower()] = float(m.group(2))
-            except ValueError:
-                pass
     return vals
 
 

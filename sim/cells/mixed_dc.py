@@ -8,7 +8,6 @@ by the bias-mirror cell.  Writes reports/cells_dc_mixed.md; exits 1 if a stated 
 """
 import argparse
 import os
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -16,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 from ug130 import netlist  # noqa: E402
-from ug130.tools import write_spiceinit  # noqa: E402
+from ug130.tools import ngspice_values  # noqa: E402
 
 BUILD = ROOT / "build" / "cells_dc_mixed"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -48,24 +47,13 @@ def run(name, corner, cells, body, prints):
     {expression: value}."""
     d = BUILD / corner
     d.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(d)
     deck = (f"* {name} ({corner}, 27 C, VDD {VDD} V), written by sim/cells/mixed_dc.py\n"
             f'.lib "{LIB}" {corner}\n.temp 27\n.option gmin=1e-15\n'
             f"{subckts(cells)}\nVDD vdd 0 {VDD}\nVHI hi 0 {VDD}\nVLO lo 0 0\n{body}\n"
             ".control\nop\n" + "".join(f"print {p}\n" for p in prints) + ".endc\n.end\n")
-    (d / f"{name}.sp").write_text(deck)
-    r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, capture_output=True, text=True, timeout=600)
-    (d / f"{name}.log").write_text(r.stdout + r.stderr)
-    vals = {}
-    for line in r.stdout.splitlines():
-        if " = " in line:
-            k, _, v = line.partition(" = ")
-            try:
-                vals[k.strip().lower()] = float(v.split()[0])
-            except (ValueError, IndexError):
-                pass
+    rc, vals = ngspice_values(deck, d, name, timeout=600)
     missing = [p for p in prints if p.lower() not in vals]
-    if r.returncode != 0 or missing:
+    if rc != 0 or missing:
         raise Bad(f"{d / (name + '.sp')}: ngspice failed or printed no value for {missing[:3]} "
                   f"(see {name}.log)")
     return {p: vals[p.lower()] for p in prints}

@@ -215,3 +215,24 @@ def write_spiceinit(workdir):
     with os.fdopen(fd, "w") as f:
         f.write(SPINIT.read_text())
     os.replace(tmp, workdir / ".spiceinit")
+
+
+def ngspice_values(deck_text, workdir, name, timeout=900):
+    """Run `deck_text` as <workdir>/<name>.sp in batch ngspice (kit spinit beside it; log in
+    <name>.log).  Returns (exit code, {printed name (lower case): float}) from every
+    `name = value` line ngspice printed."""
+    workdir = Path(workdir)
+    write_spiceinit(workdir)
+    (workdir / f"{name}.sp").write_text(deck_text)
+    r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
+                       text=True, timeout=timeout)
+    (workdir / f"{name}.log").write_text(r.stdout + r.stderr)
+    vals = {}
+    for line in r.stdout.splitlines():
+        if " = " in line:
+            k, _, v = line.partition(" = ")
+            try:
+                vals[k.strip().lower()] = float(v.split()[0])
+            except (ValueError, IndexError):
+                pass
+    return r.returncode, vals
