@@ -17,26 +17,22 @@ qa-ug130: build/gds/$(LIB).gds lib/$(LIB).lef $(VENV)
 	  --name $(LIB) -j $(QA_JOBS) --out build/qa/$(LIB) --json build/qa/$(LIB).json \
 	  --report-md reports/qa/$(LIB).md
 
-# The kit's high-density library: findings need not be zero (exit 1 = hard findings, accepted here);
-# exit 2 (bad input / tool failure) fails the target.
-qa-hd: $(VENV)
-	@mkdir -p build/qa/sky130_fd_sc_hd reports/qa
-	$(QA_TOOL) check --gds $(HD_DIR)/gds/sky130_fd_sc_hd.gds --lef $(HD_DIR)/lef/sky130_fd_sc_hd.lef \
-	  --lib $(HD_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
-	  --tech $(HD_DIR)/techlef/sky130_fd_sc_hd__nom.tlef --name sky130_fd_sc_hd -j $(QA_JOBS) \
-	  --out build/qa/sky130_fd_sc_hd --json build/qa/sky130_fd_sc_hd.json \
-	  --report-md build/qa/sky130_fd_sc_hd/report.md; rc=$$?; test $$rc -le 1
-	cat build/qa/sky130_fd_sc_hd/report.md reports/qa/sky130_fd_sc_hd.spotcheck.md > reports/qa/sky130_fd_sc_hd.md
+# The kit's libraries: findings need not be zero (exit 1 = hard findings, accepted here); exit 2 (bad
+# input / tool failure) fails the target. hd from the PDK, hs from the ORFS platform folder (no SPICE
+# there). One recipe: $(call qa_kit,NAME,GDS,LEF,LIB,TECHLEF).
+define qa_kit
+	@mkdir -p build/qa/$(1) reports/qa
+	$(QA_TOOL) check --gds $(2) --lef $(3) --lib $(4) --tech $(5) --name $(1) -j $(QA_JOBS) \
+	  --out build/qa/$(1) --json build/qa/$(1).json \
+	  --report-md build/qa/$(1)/report.md; rc=$$?; test $$rc -le 1
+	cat build/qa/$(1)/report.md reports/qa/$(1).spotcheck.md > reports/qa/$(1).md
+endef
 
-# The kit's high-speed library from the ORFS platform folder (no SPICE there); same acceptance as qa-hd.
+qa-hd: $(VENV)
+	$(call qa_kit,sky130_fd_sc_hd,$(HD_DIR)/gds/sky130_fd_sc_hd.gds,$(HD_DIR)/lef/sky130_fd_sc_hd.lef,$(HD_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib,$(HD_DIR)/techlef/sky130_fd_sc_hd__nom.tlef)
+
 qa-hs: $(VENV)
-	@mkdir -p build/qa/sky130_fd_sc_hs reports/qa
-	$(QA_TOOL) check --gds $(HS_DIR)/gds/sky130_fd_sc_hs.gds --lef $(HS_DIR)/lef/sky130_fd_sc_hs_merged.lef \
-	  --lib $(HS_DIR)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib \
-	  --tech $(HS_DIR)/lef/sky130_fd_sc_hs.tlef --name sky130_fd_sc_hs -j $(QA_JOBS) \
-	  --out build/qa/sky130_fd_sc_hs --json build/qa/sky130_fd_sc_hs.json \
-	  --report-md build/qa/sky130_fd_sc_hs/report.md; rc=$$?; test $$rc -le 1
-	cat build/qa/sky130_fd_sc_hs/report.md reports/qa/sky130_fd_sc_hs.spotcheck.md > reports/qa/sky130_fd_sc_hs.md
+	$(call qa_kit,sky130_fd_sc_hs,$(HS_DIR)/gds/sky130_fd_sc_hs.gds,$(HS_DIR)/lef/sky130_fd_sc_hs_merged.lef,$(HS_DIR)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib,$(HS_DIR)/lef/sky130_fd_sc_hs.tlef)
 
 qa-test: $(VENV)
 	$(PY) -m pytest -q tests/test_qa_checks.py tests/test_qa_function.py

@@ -289,3 +289,146 @@ def test_bad_inputs(lib, tmp_path, capsys):
     rc = main(["check", "--gds", str(tmp_path / "lib.gds"), "--lef", str(tmp_path / "lib.lef"),
                "--lib", str(lb), "--out", str(tmp_path / "o4")])
     assert rc == 2 and f"Liberty has no cell {NAND}" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- issue 6: flipped row with other cells
+def _tap_copy(lib, name):
+    c = lib.ly.create_cell(name)
+    c.copy_tree(lib.ly.cell(TAP))
+    lib.lef[name] = lib.lef[TAP].replace(TAP, name)
+    return c
+
+
+def test_flip_row_clean(lib):
+    # nand2_1 and the tap cell in flipped rows above and below each other, every site offset
+    rc, fs = lib.run("--checks", "abutment")
+    assert not [f for f in fs if f["rule"].startswith("abutment.flip")]
+
+
+def test_flip_row_poly_across_rail(tmp_path, hd_lef_text):
+    # a copy of the tap cell with a poly stub 0.02 um below its top edge: nand2_1's poly ends 0.105 um
+    # below its top edge, so in the flipped row above (sharing VPWR) they are 0.125 um apart (poly.2 0.21)
+    bad = TAP + "_polytop"
+    lib = Lib(tmp_path, hd_lef_text, [NAND, TAP])
+    c = _tap_copy(lib, bad)
+    c.shapes(lib.ly.layer(66, 20)).insert(db.Box(150, 2630, 310, 2700))
+    rc, fs = lib.run("--checks", "abutment")
+    hits = [f for f in rules(fs, NAND, "abutment.flip.space:poly.2") if bad in f["message"]]
+    assert hits and "flipped row above" in hits[0]["message"], [f["message"] for f in fs if f["cell"] == NAND]
+    assert 2.5 < hits[0]["y"] < 2.95 and hits[0]["layer"] == "poly"
+    assert rc == 1
+    # the damaged cell's own record names nand2_1; the clean tap is not blamed
+    assert [f for f in rules(fs, bad, "abutment.flip.space:poly.2") if NAND in f["message"]]
+    assert not [f for f in fs if f["rule"].startswith("abutment.flip") and f["cell"] == TAP]
+
+
+def test_flip_row_li1_short_across_rail(tmp_path, hd_lef_text):
+    # a li1 stub of a tap copy 0.10-0.15 um below its bottom edge: in the flipped row below (sharing
+    # VGND) it lies 0.015 um from nand2_1's li1 rail (li.3 0.17)
+    bad = TAP + "_li1bot"
+    lib = Lib(tmp_path, hd_lef_text, [NAND, TAP])
+    c = _tap_copy(lib, bad)
+    c.shapes(lib.ly.layer(67, 20)).insert(db.Box(150, -150, 310, -100))
+    rc, fs = lib.run("--checks", "abutment")
+    assert [f for f in fs if f["cell"] == NAND and f["rule"].startswith("abutment.flip.")
+            and "flipped row below" in f["message"] and bad in f["message"]]
+
+
+# ---------------------------------------------------------------- issue 6: wells per neighbour pair
+def _nand_copy(lib, name):
+    c = lib.ly.create_cell(name)
+    c.copy_tree(lib.ly.cell(NAND))
+    lib.lef[name] = lib.lef[NAND].replace(NAND, name)
+    return c
+
+
+def test_wells_pair_clean(lib):
+    rc, fs = lib.run("--checks", "wells")
+    assert not [f for f in fs if f["rule"].startswith("wells.pair_gap")]
+
+
+def test_wells_pair_nwell_gap(tmp_path, hd_lef_text):
+    # a copy of nand2_1 whose nwell starts 0.5 um inside its left edge: beside the clean nand2_1 the
+    # nwell does not join across the boundary
+    bad = NAND + "_nwgap"
+    lib = Lib(tmp_path, hd_lef_text, [NAND, TAP])
+    c = _nand_copy(lib, bad)
+    sh = c.shapes(lib.ly.layer(64, 20))
+    (nw,) = [s for s in sh.each() if s.is_box()]
+    b = nw.box
+    nw.box = db.Box(500, b.bottom, b.right, b.top)
+    rc, fs = lib.run("--checks", "wells")
+    hits = [f for f in rules(fs, NAND, "wells.pair_gap:nwell") if bad in f["message"]]
+    assert hits and rc == 1
+    assert hits[0]["x"] in (0.0, 1.38) and 1.3 < hits[0]["y"] < 2.95      # on the shared edge, in the well
+    # the tap cell's nwell also meets no nwell there
+    assert [f for f in rules(fs, TAP, "wells.pair_gap:nwell") if bad in f["message"]]
+
+
+def test_wells_pair_implant_gap(tmp_path, hd_lef_text):
+    # a copy of nand2_1 with its psdm pulled 0.3 um in from both edges: nand2_1's psdm ends at the
+    # shared edge with no implant beyond
+    bad = NAND + "_pgap"
+    lib = Lib(tmp_path, hd_lef_text, [NAND, TAP])
+    c = _nand_copy(lib, bad)
+    sh = c.shapes(lib.ly.layer(94, 20))
+    for s in list(sh.each()):
+        b = s.bbox()
+        sh.replace(s, db.Box(max(b.left, 300), b.bottom, min(b.right, 1080), b.top))
+    rc, fs = lib.run("--checks", "wells")
+    hits = [f for f in rules(fs, NAND, "wells.pair_gap:psdm") if bad in f["message"]]
+    assert hits and "meets no implant" in hits[0]["message"]
+
+
+# ---------------------------------------------------------------- licon.11: lvtn gates keep 0.055
+def test_contacts_lvtn_gate_keeps_periphery_licon11(lib):
+    # nand2_1's source licons sit 0.050 from the gate (the scnfet value, inside areaid.sc). Under lvtn
+    # the gate is nfetlvt for Magic (scnfet is "and-not LVTN") and licon.11 is 0.055: the deleted
+    # licon's place is then no longer legal and must not be proposed.
+    sh = lib.shapes(NAND, (66, 44))
+    for s in list(sh.each()):
+        if s.box == db.Box(195, 635, 365, 805):
+            sh.erase(s)
+    lib.shapes(NAND, (125, 44)).insert(db.Box(0, 0, 1380, 1000))
+    rc, fs = lib.run("--checks", "contacts")
+    assert not [f for f in rules(fs, NAND, "contacts.single_cut") if "(0.280, 0.720)" in f["message"]]
+
+
+HS_DIR = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/sky130hs"
+
+
+@pytest.mark.skipif(not (HS_DIR / "gds/sky130_fd_sc_hs.gds").exists(), reason="sky130hs platform not installed")
+def test_contacts_hs_dlxtn_licon11_lvtn(tmp_path):
+    # the former false site: dlxtn_1's second licon at (6.43, 0.855) next to an lvtn gate (Magic: 3 x licon.11)
+    rc = main(["check", "--gds", str(HS_DIR / "gds/sky130_fd_sc_hs.gds"),
+               "--lef", str(HS_DIR / "lef/sky130_fd_sc_hs_merged.lef"), "--tech", str(HS_DIR / "lef/sky130_fd_sc_hs.tlef"),
+               "--cells", r"__(dlxtn_1|a2111oi_2)$", "--checks", "contacts", "-j", "1",
+               "--out", str(tmp_path / "o"), "--json", str(tmp_path / "f.json")])
+    fs = json.loads((tmp_path / "f.json").read_text())
+    # before: a second licon proposed at (6.430, 0.855), 0.050 from the lvtn gate at x = 6.295 (Magic:
+    # 3 x licon.11). Now the proposed site keeps 0.055: centre x >= 6.295 + 0.055 + 0.085 (Magic and
+    # the KLayout deck accept a licon there: reports/qa/sky130_fd_sc_hs.spotcheck.md)
+    (hit,) = rules(fs, "sky130_fd_sc_hs__dlxtn_1", "contacts.single_cut")
+    cx, cy = map(float, re.search(r"centred at \(([\d.]+), ([\d.]+)\)", hit["message"]).groups())
+    assert "(6.430, 0.855)" not in hit["message"]
+    assert cx >= 6.435 - 1e-9 or abs(cy - 0.855) > 0.3
+    # the true finding in a2111oi_2 (a second poly licon fits; Magic agrees) stays
+    assert rules(fs, "sky130_fd_sc_hs__a2111oi_2", "contacts.single_cut")
+
+
+def test_abutment_neighbour_nwell_neck(tmp_path, hd_lef_text):
+    # a tap copy whose nwell is a box from 0.12 um inside its left edge, starting at y = 2.80: beside
+    # nand2_1 (nwell 0.19 past its right edge, up to y = 2.91) the two nwells meet only at a corner
+    # overlap of 0.07 x 0.11 um: a neck narrower than nwell.1 (0.84) that neither cell has alone
+    bad = TAP + "_nwneck"
+    lib = Lib(tmp_path, hd_lef_text, [NAND, TAP])
+    c = _tap_copy(lib, bad)
+    sh = c.shapes(lib.ly.layer(64, 20))
+    for s in list(sh.each()):
+        sh.erase(s)
+    sh.insert(db.Box(120, 2800, 650, 3700))
+    rc, fs = lib.run("--checks", "abutment")
+    hits = [f for f in rules(fs, NAND, "abutment.neighbour.width:nwell.1") if bad in f["message"]]
+    assert hits and abs(hits[0]["x"] - 1.38) < 0.3, [f["rule"] for f in fs if f["cell"] == NAND]
+    # the clean pair has none
+    assert not [f for f in fs if "width" in f["rule"] and bad not in f["message"]]

@@ -126,7 +126,9 @@ def main(argv=None):
     m_full = once + m_mean * (n - 1)
     kit_on_sample = sum(kit["per"][c] for c in mg["per"])
     slow = sorted(kit["per"].items(), key=lambda kv: -kv[1])[:5]
-    host = f"{platform.node()}: {os.cpu_count()} CPUs, {platform.processor() or platform.machine()}, Python {platform.python_version()}"
+    aff = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
+    host = (f"{platform.node()}: {os.cpu_count()} CPUs of which {aff} allowed to this run (CPU affinity), "
+            f"{platform.processor() or platform.machine()}, Python {platform.python_version()}")
     md = f"""# Benchmark: ulna-gauge on sky130_fd_sc_hd beside Magic drc(full)
 
 Made by `make qa-bench` (`python -m ulna_gauge.bench --jobs {a.jobs} --magic-sample {a.magic_sample}`) on {host}.
@@ -167,7 +169,9 @@ timed in Tcl (`::tcl::clock::milliseconds`) and the boxes counted with `drc list
 | the kit's per-cell check time on the same {len(mg['per'])} cells, sum | {kit_on_sample:.1f} |
 
 The Magic figure is DRC only; the kit's covers its eight checks (grid, LEF vs layout, contacts, pin
-access, abutment in five placements, wells/taps, relaxed rules, function). They are not the same work:
+access, abutment (the cell with itself in five placements, every neighbour edge profile left/right, the
+flipped rows above and below with the stated neighbour set of checks/flipped.py), wells/taps (each cell
+edge against every distinct edge of the library), relaxed rules, function). They are not the same work:
 the comparison says what the kit costs beside one sign-off DRC pass, not which is faster at the same task.
 
 Per-cell Magic sample (s, boxes): {", ".join(f"`{c.replace('sky130_fd_sc_hd__', '')}` {t:.2f}/{b}" for c, (t, b) in sorted(mg['per'].items()))}.

@@ -168,6 +168,9 @@ def check(a):
         if "abutment" in names:
             from .checks.neighbours import NeighbourSet
             library.neighbours = NeighbourSet(ly, lef, lib_cells, library.tap_cells)
+            from .checks.flipped import FlipSet
+            site_ws = [w for (w, h) in tech.sites.values()]
+            library.flipset = FlipSet(ly, lib_cells, min(site_ws) if site_ws else None, library.tap_cells)
         _STATE.update(layout=ly, lef=lef, tech=tech, lib=lib, library=library, lib_path=a.lib, verilog=verilog, modules=_check_modules(names))
         if a.jobs > 1 and len(cells) > 4:
             ctxm = mp.get_context("fork")

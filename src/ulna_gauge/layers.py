@@ -37,6 +37,12 @@ SPACING = {
     "npc": ("npc.2", 0.27),
     "nwell": ("nwell.2a", 1.27),
 }
+# min width (um) of the row layers, for slivers/notches made by abutment
+WIDTH = {
+    "nwell": ("nwell.1", 0.84),
+    "nsdm": ("nsdm.2", 0.38),
+    "psdm": ("psdm.2", 0.38),
+}
 # cuts: size, spacing, rule names
 CUTS = {
     "licon1": dict(size=0.17, space=0.17, space_rule="licon.2"),
@@ -54,8 +60,10 @@ ENCLOSURE = {
     ("via", "met1"): (0.055, 0.085),    # via.4a, via.5a
     ("via", "met2"): (0.055, 0.085),    # m2.4, m2.5
 }
-LICON_DIFF_TO_GATE = 0.055      # licon.11 (Magic sky130A.tech: 0.055; 0.050 to a standard-cell gate, below)
-LICON_DIFF_TO_SC_GATE = 0.050   # licon.11, gates inside areaid.sc
+LICON_DIFF_TO_GATE = 0.055      # licon.11: Magic sky130A.tech "ndc,pdc nfet,...,nfetlvt,pfet*" 55
+LICON_DIFF_TO_SC_GATE = 0.050   # licon.11 (KLayout licon.11a): Magic's scnfet/scpfet only, i.e. a gate inside
+                                # areaid.sc (STDCELL) and NOT under lvtn (its cifinput: "and-not LVTN");
+                                # an lvtn gate in a standard cell is nfetlvt/pfetlvt there and keeps 0.055
 POLY_LICON_TO_DIFF = 0.19       # licon.14
 POLY_LICON_NPC_ENC = 0.10       # licon.15 (periphery value; the core value 0.045 is smaller)
 POLY_LICON_TO_PDIFF = 0.235     # licon.9 + psdm.5a (Magic sky130A.tech)

@@ -7,6 +7,7 @@ import klayout.db as db
 
 from . import Ctx
 from . import neighbours
+from . import flipped
 from .place import configs, new_space_violations
 from ..layers import SPACING
 
@@ -81,4 +82,6 @@ def run(ctx: Ctx):
                                          f"{cname}: {L} of {na} overlaps {L} of {nb_} of the neighbour"))
     # other cells of the library as neighbours (neighbours.py: every distinct edge profile)
     out.extend(neighbours.run(ctx))
+    # other cells of the library in a flipped row above/below (flipped.py: stated neighbour set)
+    out.extend(flipped.run(ctx))
     return out

@@ -70,8 +70,12 @@ def second_cut_site(ctx: Ctx, cut: str, lo: tuple, up: tuple, existing: db.Box):
     if allowed.is_empty():
         return None
     if lo[0] == "sd":
-        gate_sp = LICON_DIFF_TO_SC_GATE if not g.r("areaid.sc").is_empty() else LICON_DIFF_TO_GATE
-        allowed -= (g.r("poly") & g.r("diff")).sized(g.u(gate_sp) + half - slack)
+        # licon.11 per gate: the standard-cell value only for gates Magic reads as scnfet/scpfet
+        # (inside areaid.sc and not under lvtn); every other gate keeps the periphery value
+        gates = g.r("poly") & g.r("diff")
+        sc_gates = (gates & g.r("areaid.sc")) - g.r("lvtn")
+        allowed -= sc_gates.sized(g.u(LICON_DIFF_TO_SC_GATE) + half - slack)
+        allowed -= (gates - sc_gates).sized(g.u(LICON_DIFF_TO_GATE) + half - slack)
         allowed -= g.r("npc").sized(g.u(0.09) + half - slack)                       # licon.4
     if lo[0] == "poly":
         allowed &= g.r("npc").sized(-(g.u(POLY_LICON_NPC_ENC) + half - slack))

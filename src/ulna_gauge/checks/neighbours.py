@@ -16,7 +16,8 @@ Findings name both cells (the representative, and how many library cells share t
 Rails: where both edges carry the same power rail on met1 drawn up to the edge, the two must overlap by at least m1 width;
 li1/met1 touching across the edge is a short unless both sides are the same rail.
 
-Not covered here: different cells in a flipped row (above/below, at every x offset); the cell's own
+On nwell/nsdm/psdm the pair is also width-checked (layers.WIDTH): a sliver or notch the pair makes.
+Different cells in a flipped row (above/below, every site offset) are flipped.py; the cell's own
 flipped-row case is in abutment.py."""
 from __future__ import annotations
 
@@ -24,7 +25,7 @@ import re
 
 import klayout.db as db
 
-from ..layers import SPACING
+from ..layers import SPACING, WIDTH
 
 CHECK = "abutment"
 BIG = 10 ** 7
@@ -205,6 +206,21 @@ def _edge_findings(P: Strip, L: str, st: _Stack, dbu):
             i = st.index(bb.center().y + st.pitch // 2 - P.H // 2)
             res.append((i, f"abutment.neighbour.space:{rule}", L, bb.moved(0, -i * st.pitch),
                         f"{L} spacing below {rule} {val} um across the shared edge"))
+    if L in WIDTH:
+        # slivers: the pair makes a piece of a row layer narrower than its width rule that neither
+        # cell has alone (markers on the strips' clip line at x = -d are not layout edges)
+        wr, wv = WIDTH[L]
+        w = int(round(wv / dbu))
+        vw = (A + st.region).merged().width_check(w, False, db.Metrics.Euclidian).polygons(1)
+        vw -= st.tile(P.region.merged().width_check(w, False, db.Metrics.Euclidian).polygons(1))
+        vw -= st.region.width_check(w, False, db.Metrics.Euclidian).polygons(1)
+        for p in vw.merged().each():
+            bb = p.bbox()
+            if bb.left <= -d + 1 or bb.right >= d - 1 or not bb.left <= 0 <= bb.right:
+                continue
+            i = st.index(bb.center().y + st.pitch // 2 - P.H // 2)
+            res.append((i, f"abutment.neighbour.width:{wr}", L, bb.moved(0, -i * st.pitch),
+                        f"{L} narrower than {wr} {wv} um across the shared edge (a sliver or notch)"))
     if L not in RAIL_LAYERS:
         return res
     minw = int(round(SPACING["met1"][1] / dbu))

@@ -1,7 +1,10 @@
 """Wells and implants: nwell, nsdm and psdm continuous across a row of abutted cells (the layer's
 profile on the left cell edge equals that on the right edge, and equals the template numbers when the
-technology gives them, else the library's most common profile); every diffusion within tap reach of
-a tap cell placed at the library's tap spacing (single row model)."""
+technology gives them, else the library's most common profile); per neighbour pair, each cell edge
+against every distinct edge of the library (wells.pair_gap: nwell must meet nwell, an implant must meet
+implant across the shared edge; slivers/notches the pair makes are neighbours.py's width and spacing
+checks); every diffusion within tap reach of a tap cell placed at the library's tap spacing (single
+row model)."""
 from __future__ import annotations
 
 import re
@@ -48,6 +51,20 @@ class LibraryCtx:
         if cands:
             cands.sort(key=lambda c: (c[0], c[1]))
             self.tap = cands[0]
+        # every distinct cell edge of the library: (H, nwell, nsdm, psdm profiles) -> cells with it
+        # (the pair continuity check places each cell edge against each of them)
+        self.edges = {}
+        for n in names:
+            if not layout.has_cell(n):
+                continue
+            g = CellGeom(layout, layout.cell(n))
+            b = g.boundary
+            if b is None:
+                continue
+            for side, x in (("left", b.left), ("right", b.right)):
+                key = (b.height(),) + tuple(_norm_profile(edge_profile(g.r(L), x, b.height()), b.bottom)
+                                            for L in ROW_LAYERS)
+                self.edges.setdefault(key, []).append((n, side))
         # common edge profiles over the library (used when the template gives no numbers)
         cnt = {L: Counter() for L in ROW_LAYERS}
         for n in names[:: max(1, len(names) // 80)]:
@@ -63,6 +80,64 @@ class LibraryCtx:
         for L in ROW_LAYERS:
             if cnt[L]:
                 self.profiles[L] = cnt[L].most_common(1)[0][0]
+
+
+def _norm_profile(p, y0):
+    return tuple((a - y0, b - y0) for a, b in p)
+
+
+def _uncovered(p, q):
+    """intervals of p that share no length with any interval of q"""
+    return [(a, b) for a, b in p if not any(min(b, d) - max(a, c) > 0 for c, d in q)]
+
+
+def _pair_continuity(ctx: Ctx):
+    """this cell's left and right edges against every distinct edge of the library (as drawn or
+    mirrored, any neighbour of the same height): nwell must continue across the boundary (an nwell
+    interval on either side that meets no nwell on the other is a gap); an nsdm or psdm interval on
+    either side must meet implant (nsdm or psdm: a butted implant change is legal) on the other."""
+    g, out, lib = ctx.g, [], ctx.library
+    b = g.boundary
+    edges = getattr(lib, "edges", None)
+    if not edges:
+        return out
+    H = b.height()
+    fmt = lambda p: ",".join(f"{a*g.dbu:.3f}..{c*g.dbu:.3f}" for a, c in p) or "none"
+    seen = set()
+    for side, x in (("left", b.left), ("right", b.right)):
+        mine = {L: _norm_profile(edge_profile(g.r(L), x, H), b.bottom) for L in ROW_LAYERS}
+        for key, cells in edges.items():
+            if key[0] != H:
+                continue
+            theirs = dict(zip(ROW_LAYERS, key[1:]))
+            rep, rside = next(((c, s) for c, s in cells if c != g.name), (None, None))
+            if rep is None:
+                continue            # only this cell has that edge: the self-abutment check above
+            others = len({c for c, _ in cells}) - 1
+            how = "" if (rside == "left") == (side == "right") else " (mirrored)"
+            pair = f"{g.name} | {rep}{how}" if side == "right" else f"{rep}{how} | {g.name}"
+            share = f"; {others} other cell(s) share that edge" if others > 1 else ""
+            for L in ROW_LAYERS:
+                if L == "nwell":
+                    mine_gap = _uncovered(mine[L], theirs[L])
+                    their_gap = _uncovered(theirs[L], mine[L])
+                else:
+                    imp_t = theirs["nsdm"] + theirs["psdm"]
+                    imp_m = mine["nsdm"] + mine["psdm"]
+                    mine_gap = _uncovered(mine[L], imp_t)
+                    their_gap = _uncovered(theirs[L], imp_m)
+                for whose, gaps in (("this cell's", mine_gap), ("the neighbour's", their_gap)):
+                    if not gaps or (L, side, rep) in seen:
+                        continue
+                    seen.add((L, side, rep))
+                    a, c = gaps[0]
+                    what = "nwell" if L == "nwell" else "implant (nsdm or psdm)"
+                    out.append(ctx.f(CHECK, f"wells.pair_gap:{L}", L,
+                                     (x * g.dbu, (b.bottom + (a + c) / 2) * g.dbu), "hard",
+                                     f"{pair}: {whose} {L} [{fmt(gaps)}] at the shared edge meets no {what} "
+                                     f"of the other cell (this cell [{fmt(mine[L])}], neighbour "
+                                     f"[{fmt(theirs[L])}]): {L} breaks across the boundary{share}"))
+    return out
 
 
 def _continues(ref, prof):
@@ -123,6 +198,8 @@ def run(ctx: Ctx):
                     out.append(ctx.f(CHECK, f"wells.continuity:{L}", L, xy, "hard",
                                      f"{L} at the {side} edge [{fmt(prof)}] does not continue the library's common "
                                      f"edge profile [{fmt(com)}]: {L} breaks next to a typical neighbour"))
+    # per neighbour pair: every distinct edge of the library
+    out.extend(_pair_continuity(ctx))
     # tap reach
     out.extend(_tap_reach(ctx))
     return out

@@ -30,8 +30,10 @@ build/venv/bin/ulna-gauge check --gds LIB.gds --lef LIB.lef [--lib LIB.lib] [--v
 
 Checks, one module each in `src/ulna_gauge/checks/`: `grid` (5 nm vertices, site grid, pins on
 the pin grid, bias straps on their rows), `lef_vs_layout`, `contacts` (a single cut where a second
-fits), `pin_access`, `abutment` (left, right, mirrored, flipped rows), `wells` (well/implant
-continuity, tap reach), `relaxed`, `function` (switch-level evaluation of the layout's transistor
+fits), `pin_access`, `abutment` (the cell with itself left, right, mirrored and in flipped rows; every
+neighbour edge profile of the library left/right; other cells in the flipped rows above and below at
+every site offset, neighbour set stated in `checks/flipped.py`), `wells` (well/implant continuity of
+the cell and of each neighbour pair, tap reach), `relaxed`, `function` (switch-level evaluation of the layout's transistor
 graph against the Liberty or Verilog function; static CMOS, current steering, mirror-loaded
 pairs). Findings are records (cell, check, rule, layer, location, severity, message); the report
 gives a per-cell yield with its model stated. Exit 0: no hard finding; 1: hard findings; 2: bad

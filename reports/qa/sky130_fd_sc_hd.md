@@ -1,6 +1,6 @@
 # ulna-gauge QA: sky130_fd_sc_hd
 
-**sky130_fd_sc_hd: 437 cells, 278 without hard findings; findings hard 338, relaxed 0, info 223; median cell yield 0.9990; 43.5 s**
+**sky130_fd_sc_hd: 437 cells, 273 without hard findings; findings hard 350, relaxed 0, info 223; median cell yield 0.9990; 54.8 s**
 
 Inputs: GDS `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds`, LEF `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef`, Liberty `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, tech `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`.
 Checks: grid, lef_vs_layout, contacts, pin_access, abutment, wells, relaxed, function. Tap model: cells matching `/tap(vpwrvgnd)?_\d+$|__tap_\d+$|_tap$/`, every 14.0 um, reach 15.0 um.
@@ -15,6 +15,7 @@ Checks: grid, lef_vs_layout, contacts, pin_access, abutment, wells, relaxed, fun
 | abutment | `abutment.rail_join` | hard | 69 | 23 |
 | function | `function.skipped` | info | 63 | 63 |
 | contacts | `contacts.single_cut` | hard | 26 | 23 |
+| wells | `wells.pair_gap:nsdm` | hard | 12 | 6 |
 | lef_vs_layout | `lef.label_outside_pin` | hard | 7 | 2 |
 | wells | `wells.continuity:psdm` | hard | 4 | 4 |
 
@@ -29,11 +30,11 @@ Yield model: Y = prod_k (1 - p_k) over a cell's findings, with
 
 | cell yield | cells |
 |---|---|
-| = 1 | 199 |
+| = 1 | 194 |
 | [0.999, 1.0) | 74 |
 | [0.99, 0.999) | 17 |
 | [0.95, 0.99) | 31 |
-| [0.9, 0.95) | 76 |
+| [0.9, 0.95) | 81 |
 | [0.0, 0.9) | 40 |
 
 Lowest-yield cells:
@@ -41,7 +42,7 @@ Lowest-yield cells:
 | cell | yield | hard | relaxed | info |
 |---|---|---|---|---|
 | sky130_fd_sc_hd__and2_0 | 0.5404 | 12 | 0 | 0 |
-| sky130_fd_sc_hd__conb_1 | 0.6634 | 8 | 0 | 0 |
+| sky130_fd_sc_hd__conb_1 | 0.5987 | 10 | 0 | 0 |
 | sky130_fd_sc_hd__macro_sparecell | 0.6983 | 7 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0.7351 | 6 | 0 | 0 |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 0.7351 | 6 | 0 | 0 |
@@ -80,3 +81,17 @@ at x = 0, flattened, drawn npc (95/20) merged, `space_check(0.27 um)`: one marke
 and2_0 keeps a 0.16 um npc-free margin at its left edge above y = 1.345: 0.16 um < npc.2 0.27 um. A
 brute-force placement of every hd cell (R0) to the left of `and2_0` finds the same 13 cells the kit reports.
 A random sample of 600 other hd pairs (and 600 hs pairs), placed and checked in full, has no violation.
+
+### Implant continuity per neighbour pair (`wells.pair_gap:nsdm`, new in issue 6; 12 findings)
+All 12 are one fact seen from both sides: conb_1 draws no implant at its edges between y = 1.015 and
+2.53, so the tap cells' nsdm (1.395..2.53, around their VPWR tap) ends at the shared edge. Independent
+check (`build/qa/h3/spot_rows.py gap`, the pair flattened, cover on probe lines 1 nm either side of the
+edge): tap_1 (mirrored) | conb_1: tap_1 nsdm -0.190..0.190, 1.395..2.530, psdm 0.190..0.975, 2.530..2.910;
+conb_1 nsdm -0.190..1.015, psdm 2.530..2.910 only: the tap's nsdm 1.395..2.530 meets no implant. True.
+The kit's KLayout deck on the flattened pair gives 0 items (`build/qa/h3/pair_deck.py`): a row-continuity
+finding, not a foundry-rule violation.
+
+### Flipped rows with other cells (`abutment.flip.*`, new in issue 6): 0 findings
+Independent check (`build/qa/h3/spot_rows.py flip`, KLayout only): 600 random pairs of hd cells, the
+second flipped above or below (sharing the rail), at a random site offset and x orientation, 9 layers:
+0 new spacing markers. Agrees with the kit's 0. The same sample on ug130_cml: 0.

@@ -17,10 +17,36 @@ Inputs are the ORFS platform copies (`$FLOW_HOME/platforms/sky130hs`): `sky130_f
 | cell | new licon1 centre (um) | Magic boxes, original -> copy |
 |---|---|---|
 | sky130_fd_sc_hs__a2111oi_2 (poly-li1) | (0.770, 1.485) | 22 -> 22 (only nwell.4 / LU.2 / LU.3 of a lone cell): the second contact is legal, finding true |
-| sky130_fd_sc_hs__dlxtn_1 (diff-li1) | (6.430, 0.855) | 37 -> 40: 3 x `licon.11` "Diffusion contact to gate < 0.055um": Magic rejects it |
+| sky130_fd_sc_hs__dlxtn_1 (diff-li1), before the fix | (6.430, 0.855) | 37 -> 40: 3 x `licon.11` "Diffusion contact to gate < 0.055um": Magic rejected it |
+| sky130_fd_sc_hs__dlxtn_1 (diff-li1), after the fix | (6.435, 0.855) | 37 -> 37; KLayout deck 0 -> 0: the second contact is legal, finding true |
 
-  So the dlxtn_1 finding (and likely dlxtn_2, same construction) is **false** against Magic: the kit
-  allows 0.050 um from a licon to a gate inside `areaid.sc`, Magic's deck asks 0.055 um here.
-  Raising the kit to 0.055 hides the planted "one licon of a pair deleted" fault in hd nand2_1, whose
-  own licons sit 0.050 from the gate and pass Magic, so the rule's standard-cell exception needs a
-  closer reading of Magic's licon.11 before the kit changes. Open, counted here as a known false positive.
+  Cause of the earlier false site (issue 6): the kit applied the standard-cell licon.11 value (0.050)
+  to every gate of a cell with `areaid.sc`. Magic's `sky130A.tech` gives 0.050 only to `scnfet`/`scpfet`,
+  whose cifinput is `... and STDCELL ... and-not LVTN`; an lvtn gate is `nfetlvt`, 0.055 ("ndc,pdc
+  nfet,...,nfetlvt,... 55"). The gate at x = 6.145..6.295 in dlxtn_1 is under lvtn (hs NMOS are low-Vt).
+  The kit now takes 0.050 only for gates inside areaid.sc and outside lvtn, 0.055 for every other
+  gate (`layers.LICON_DIFF_TO_SC_GATE`/`LICON_DIFF_TO_GATE`, one place; `checks/contacts.py`). The
+  count stays 3: dlxtn_1 still has a single licon where a second fits, 0.005 um further from the gate.
+  hd nand2_1's planted fault (licons 0.050 from a non-lvtn gate) is still caught, and a test puts lvtn
+  over that gate and checks the 0.050 site is no longer proposed. Spot-check script:
+  `build/qa/h3/spot_cut.py` (Magic drc(full) and sky130A_mr.drc feol/beol/offgrid on original and copy).
+
+### Implant continuity per neighbour pair (`wells.pair_gap`, new in issue 6; 21 findings)
+Each cell edge is placed against every distinct edge (nwell, nsdm, psdm cover on the edge line) of the
+library. Spot-checked independently (`build/qa/h3/spot_rows.py gap`: the two cells flattened, cover read
+on probe lines 1 nm either side of the shared edge):
+
+| pair (kit's message) | left cell cover at the edge | right cell cover at the edge | verdict |
+|---|---|---|---|
+| einvp_1 (mirrored) \| conb_1: psdm | psdm 1.660..2.715, 3.105..3.520; nsdm -0.190..1.660 | psdm 3.140..3.520; nsdm -0.190..1.660; nothing 1.660..3.140 | true: einvp_1's psdm 1.660..2.715 meets no implant |
+| tap_1 (mirrored) \| diode_2: nsdm | nsdm -0.190..0.190, 2.040..3.140 | nsdm -0.190..1.660, psdm 3.140..3.520; nothing 1.660..3.140 | true: the tap's nsdm 2.040..3.140 meets no implant |
+
+conb_1 and diode_2 draw no implant between y = 1.66 and 3.14 at their edges, so a neighbour's implant
+ends at the shared edge. The kit's KLayout deck on the flattened einvp_1|conb_1 pair
+(`build/qa/h3/pair_deck.py`, feol/beol/offgrid) gives 0 items: the break is a row-continuity finding
+(issue 6's rule), not a foundry-rule violation.
+
+### Flipped rows with other cells (`abutment.flip.*`, new in issue 6): 0 findings
+Independent check (`build/qa/h3/spot_rows.py flip`, KLayout only): 600 random pairs of hs cells, the
+second flipped above or below (sharing the rail), at a random site offset and x orientation, 9 layers,
+new spacing markers of the pair that neither cell has alone: 0. Agrees with the kit's 0.
