@@ -112,13 +112,15 @@ def _ceil_grid(x, off=0.0):
 
 
 class CDiff(ADiff):
-    def place(self, strips, ws, src_at):
+    def place(self, strips, ws, src_at, right=0.0):
         """strips: list of (seq, w, x of first column); PMOS sources with their first column at
-        src_at.  Returns the Cell."""
+        src_at; `right`: the least cell width asked for by shapes drawn later (e.g. a pad beside
+        the last strip).  Returns the Cell."""
         from ug130.diff import span
         from ug130.layout import Cell, strip
         from ug130.template import HEIGHT, SITE, snap
-        width = src_at + span(ws[0]) + 0.085 + 0.06 + 0.155
+        edge = 0.085 + 0.06 + 0.155
+        width = max([src_at + span(ws[0]) + edge, right] + [x0 + span(seq) + edge for seq, _, x0 in strips])
         c = self.c = Cell(self.name, math.ceil(width / SITE - 1e-9))
         for i, (seq, w, x0) in enumerate(strips):
             y0 = 0.305 if w >= 0.63 else T["cell"]["diff_rail_inset"]
@@ -274,3 +276,156 @@ def fscl_facarry_1(name):
 
 def _snap(v):
     return round(round(v / 0.005) * 0.005, 4)
+
+
+# ---- full-adder sum half (one pair finger a side, [fscl_sum]) ------------------------------
+# Six NMOS strips and the loads, the tail on its own at the left, the gates of every input
+# contiguous (VBN | A_N | A | B B | B_N B_N | CI CI | CI_N CI_N):
+#
+#   t [VGND |VBN| T |VBN| VGND |VBN| T]   s1 [A0 |A_N| T |A| A1 |B| P0]   s2 [A0 |B| P1 |B_N| A1]
+#   s3 [A0 |B_N| P0 |CI| S_N]   s4 [S |CI| P1 |CI_N| S_N]   s5 [P0 |CI_N| S]
+#   loads [S_N |S_N| VGND |S| S], the PMOS sources [S_N |VBP| VPWR |VBP| S] over them
+#
+# PMOS over the loads: the loads' diode pads take the lower poly-contact row (SDiff.diode_lo), the
+# VBP gates are joined above them and carried to a pad beside the load strip (SDiff.bias_beside).
+# The S_N load column rises in li1 straight into the PMOS S_N column; the PMOS S column drops in
+# li1 onto the S diode pad.
+# Routing: met1 row 1 (0.555): T, then A1, then S (s4, s5, load); met1 at 0.95: A0 (s1, s2, s3),
+# then S_N (s3, s4, load); P1 rises through mcons in the band and met1 risers to a met1 lane at
+# row 6; P0 rises in li1 to a li1 lane at row 7 (it crosses the P1 lane on the other layer).
+# Pads keep >= 0.37 from li1 risers and >= 0.40 from met1 risers (pad_at checks it).
+# Pins: the inputs on their pads (row 4); S and S_N on their diode pads' li1 (row 3).
+
+
+class SDiff(CDiff):
+    """CDiff with the PMOS sources stacked over the diode loads."""
+
+    def diode_lo(self, net):
+        """Diode load with its gate pad on the lower poly-contact row (a horizontal li1 pad,
+        joined to its drain column), leaving the upper row free above it.  Returns the li rect."""
+        from ug130.diff import ROW_LO
+        g = [g for g in self.gates_of(net, "n") if any(
+            abs(x - g[1]) < g[2] / 2 + 0.2 for x, _ in self.ncols(net))][0]
+        n = 2 if g[2] >= 2 * R["licon"] + R["licon_space"] + 2 * R["licon_poly_enc"] else 1
+        pad, li = self.c.polycon(g[1], ROW_LO, li_vertical=False, n=n)
+        self.c.rect("poly", g[3][0], g[3][1], g[3][2], pad[3])
+        dx, db = min(self.ncols(net), key=lambda c: abs(c[0] - g[1]))
+        self.c.rect("li1", db[0], db[1], db[2], max(db[3], li[3]))     # drain column up to the pad
+        return self.c.rect("li1", min(li[0], dx - 0.085), li[1], max(li[2], dx + 0.085), li[3])
+
+    @staticmethod
+    def beside_join_y():
+        """Bottom of a poly join that runs above lower-row pads at the relaxed poly space."""
+        from ug130.diff import ROW_LO
+        return _snap(ROW_LO + R["licon"] / 2 + R["licon_poly_enc2"] + RX["poly_space"])
+
+    def bias_beside(self, net, row, gx):
+        """Gates of `net` in `row` joined by a poly bar above the lower-row pads (relaxed poly
+        space from them) and carried to a pad at gx on the upper row (beside the strip under
+        them), then mcon, met1 riser and via onto the bias strap."""
+        from ug130.layout import bias_strap, mcon, via
+        gs = self.gates_of(net, row)
+        y0 = self.beside_join_y()
+        y1 = _snap(y0 + R["poly_width"])
+        for g in gs:
+            p = g[3]
+            self.c.rect("poly", p[0], min(p[1], y0), p[2], max(p[3], y1))
+        xs = [g[3][0] for g in gs] + [g[3][2] for g in gs]
+        self.c.rect("poly", min(xs + [gx]), y0, max(xs + [gx]), y1)
+        _, li = self.c.polycon(gx, ROW_HI, li_vertical=False)
+        mcon(self.c, gx, ROW_HI)
+        yb = T["bias"][net.lower() + "_y"]
+        self.c.rect("met1", gx - M1W / 2, min(yb, ROW_HI), gx + M1W / 2, max(yb, ROW_HI))
+        via(self.c, gx, yb)
+        bias_strap(self.c, net, yb)
+        return li
+
+
+def fscl_fasum_1(name):
+    """FSCL full-adder sum half (thesis Section 4.6, eq. 4.20): S = A ^ B ^ CI, S_N = not S.
+    Bottom level A (T -> A1 / A0), middle B (A1: B -> P0, B_N -> P1; A0: B -> P1, B_N -> P0),
+    top CI (P1: CI -> S, CI_N -> S_N; P0: CI -> S_N, CI_N -> S)."""
+    from ug130.diff import span
+    from ug130.layout import mcon
+    g = SZ["fscl_sum"]
+    assert F["nf_load"] == 1 and F["nf_src"] == 1 and g["nf_pair"] == 1 and F["nf_tail"] == 3, \
+        "tech/sizing.toml: fscl_fasum_1 is written for [fscl_sum] nf_pair = 1, 3 tail fingers, 1 load / source finger"
+    w, L, lt = g["w_pair"], g["l_pair"], F["l_tail"]
+    st = ["VGND", ("VBN", lt), "T", ("VBN", lt), "VGND", ("VBN", lt), "T"]
+    s1 = ["A0", ("A_N", L), "T", ("A", L), "A1", ("B", L), "P0"]
+    s2 = ["A0", ("B", L), "P1", ("B_N", L), "A1"]
+    s3 = ["A0", ("B_N", L), "P0", ("CI", L), "S_N"]
+    s4 = ["S", ("CI", L), "P1", ("CI_N", L), "S_N"]
+    s5 = ["P0", ("CI_N", L), "S"]
+    sLd = ["S_N", ("S_N", F["l_load"]), "VGND", ("S", F["l_load"]), "S"]
+    sP = ["S_N", ("VBP", F["l_src"]), "VPWR", ("VBP", F["l_src"]), "S"]
+    p = L + 0.33                                   # pair column pitch
+    gap = 0.6                                      # column to column across a diffusion break
+    edge = R["licon"] / 2 + R["licon_diff_enc"] + T["implant"]["diff_edge_inset"]
+    # s1: the A pad on its own gate (on the pin grid), the A_N pad one pitch left of its gate
+    # (over the break between the tail and s1)
+    a = _snap(_ceil_grid(edge + span(st) + gap + 1.5 * p) - 1.5 * p)
+    xt = _snap(a - gap - span(st))
+    pA, pAN = _snap(a + 1.5 * p), _snap(a - p / 2)
+    pB = _ceil_grid(a + span(s1) + 0.37)               # 0.37 right of s1's P0 (li1 riser)
+    b = _snap(max(a + span(s1) + gap, pB + 0.40 - p))  # s2's P1 (met1 riser) 0.40 right of it
+    pBN = _ceil_grid(b + p + 0.40)
+    c = _snap(max(b + span(s2) + gap, pBN + 0.37 - p))  # s3's P0 (li1 riser)
+    pCI = _ceil_grid(c + p + 0.37)
+    d = _snap(max(c + span(s3) + gap, pCI + 0.40 - p))  # s4's P1 (met1 riser)
+    pCIN = _ceil_grid(d + p + 0.40)
+    e = _snap(max(d + span(s4) + gap, pCIN + 0.37))     # s5's P0 (li1 riser)
+    xg = _snap(e + span(s5) + gap)                      # loads, the PMOS sources over them
+    # VBP pad beside the loads: its poly at the relaxed space from the S load gate
+    gS = xg + span(sLd) - R["licon"] / 2 - 0.08        # right edge of the S load gate
+    gv = _snap(gS + RX["poly_space"] + PAD_POLY)
+    right = gv + PAD_LI + R["li_enc2"] + RX["li1_space"] / 2
+    d_ = SDiff(name)
+    d_._met1_risers = []
+    c_ = d_.place([(st, F["w_tail"], xt), (s1, w, a), (s2, w, b), (s3, w, c), (s4, w, d),
+                   (s5, w, e), (sLd, F["w_load"], xg)], (sP, F["w_src"]), xg, right=right)
+    y6, y7 = row_y(6), row_y(7)
+    col = d_.col
+    # NMOS tracks
+    d_.track("T", row_y(1), d_.ncols("T"))
+    d_.track("A1", row_y(1), d_.ncols("A1"))
+    d_.track("S", row_y(1), d_.ncols("S"))
+    d_.track("A0", TRACK2_Y, d_.ncols("A0"))
+    d_.track("S_N", TRACK2_Y, d_.ncols("S_N"))
+    # loads: pads on the lower row; S_N rises into the PMOS S_N column, the PMOS S column drops
+    # onto the S pad
+    li_sn = d_.diode_lo("S_N")
+    li_s = d_.diode_lo("S")
+    x, bb = col("S_N", 2)
+    px, pb = d_.pcols("S_N")[0]
+    assert abs(px - x) < 1e-6
+    d_.rise(x, bb, pb[1] + 0.01)
+    qx, qb = d_.pcols("S")[0]
+    assert li_s[0] < qx + 0.085 and qx - 0.085 < li_s[2], f"{name}: PMOS S column misses the S pad"
+    c_.rect("li1", qb[0], li_s[1], qb[2], qb[3])
+    # P1: met1 risers to a met1 lane at row 6
+    ends = []
+    for x, bb in d_.ncols("P1"):
+        d_.m1_riser(x, bb, y6)
+        ends.append(x)
+    d_.m1_lane(y6, min(ends), max(ends), ends)
+    # P0: li1 risers to a li1 lane at row 7
+    xs = []
+    for x, bb in d_.ncols("P0"):
+        d_.rise(x, bb, y7 + 0.085)
+        xs.append(x)
+    c_.rect("li1", min(xs) - 0.085, y7 - 0.085, max(xs) + 0.085, y7 + 0.085)
+    # bias
+    d_.bias("VBN", "n")
+    d_.bias_beside("VBP", "p", gv)
+    # input pads (all joins first, so every check sees every gate)
+    for n in ("A", "A_N", "B", "B_N", "CI", "CI_N"):
+        d_.join(n)
+    for n, gx in (("A_N", pAN), ("A", pA), ("B", pB), ("B_N", pBN), ("CI", pCI), ("CI_N", pCIN)):
+        d_.pad_at(n, gx)
+    # outputs: the diode pads' li1 (row 3), each holding a pin-grid landing
+    for n, li in (("S_N", li_sn), ("S", li_s)):
+        lx = _ceil_grid(li[0] + PAD_LI)
+        assert lx + PAD_LI <= li[2] + 1e-6, f"{name}: no pin-grid landing on the {n} pad"
+        c_.pin(n, "li1", li, lx=lx, ly=ROW_HI - PG["y_pitch"])
+    return c_

@@ -416,3 +416,106 @@ def dsll_inv_1(name):
     d.input_pin("A")
     d.input_pin("A_N")
     return c
+
+
+# ---- 5. DSLL reference generator ----------------------------------------------------------
+
+def dsll_vref_1(name):
+    """DSLL VREF generator ([vref] of tech/sizing.toml, the clamp replica from [dsll]): one PMOS
+    strip VGND |VGND| VM |VM| VPWR |VBP| VREF (the lower divider diode XDL, the upper XDU, the
+    long-L source XS) from the left edge, the clamp replica VREF |VREF| VM |VREF| VREF (XR, two
+    fingers) under the source's long gate.  Every gate has its own pad in the band, x-disjoint:
+    XDL's pad joined in li1 to the VGND column (which runs down to the VGND rail), XDU's to the VM
+    column (which runs down to met1 row 1, on to XR's middle column); XR's gates joined, the pad
+    between them joined in li1 to XR's left VREF column (the right one on a met1 track at 0.95),
+    mcon and met1 riser to the VREF strap; XS's gate: a poly stub down to its pad right of XR,
+    met1 riser to the VBP strap.  The PMOS VREF column reaches the VREF strap through its own via.
+    VBP (in) and VREF (out) on met2 straps at template [bias] vbp_y / vref_y."""
+    from ug130.layout import Cell, strip
+    v, ds = SZ["vref"], SZ["dsll"]
+    assert (v["nf_div"], v["nf_src"], ds["nf_cl"]) == (1, 1, 2), "dsll_vref_1 is drawn for 1 / 1 / 2 fingers"
+    assert v["w_div"] == v["w_src"], "XDL, XDU and XS share one PMOS strip"
+    R = T["rules"]
+    RX = T["relaxed"]
+    edge = R["licon"] / 2 + R["licon_diff_enc"] + T["implant"]["diff_edge_inset"]
+    half = R["licon"] / 2
+    ph = half + R["licon_poly_enc"]                     # poly pad half width
+    x0 = snap(edge)
+    sp = ["VGND", ("VGND", v["l_div"]), "VM", ("VM", v["l_div"]), "VPWR", ("VBP", v["l_src"]), "VREF"]
+    from ug130.diff import span
+    pw = span(sp)
+    c = Cell(name, math.ceil((x0 + pw + edge) / SITE - 1e-9))
+    yp = snap(T["cell"]["height"] - INSET - v["w_div"])
+    pc, pg = strip(c, x0, yp, v["w_div"], sp)
+    P = {n: (x, b) for n, x, b in pc}
+    G = {n: (x, L, p) for n, x, L, p in pg}
+    # XR under XS's gate, its left gate at the relaxed poly space from XDU's gate
+    gvm = G["VM"][2]
+    lc = ds["l_cl"]
+    xn = snap(gvm[2] + RX["poly_space"] + R["licon"] / 2 + 0.08)
+    sn = ["VREF", ("VREF", lc), "VM", ("VREF", lc), "VREF"]
+    nc, ng = strip(c, xn, INSET, ds["w_cl"], sn)
+    # rails
+    (xg, bg), (xv, bv) = P["VGND"], P["VPWR"]
+    c.rect("li1", bg[0], 0, bg[2], bg[3])
+    c.rect("li1", bv[0], bv[1], bv[2], T["cell"]["height"])
+    # PMOS gates VGND (XDL) and VM (XDU): poly down to the band, pad on the gate, li1 to the column
+    for net in ("VGND", "VM"):
+        gx, L, p = G[net]
+        c.rect("poly", p[0], BAND[0], p[2], p[3])
+        li = c.polycon(gx, ROW_HI)[1]
+        x, b = P[net]
+        c.rect("li1", min(li[0], b[0]), li[1], max(li[2], b[2]), li[3])
+    # VGND column down to the rail; VM column down to met1 row 1, on to XR's middle column
+    y1 = row_y(1)
+    c.rect("li1", bg[0], 0, bg[2], bg[3])
+    xm, bm = P["VM"]
+    c.rect("li1", bm[0], y1 - 0.085, bm[2], bm[3])
+    (xnm, bnm), = [(x, b) for n, x, b in nc if n == "VM"]
+    for x, b in ((xm, bm), (xnm, bnm)):
+        c.rect("li1", b[0], min(b[1], y1 - 0.085), b[2], max(b[3], y1 + 0.085))
+        mcon(c, x, y1)
+    c.rect("met1", xm - 0.145, y1 - 0.115, xnm + 0.145, y1 + 0.115)
+    # XR: gates joined in the band, pad on the middle column's x, li1 to the left VREF column
+    ps = [g[3] for g in ng]
+    for p in ps:
+        c.rect("poly", p[0], p[1], p[2], BAND[1])
+    c.rect("poly", ps[0][0], BAND[0], ps[-1][2], BAND[1])
+    two = 2 * R["licon"] + R["licon_space"] + 2 * R["licon_poly_enc"]      # poly width of a 2-licon pad
+    n2 = 2 if ps[-1][2] - ps[0][0] >= two - 1e-9 else 1
+    li = c.polycon(xnm, ROW_HI, n=n2)[1]
+    vr = [(x, b) for n, x, b in nc if n == "VREF"]
+    (xa, ba), (xb, bb) = vr
+    c.rect("li1", ba[0], ba[1], ba[2], li[3])
+    c.rect("li1", ba[0], li[1], li[2], li[3])
+    # both VREF columns on a met1 track at 0.95 (above row 1's VM)
+    yt = 0.95
+    for x, b in vr:
+        c.rect("li1", b[0], b[1], b[2], max(b[3], yt + 0.085))
+        mcon(c, x, yt)
+    c.rect("met1", xa - 0.145, yt - 0.115, xb + 0.145, yt + 0.115)
+    # VREF to its strap: from XR's pad (mcon, met1 riser, via) and from the PMOS VREF column
+    yv = B["vref_y"]
+    mcon(c, xnm, ROW_HI)
+    c.rect("met1", xnm - 0.07, ROW_HI, xnm + 0.07, yv)
+    via(c, xnm, yv)
+    xr, br = P["VREF"]
+    ym = snap(br[1] + half)            # mcon at the foot of the column's li1 bar: its met1 keeps
+                                       # the relaxed met1 space from the VPWR rail
+    mcon(c, xr, ym)
+    c.rect("met1", xr - 0.07, yv, xr + 0.07, ym)
+    via(c, xr, yv)
+    # XS's gate: a poly stub down to a pad at the relaxed poly space right of XR's join
+    gx, L, p = G["VBP"]
+    ph2 = two / 2                                       # two licons on the long gate's stub
+    xs = snap(ps[-1][2] + RX["poly_space"] + ph2)
+    assert p[0] + ph2 <= xs <= p[2] - ph2, "the VBP pad is off XS's gate"
+    c.rect("poly", xs - ph2, BAND[0], xs + ph2, p[3])
+    c.polycon(xs, ROW_HI, n=2)
+    mcon(c, xs, ROW_HI)
+    yb = B["vbp_y"]
+    c.rect("met1", xs - 0.07, ROW_HI, xs + 0.07, yb)
+    via(c, xs, yb)
+    bias_strap(c, "VBP", yb)
+    bias_strap(c, "VREF", yv)
+    return c

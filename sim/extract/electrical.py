@@ -69,7 +69,12 @@ class Deck:
         if cell in self._sch:
             return
         src = ugsim.ROOT / "cells" / "spice" / f"{cell}.spice"
-        text = src.read_text().replace(f".subckt {cell} ", f".subckt {cell}__sch ")
+        from ug130.netlist import render      # <cell>.spice, or <cell>.spice.in with the sizes
+        try:
+            text = render(cell)
+        except (FileNotFoundError, KeyError) as e:
+            raise SimError(str(e))
+        text = text.replace(f".subckt {cell} ", f".subckt {cell}__sch ")
         if f"{cell}__sch" not in text:
             raise SimError(f"{src}: no .subckt {cell}")
         dst = Path(workdir).resolve() / f"{cell}__sch.spice"
@@ -325,6 +330,46 @@ class Deck:
             names.append((a, m))
         self.plan[cell] = dict(kind="bias", names=names, cd=cd, fam=fam)
 
+    # -- reference generator (DSLL VREF): DC test
+    def add_vref_cell(self, cell, cd, workdir):
+        """The extracted reference cell fed by VBP of one extracted bias cell (Iref into VBN),
+        beside its hand-written schematic on the same VBP; the extracted VREF drives the clamps
+        of one extracted load gate of the family per input value (A = 0, 1; DC inputs)."""
+        fam = self.desc["family"][cd["family"]]
+        vpin = fam.get("vref_pin")
+        if not vpin:
+            raise SimError(f"{ugsim.DESC_FILE}: {cell}: kind 'vref' but family {cd['family']!r} has no vref_pin")
+        tag = _n(cell, "dc")
+        bench = self.add_bias_source(cd["family"], tag)
+        if "VBP" not in bench:
+            raise SimError(f"{ugsim.DESC_FILE}: {cell}: kind 'vref' needs a bias_cell with VBP")
+        names = {}
+        self.include_schematic(cell, workdir)
+        for t, sub in (("ext", cell), ("sch", f"{cell}__sch")):
+            ports = self.include(cell) if t == "ext" else \
+                ugsim.subckt_ports(Path(workdir).resolve() / f"{sub}.spice", sub)
+            nets = {k: n for k, n in rails(cell, ports).items() if k in ports}
+            nets.update({"VBP": bench["VBP"], vpin: f"{tag}_{t}_vref"})
+            self.body.append(ugsim.instance(f"{tag}_{t}", sub, ports, nets))
+            names[t] = f"r_{tag}_{t}"
+            self.op.append(f"let {names[t]} = v({tag}_{t}_vref)\nprint {names[t]}")
+        gate = fam["load_cell"]
+        gports = self.include(gate)
+        gd = {"pairs": {fam["load_pin"]: fam["load_pin_n"], "X": "X_N"}}
+        expect = [o["X"] for o in ugsim.icarus_outputs(gate, gd, [(0,), (1,)], Path(workdir) / "icarus")]
+        for a in (0, 1):
+            g = f"{tag}_g{a}"
+            nets = rails(gate, gports)
+            nets.update({vpin: f"{tag}_ext_vref", fam["load_pin"]: f"{g}_a", fam["load_pin_n"]: f"{g}_an",
+                         "X": f"{g}_x", "X_N": f"{g}_xn"})
+            self.body.append(f"V{g}_a {g}_a 0 dc {a * self.vdd:g}")
+            self.body.append(f"V{g}_an {g}_an 0 dc {(1 - a) * self.vdd:g}")
+            self.body.append(ugsim.instance(g, gate, gports, nets))
+            for k in ("x", "xn"):
+                names[f"{a}_{k}"] = f"r_{g}_{k}"
+                self.op.append(f"let r_{g}_{k} = v({g}_{k})\nprint r_{g}_{k}")
+        self.plan[cell] = dict(kind="vref", names=names, cd=cd, fam=fam, gate=gate, expect=expect)
+
     # -- tie
     def add_tie(self, cell, cd, workdir):
         ports = self.include(cell)
@@ -426,7 +471,8 @@ def build_deck(desc, corner, cells, netlists, workdir):
     d = Deck(desc, corner, netlists)
     for cell in cells:
         cd = ugsim.cell_desc(desc, cell)
-        {"logic": d.add_logic, "tie": d.add_tie, "bias": d.add_bias}.get(cd["kind"], d.add_passive)(cell, cd, workdir)
+        {"logic": d.add_logic, "tie": d.add_tie, "bias": d.add_bias,
+         "vref": d.add_vref_cell}.get(cd["kind"], d.add_passive)(cell, cd, workdir)
     return d
 
 
@@ -560,6 +606,33 @@ def check(deck, vals, where):
                         r["failures"].append(f"{cell} corner {deck.cn}: vector A={a} (loaded fscl_buf_1): {msg}")
             r["min_swing_mv"] = round(min(sw_all) * 1000, 1)
             r["stated_swing_mv"] = round(stated * 1000, 1)
+        elif p["kind"] == "vref":
+            cd, fam, n = p["cd"], p["fam"], p["names"]
+            g = ugsim.need(vals, list(n.values()), where)
+            ve, vs = g[n["ext"]], g[n["sch"]]
+            r["measured"].update(VREF=ve, VREF_sch=vs)
+            checks = [
+                (cd["vref_min_v"] <= ve <= cd["vref_max_v"],
+                 f"VREF {ve:.3f} V outside {cd['vref_min_v']:g}..{cd['vref_max_v']:g} V"),
+                (abs(ve - vs) * 1000 <= cd["max_dev_mv"],
+                 f"VREF {ve:.3f} V (extracted) vs {vs:.3f} V (schematic): "
+                 f"{abs(ve - vs) * 1000:.1f} mV > {cd['max_dev_mv']:g} mV")]
+            sw = []
+            for a, exp in zip((0, 1), p["expect"]):
+                x, xn = g[n[f"{a}_x"]], g[n[f"{a}_xn"]]
+                hi, lo = (x, xn) if exp else (xn, x)
+                sw.append(hi - lo)
+                r["measured"].update({f"A{a}_X": x, f"A{a}_X_N": xn})
+                checks.append((hi >= fam["high_min_v"] and lo <= fam["low_max_v"],
+                               f"vector A={a} (extracted {p['gate']} on this VREF): X={x:.3f} V, "
+                               f"X_N={xn:.3f} V; expected X {'>' if exp else '<'} X_N, high rail >= "
+                               f"{fam['high_min_v']:g} V, low rail <= {fam['low_max_v']:g} V"))
+            for ok, msg in checks:
+                r["vectors"] += 1
+                if not ok:
+                    r["mismatches"] += 1
+                    r["failures"].append(f"{cell} corner {deck.cn}: {msg}")
+            r["measured"]["min_swing_mV"] = min(sw) * 1000    # swing columns: logic / bias only
         elif p["kind"] == "tie":
             fam = p["fam"]
             for tag, m in p["names"]:
@@ -679,6 +752,11 @@ def write_reports(results, desc, csv_path, md_path):
          "  (converter -> buffer -> measured buffer -> load buffer) mean alpha = I2/I1 (device currents",
          "  of the tail and the two PMOS sources) within 1.15..1.25, I1 within 0.7..1.05 x Iref, VBN",
          "  within 0.55..0.95 V, VDD - VBP within 0.8..1.5 V, and the buffer's sign and |X - X_N| >= 280 mV.",
+         "- `dsll_vref_1` (DSLL reference, DC test, 4 checks): the extracted cell and its hand-written",
+         "  schematic, both on VBP of one extracted `fscl_bias_1` (Iref into VBN); the extracted VREF within",
+         "  cells.toml's window and within `max_dev_mv` of the schematic's; on that VREF one extracted",
+         "  `dsll_inv_1` per input value (A = 0, 1, DC) with the sign of the Verilog model and the DSLL levels",
+         "  above (`min_swing_mV` under measured = the smaller high-rail minus low-rail).",
          "- Tie cells (no logic, DC test; `vectors` counts checks): the output level at DC with one",
          "  extracted `cmos_inv_1` as load and with a 10 uA DC load towards the opposite rail; each must",
          "  be on the side of the 0.9/0.1 VDD thresholds given by the Verilog constant.",

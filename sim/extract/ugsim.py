@@ -32,7 +32,7 @@ def load_desc(path=DESC_FILE):
     except (OSError, tomllib.TOMLDecodeError) as e:
         raise SimError(f"{path}: cannot read cell descriptions ({e})")
     for name, c in d.get("cell", {}).items():
-        if c.get("kind") not in ("logic", "tie", "decap", "fill", "tap", "bias"):
+        if c.get("kind") not in ("logic", "tie", "decap", "fill", "tap", "bias", "vref"):
             raise SimError(f"{path}: cell {name}: unknown kind {c.get('kind')!r}")
         if c["kind"] in ("logic", "tie", "bias") and c.get("family") not in d.get("family", {}):
             raise SimError(f"{path}: cell {name}: family {c.get('family')!r} not described")

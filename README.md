@@ -82,16 +82,18 @@ One cell alone: `make build/signoff/ug130_cml__cmos_inv_1.csv`.
 | `fscl_buf_1` | the `Diff` builder (`src/ug130/diff.py`) on the same pieces (`strip`, `polycon`, `mcon`, `via`, `bias_strap`), inputs in `cells/layout/fscl.py` |
 | `fscl_and2_1`, `fscl_or2_1` | `Diff` subclass in `cells/layout/fscl_logic.py` |
 | `fscl_mux2_1`, `fscl_latch_1` | the same subclass (`_two_level`), one pair finger a side |
-| `fscl_xor2_1`, `fscl_facarry_1` | `Diff` subclasses in `cells/layout/fscl_arith.py` |
-| `fscl_bias_1`, `fscl_in_1`, `fscl_out_1`, `cvsl_inv_1`, `cvsl_xor2_1`, `dsll_inv_1` | `Diff` subclass in `cells/layout/mixed.py` |
+| `fscl_xor2_1`, `fscl_facarry_1`, `fscl_fasum_1` | `Diff` subclasses in `cells/layout/fscl_arith.py` |
+| `fscl_bias_1`, `fscl_in_1`, `fscl_out_1`, `cvsl_inv_1`, `cvsl_xor2_1`, `dsll_inv_1`, `dsll_vref_1` | `Diff` subclass in `cells/layout/mixed.py` |
 
-Sizes always come from `tech/sizing.toml`. Cells whose schematic is written and DC-checked but
-whose layout is not drawn yet keep the schematic in `sim/cells/pending/` (out of the library's
-cell list): `fscl_fasum_1`.
+Sizes always come from `tech/sizing.toml`. A cell whose schematic is written and DC-checked but
+whose layout is not drawn yet keeps the schematic in `sim/cells/pending/` (out of the library's
+cell list); none is pending now.
 
 Known limits: DSLL at 1.8 V does not give the thesis's half swing (VREF = VDD/2 + VTN with body
-effect is about VDD; `reports/sizing.md`, `reports/cells_dc_mixed.md`), and its VREF generator is
-not a library cell yet; CVSL and DSLL cells carry no VBN/VBP straps, so they break the straps of
+effect is about VDD; `reports/sizing.md`, `reports/cells_dc_mixed.md`). The VREF generator is the
+library cell `dsll_vref_1` (its lower divider PMOS has its body on VPB, the template's one nwell,
+which raises VREF by about 55 mV over the bench circuit), but the DSLL electrical bench still uses
+the bench netlist `sim/extract/vref_gen.spice.in`; CVSL and DSLL cells carry no VBN/VBP straps, so they break the straps of
 an FSCL row.
 
 lclayout (PyPI 0.0.18) runs with our technology file `tech/lclayout_tech.py` (every number read

@@ -42,6 +42,11 @@ reduced-swing families are not specified below 1.8 V.
   (converter -> buffer -> measured buffer -> load buffer) mean alpha = I2/I1 (device currents
   of the tail and the two PMOS sources) within 1.15..1.25, I1 within 0.7..1.05 x Iref, VBN
   within 0.55..0.95 V, VDD - VBP within 0.8..1.5 V, and the buffer's sign and |X - X_N| >= 280 mV.
+- `dsll_vref_1` (DSLL reference, DC test, 4 checks): the extracted cell and its hand-written
+  schematic, both on VBP of one extracted `fscl_bias_1` (Iref into VBN); the extracted VREF within
+  cells.toml's window and within `max_dev_mv` of the schematic's; on that VREF one extracted
+  `dsll_inv_1` per input value (A = 0, 1, DC) with the sign of the Verilog model and the DSLL levels
+  above (`min_swing_mV` under measured = the smaller high-rail minus low-rail).
 - Tie cells (no logic, DC test; `vectors` counts checks): the output level at DC with one
   extracted `cmos_inv_1` as load and with a 10 uA DC load towards the opposite rail; each must
   be on the side of the 0.9/0.1 VDD thresholds given by the Verilog constant.
@@ -77,6 +82,8 @@ reduced-swing families are not specified below 1.8 V.
 | ug130_cml__decap_6 | ss | 3 | 0 |  |  | leak_nA -9.617e-07, cap_fF 4.553, cap_devices_fF 2.461, cap_sch_fF 2.461 |
 | ug130_cml__dsll_inv_1 | tt | 3 | 0 | 1031.6 | 720.0 | V_max 1.291, V_min 1.644e-08 |
 | ug130_cml__dsll_inv_1 | ss | 3 | 0 | 972.4 | 720.0 | V_max 1.238, V_min 6.945e-09 |
+| ug130_cml__dsll_vref_1 | tt | 4 | 0 |  |  | VREF 1.769, VREF_sch 1.769, A0_X 1.337, A0_X_N 1.193e-08, A1_X 1.19e-08, A1_X_N 1.337, min_swing_mV 1337 |
+| ug130_cml__dsll_vref_1 | ss | 4 | 0 |  |  | VREF 1.788, VREF_sch 1.788, A0_X 1.266, A0_X_N 4.486e-09, A1_X 4.478e-09, A1_X_N 1.266, min_swing_mV 1266 |
 | ug130_cml__fill_1 | tt | 2 | 0 |  |  | leak_nA -0 |
 | ug130_cml__fill_1 | ss | 2 | 0 |  |  | leak_nA -0 |
 | ug130_cml__fill_2 | tt | 2 | 0 |  |  | leak_nA -0 |
@@ -93,6 +100,8 @@ reduced-swing families are not specified below 1.8 V.
 | ug130_cml__fscl_buf_1 | ss | 3 | 0 | 368.5 | 280.0 | V_max 1.204, V_min 0.8298 |
 | ug130_cml__fscl_facarry_1 | tt | 15 | 0 | 288.8 | 280.0 | V_max 1.154, V_min 0.7998 |
 | ug130_cml__fscl_facarry_1 | ss | 15 | 0 | 307.9 | 280.0 | V_max 1.201, V_min 0.8308 |
+| ug130_cml__fscl_fasum_1 | tt | 15 | 0 | 288.9 | 280.0 | V_max 1.146, V_min 0.8522 |
+| ug130_cml__fscl_fasum_1 | ss | 15 | 0 | 307.2 | 280.0 | V_max 1.195, V_min 0.8829 |
 | ug130_cml__fscl_in_1 | tt | 3 | 0 | 426.2 | 280.0 | V_max 1.158, V_min 0.7123 |
 | ug130_cml__fscl_in_1 | ss | 3 | 0 | 453.2 | 280.0 | V_max 1.205, V_min 0.7424 |
 | ug130_cml__fscl_latch_1 | tt | 15 | 0 | 331.8 | 280.0 | V_max 1.158, V_min 0.8146 |
