@@ -100,16 +100,36 @@ def test_latch_sequence_exercises_transparent_and_hold():
     assert held == {0: {0, 1}, 1: {0, 1}}, held            # both held values, D toggling under each
 
 
-def test_dsll_bench_uses_the_vref_generator_and_gates(tmp_path):
-    """dsll_inv_1: VREF from the schematic-level [vref] generator fed by an extracted fscl_bias_1's
-    VBP (no ideal source on VREF), driven and loaded by extracted dsll_inv_1 gates."""
+def test_dsll_bench_uses_the_vref_cell_and_gates(tmp_path):
+    """dsll_inv_1: VREF from ONE extracted library cell dsll_vref_1 fed by VBP of ONE extracted
+    fscl_bias_1 (Iref into VBN), no ideal source on VREF and no bench-only generator; every DSLL
+    gate of the bench (driver, cell, load) on that VREF; driven and loaded by extracted dsll_inv_1."""
     cell = "ug130_cml__dsll_inv_1"
+    fam = DESC["family"]["dsll"]
+    assert fam["vref_gen"] == "ug130_cml__dsll_vref_1"
+    assert DESC["cell"][fam["vref_gen"]]["kind"] == "vref"
+    assert not (ROOT / "sim" / "extract" / "vref_gen.spice.in").exists()
     d = electrical.build_deck(DESC, "tt", [cell], {}, tmp_path)
     text = "\n".join(d.body)
-    assert re.search(r"^X\S+_vref (\S+_vref) (\S+_vbp) vdd 0 vref_gen$", text, re.M)
-    assert not re.search(r"^V\S* \S*_vref ", text, re.M)
+    vref = re.findall(r"^X\S+ .* ug130_cml__dsll_vref_1$", text, re.M)
+    assert len(vref) == 1, vref
+    ports = ugsim.subckt_ports(ugsim.ext_path("ug130_cml__dsll_vref_1"), "ug130_cml__dsll_vref_1")
+    nets = dict(zip(ports, vref[0].split()[1:-1]))
+    assert nets["VBP"].endswith("_vbp") and nets["VREF"].endswith("_vref")
+    assert nets["VPWR"] == nets["VPB"] == "vdd" and nets["VGND"] == nets["VNB"] == "0"
+    iref = ugsim.sizing_value("bias.iref_ua")
+    m = re.search(r"^X\S+ (.*) ug130_cml__fscl_bias_1$", text, re.M)
+    bports = ugsim.subckt_ports(ugsim.ext_path("ug130_cml__fscl_bias_1"), "ug130_cml__fscl_bias_1")
+    bnets = dict(zip(bports, m.group(1).split()))
+    assert bnets["VBP"] == nets["VBP"]
+    assert re.search(rf"^I\S+ vdd {bnets['VBN']} dc {iref * 1e-6:g}$", text, re.M)
     assert text.count(" ug130_cml__fscl_bias_1") == 1 and text.count(" ug130_cml__dsll_inv_1") == 3
-    assert any("vref_gen.spice" in i for i in d.includes)
+    gports = ugsim.subckt_ports(ugsim.ext_path(cell), cell)
+    for ln in re.findall(r"^X\S+ .* ug130_cml__dsll_inv_1$", text, re.M):
+        assert dict(zip(gports, ln.split()[1:-1]))["VREF"] == nets["VREF"], ln
+    assert not re.search(r"^[VIBE]\S* \S*_vref ", text, re.M)
+    assert not re.search(r"\bvref_gen\b", text) and not any("vref_gen" in i for i in d.includes)
+    assert any("ug130_cml__dsll_vref_1.rc.spice" in i for i in d.includes)
 
 
 def test_dsll_levels_are_checked_per_rail():
@@ -241,6 +261,39 @@ def _cut_latch_hold(text):
     return "\n".join(out) + "\n"
 
 
+def _vref_divider_node(text):
+    """The divider output VM of the extracted dsll_vref_1: the net on the clamp replica (the
+    VREF-gated NMOS) that is not VREF."""
+    base = lambda n: n.split(".")[0]
+    vm = {base(t) for ln in text.splitlines() if ln.startswith("X") and "nfet_01v8" in ln
+          and base(ln.split()[2]) == "VREF" for t in (ln.split()[1], ln.split()[3])} - {"VREF"}
+    assert len(vm) == 1, f"divider node of dsll_vref_1 not found: {vm}"
+    return vm.pop()
+
+
+def _short_vref_divider(text):
+    """The divider output VM shorted to VGND (1 ohm): VREF falls to one clamp VGS."""
+    vm = _vref_divider_node(text)
+    node = re.search(rf"(?<!\S){vm}\.\w+", text).group(0)
+    return text.replace(".ends", f"R_dmg {node} VGND 1\n.ends")
+
+
+def _cut_vref_divider(text):
+    """The clamp replica cut from the divider: its VM terminals go to a floating net, so the PMOS
+    source pulls VREF to VDD (only 31 mV tt / 12 mV ss above the clean VREF)."""
+    vm, base, n, out = _vref_divider_node(text), (lambda t: t.split(".")[0]), 0, []
+    for ln in text.splitlines():
+        w = ln.split()
+        if ln.startswith("X") and "nfet_01v8" in ln and base(w[2]) == "VREF":
+            for k in (1, 3):
+                if base(w[k]) == vm:
+                    w[k], n = "cut_node", n + 1
+            ln = " ".join(w)
+        out.append(ln)
+    assert n == 2, n
+    return "\n".join(out) + "\n"
+
+
 DAMAGES = {
     "hold pair cut (fscl_latch_1)": ("ug130_cml__fscl_latch_1", _cut_latch_hold),
     "A/A_N swapped (fscl_and2_1)": ("ug130_cml__fscl_and2_1", _swap_a_pair),
@@ -250,6 +303,8 @@ DAMAGES = {
     "tie pull-up open (cmos_tiehi_1)": ("ug130_cml__cmos_tiehi_1", _open_tie_source),
     "decap PMOS missing (decap_6)": ("ug130_cml__decap_6", _drop_decap_pmos),
     "1 Mohm VPWR-VGND in fill_4": ("ug130_cml__fill_4", _short_fill),
+    "divider output shorted to VGND (dsll_vref_1)": ("ug130_cml__dsll_vref_1", _short_vref_divider),
+    "divider cut from the clamp replica (dsll_vref_1)": ("ug130_cml__dsll_vref_1", _cut_vref_divider),
 }
 
 
@@ -282,6 +337,36 @@ def test_vector_is_named_on_logic_failure(damaged):
 def test_differential_failure_names_vector_and_pair(damaged):
     f = damaged["A/A_N swapped (fscl_and2_1)"]["failures"]
     assert any("vector A=" in x and "B=" in x and "X=" in x and "corner tt" in x for x in f), f
+
+
+def test_vref_failure_names_cell_corner_and_level(damaged):
+    """The damaged reference cell fails its VREF checks with the cell, the corner and the measured
+    VREF (and the schematic's) in the line; the short also fails the window and the loaded gates."""
+    cell = "ug130_cml__dsll_vref_1"
+    pat = re.compile(rf"^{cell} corner tt: VREF (\d\.\d{{3}}) V")
+    for label in ("divider output shorted to VGND (dsll_vref_1)",
+                  "divider cut from the clamp replica (dsll_vref_1)"):
+        f = damaged[label]["failures"]
+        assert any(pat.match(x) and "(schematic)" in x and "mV >" in x for x in f), (label, f)
+    f = damaged["divider output shorted to VGND (dsll_vref_1)"]["failures"]
+    assert any(pat.match(x) and "outside" in x for x in f), f
+    assert any("vector A=0" in x for x in f) and any("vector A=1" in x for x in f), f
+
+
+def test_vref_cut_caught_at_ss_and_clean_cell_passes(tmp_path):
+    """At ss the cut moves VREF by only ~12 mV: still caught; the clean extracted cell passes both
+    corners with the same bench."""
+    cell = "ug130_cml__dsll_vref_1"
+    net = _damage(cell, tmp_path, _cut_vref_divider)
+    with ThreadPoolExecutor(2) as ex:
+        bad = ex.submit(electrical.simulate, [cell], ["ss"], {cell: net}, tmp_path / "bad")
+        good = ex.submit(electrical.simulate, [cell], ["tt", "ss"], None, tmp_path / "good")
+        bad, good = bad.result(), good.result()
+    r = bad[(cell, "ss")]
+    assert r["mismatches"] > 0 and any(x.startswith(f"{cell} corner ss: VREF ") for x in r["failures"]), r
+    for k in ("tt", "ss"):
+        assert good[(cell, k)]["mismatches"] == 0, good[(cell, k)]["failures"]
+        assert good[(cell, k)]["vectors"] == 4
 
 
 def test_missing_netlist_is_one_clear_error(tmp_path):

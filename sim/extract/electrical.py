@@ -186,30 +186,27 @@ class Deck:
         self.body.append(ugsim.instance(f"{tag}_drv", g, ports, nets))
 
     def add_vref(self, family, tag, bench, workdir):
-        """The family's reference generator (a schematic-level bench circuit, not a library cell:
-        cells.toml `vref_gen`), fed by the bench's VBP; returns bench + {vref_pin: net}."""
+        """ONE extracted instance of the family's reference-generator cell (cells.toml `vref_gen`,
+        a library cell of kind "vref": ug130_cml__dsll_vref_1) fed by the bench's VBP (from the one
+        extracted bias cell); returns bench + {vref_pin: net}.  No ideal source on VREF."""
         fam = self.desc["family"][family]
-        src = ugsim.HERE / fam["vref_gen"]
-        try:
-            tpl = src.read_text()
-        except OSError as e:
-            raise SimError(f"{src}: cannot read the VREF generator ({e})")
-        sz = ugsim.sizing()
-        vals = dict(sz["vref"], w_cl=sz["dsll"]["w_cl"], l_cl=sz["dsll"]["l_cl"], nf_cl=sz["dsll"]["nf_cl"])
-        try:
-            text = tpl.format(**vals)
-        except KeyError as e:
-            raise SimError(f"{src}: no tech/sizing.toml value for {e}")
-        if "vref_gen" not in self._sch:
-            dst = Path(workdir).resolve() / "vref_gen.spice"
-            dst.write_text(text)
-            self.includes.append(f'.include "{dst}"')
-            self._sch.add("vref_gen")
+        gen = fam["vref_gen"]
+        gd = self.desc.get("cell", {}).get(gen)
+        if gd is None or gd.get("kind") != "vref":
+            raise SimError(f"{ugsim.DESC_FILE}: family {family!r}: vref_gen {gen!r} is not a cell "
+                           "described with kind = \"vref\"")
         if "VBP" not in bench:
             raise SimError(f"{ugsim.DESC_FILE}: family {family!r}: vref_gen needs a bias_cell with VBP")
+        vpin = fam["vref_pin"]
+        ports = self.include(gen)
+        for p in ("VBP", vpin):
+            if p not in ports:
+                raise SimError(f"{ugsim.ext_path(gen)}: {gen} has no port {p} (ports {ports})")
         out = dict(bench)
-        out[fam["vref_pin"]] = f"{tag}_{fam['vref_pin']}".lower()
-        self.body.append(f"X{tag}_vref {out[fam['vref_pin']]} {bench['VBP']} vdd 0 vref_gen")
+        out[vpin] = f"{tag}_{vpin}".lower()
+        nets = {k: n for k, n in rails(gen, ports).items() if k in ports}
+        nets.update({"VBP": bench["VBP"], vpin: out[vpin]})
+        self.body.append(ugsim.instance(f"{tag}_vref", gen, ports, nets))
         return out
 
     # -- logic
@@ -743,9 +740,8 @@ def write_reports(results, desc, csv_path, md_path):
          "  the Verilog model simulated by Icarus on the same sequence; driven, loaded and biased as FSCL.",
          "- `dsll_inv_1` (DSLL): each input pair driven by one extracted `dsll_inv_1` (itself driven from",
          "  two complementary CMOS PWL sources, 100 ps edges), one extracted `dsll_inv_1` on the output",
-         "  pair; VREF on its met2 pin from the [vref] generator of tech/sizing.toml",
-         "  (sim/extract/vref_gen.spice.in: a schematic-level bench circuit, not a library cell, the one",
-         "  of sim/cells/mixed_dc.py) fed by VBP of one extracted `fscl_bias_1` (Iref into VBN). Logic",
+         "  pair; VREF on its met2 pin from ONE extracted `dsll_vref_1` (the library's reference cell)",
+         "  fed by VBP of one extracted `fscl_bias_1` (Iref into VBN); no ideal source on VREF. Logic",
          "  value = sign(X - X_N) and each rail at a DSLL level (reports/cells_dc_mixed.md): high >= 0.9 V,",
          "  low <= 0.18 V; stated swing 0.9 - 0.18 = 720 mV; 8 ns per vector at tt, 12 ns at ss.",
          "- `fscl_bias_1` (DC test, 5 checks per vector A = 0, 1): in a loaded extracted `fscl_buf_1`",

@@ -92,8 +92,8 @@ cell list); none is pending now.
 Known limits: DSLL at 1.8 V does not give the thesis's half swing (VREF = VDD/2 + VTN with body
 effect is about VDD; `reports/sizing.md`, `reports/cells_dc_mixed.md`). The VREF generator is the
 library cell `dsll_vref_1` (its lower divider PMOS has its body on VPB, the template's one nwell,
-which raises VREF by about 55 mV over the bench circuit), but the DSLL electrical bench still uses
-the bench netlist `sim/extract/vref_gen.spice.in`; CVSL and DSLL cells carry no VBN/VBP straps, so they break the straps of
+which raises VREF by about 55 mV over the bench circuit), and the DSLL electrical benches take VREF
+from one extracted `dsll_vref_1` (its test: VREF 1.769 V tt, 1.788 V ss, `reports/electrical.md`); CVSL and DSLL cells carry no VBN/VBP straps, so they break the straps of
 an FSCL row.
 
 lclayout (PyPI 0.0.18) runs with our technology file `tech/lclayout_tech.py` (every number read

@@ -33,9 +33,8 @@ reduced-swing families are not specified below 1.8 V.
   the Verilog model simulated by Icarus on the same sequence; driven, loaded and biased as FSCL.
 - `dsll_inv_1` (DSLL): each input pair driven by one extracted `dsll_inv_1` (itself driven from
   two complementary CMOS PWL sources, 100 ps edges), one extracted `dsll_inv_1` on the output
-  pair; VREF on its met2 pin from the [vref] generator of tech/sizing.toml
-  (sim/extract/vref_gen.spice.in: a schematic-level bench circuit, not a library cell, the one
-  of sim/cells/mixed_dc.py) fed by VBP of one extracted `fscl_bias_1` (Iref into VBN). Logic
+  pair; VREF on its met2 pin from ONE extracted `dsll_vref_1` (the library's reference cell)
+  fed by VBP of one extracted `fscl_bias_1` (Iref into VBN); no ideal source on VREF. Logic
   value = sign(X - X_N) and each rail at a DSLL level (reports/cells_dc_mixed.md): high >= 0.9 V,
   low <= 0.18 V; stated swing 0.9 - 0.18 = 720 mV; 8 ns per vector at tt, 12 ns at ss.
 - `fscl_bias_1` (DC test, 5 checks per vector A = 0, 1): in a loaded extracted `fscl_buf_1`
@@ -80,8 +79,8 @@ reduced-swing families are not specified below 1.8 V.
 | ug130_cml__decap_12 | ss | 3 | 0 |  |  | leak_nA 1.217e-05, cap_fF 26.1, cap_devices_fF 21.63, cap_sch_fF 21.63 |
 | ug130_cml__decap_6 | tt | 3 | 0 |  |  | leak_nA -9.615e-07, cap_fF 4.575, cap_devices_fF 2.483, cap_sch_fF 2.483 |
 | ug130_cml__decap_6 | ss | 3 | 0 |  |  | leak_nA -9.617e-07, cap_fF 4.553, cap_devices_fF 2.461, cap_sch_fF 2.461 |
-| ug130_cml__dsll_inv_1 | tt | 3 | 0 | 1031.6 | 720.0 | V_max 1.291, V_min 1.644e-08 |
-| ug130_cml__dsll_inv_1 | ss | 3 | 0 | 972.4 | 720.0 | V_max 1.238, V_min 6.945e-09 |
+| ug130_cml__dsll_inv_1 | tt | 3 | 0 | 1083.6 | 720.0 | V_max 1.337, V_min 1.567e-08 |
+| ug130_cml__dsll_inv_1 | ss | 3 | 0 | 1030.9 | 720.0 | V_max 1.266, V_min 6.667e-09 |
 | ug130_cml__dsll_vref_1 | tt | 4 | 0 |  |  | VREF 1.769, VREF_sch 1.769, A0_X 1.337, A0_X_N 1.193e-08, A1_X 1.19e-08, A1_X_N 1.337, min_swing_mV 1337 |
 | ug130_cml__dsll_vref_1 | ss | 4 | 0 |  |  | VREF 1.788, VREF_sch 1.788, A0_X 1.266, A0_X_N 4.486e-09, A1_X 4.478e-09, A1_X_N 1.266, min_swing_mV 1266 |
 | ug130_cml__fill_1 | tt | 2 | 0 |  |  | leak_nA -0 |

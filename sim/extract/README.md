@@ -28,9 +28,9 @@ Sequential cells: `sequence` in cells.toml (vectors over the logical inputs; `fs
 and Q = 0 with D toggling), compared with the Verilog model run by Icarus on the same sequence.
 DSLL (`family = "dsll"`, `dsll_inv_1`): input pairs driven by one extracted `dsll_inv_1`
 (`driver_gate`, its inversion taken from its Verilog model) from two complementary CMOS PWL
-sources, one extracted `dsll_inv_1` load; VREF from `vref_gen.spice.in` (the [vref] generator of
-tech/sizing.toml, a schematic-level bench circuit, not a library cell) fed by VBP of one extracted
-`fscl_bias_1`; each rail at a DSLL level (high >= 0.9 V, low <= 0.18 V; `high_min_v`/`low_max_v`),
+sources, one extracted `dsll_inv_1` load; VREF from ONE extracted `dsll_vref_1` (the family's
+`vref_gen`, the library's reference cell) per bench, fed by VBP of one extracted `fscl_bias_1`
+(no ideal source on VREF, no bench-only generator); each rail at a DSLL level (high >= 0.9 V, low <= 0.18 V; `high_min_v`/`low_max_v`),
 stated swing 720 mV, 8 ns per vector at tt and 12 ns at ss (the DSLL pair settles slowly).
 
 ngspice's stderr is read apart from its stdout (a gmin-stepping note once cut a printed value).
@@ -42,3 +42,10 @@ current sources (~30 uA), which degenerated them (I2 -5 %). Rail source columns 
 licons as the diffusion holds (`Diff._rail_licons`): 250 ohm, alpha 1.166 tt / 1.158 ss. The ss
 margin to the window is thin (0.008). At ss 1.6 V / 100 C alpha was 0.98 (PMOS sources out of
 saturation): the reduced-swing families are not specified below 1.8 V.
+
+`kind = "vref"` (dsll_vref_1): the extracted cell and its schematic on VBP of one extracted
+`fscl_bias_1`; VREF in 1.2..1.8 V and within `max_dev_mv` = 5 mV of the schematic's (measured
+0.1 mV tt, 0.06 mV ss); one extracted `dsll_inv_1` per input value on that VREF at the DSLL levels.
+The limit was 50 mV: a cut between the divider and the clamp replica (VREF pulled to VDD) moved VREF
+by only 31 mV tt / 12 mV ss and passed, since the clean VREF is within 32 mV of VDD; the test's
+damaged copies (divider output shorted to VGND; cut) are now caught at tt and ss.
