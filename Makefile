@@ -58,7 +58,7 @@ lib/$(LIB)_tech.lef: tech/template.toml src/ug130/lefgen.py | $(VENV)
 TEST_DEPS :=
 -include mk/*.mk
 
-block: block-cmos
+block: $(addprefix block-,$(BLOCKS))
 
 test: signoff $(VENV) $(TEST_DEPS)
 	$(PY) -m pytest -q tests

@@ -30,6 +30,35 @@ def def_components(path):
     return re.findall(r"^\s*-\s+(\S+)\s+(\S+)", m.group(1), re.M)
 
 
+def strap_conflicts(lef_files, used):
+    """met2 pin shapes that reach a cell's left or right edge (the bias/reference straps) are
+    joined by abutment to whatever the neighbour has at the same height.  Every pair of such
+    straps of different names whose y ranges overlap (with met2 spacing 0.14), over the cells
+    the block uses, is a short waiting for an abutment: list them."""
+    edge = []   # (cell, pin, y0, y1)
+    for lef in lef_files:
+        text = Path(lef).read_text()
+        for m in re.finditer(r"^MACRO (\S+)(.*?)^END \1", text, re.M | re.S):
+            cell, body = m.groups()
+            if cell not in used:
+                continue
+            w = float(re.search(r"SIZE (\S+) BY", body).group(1))
+            for p in re.finditer(r"PIN (\S+)(.*?)END \1", body, re.S):
+                for lay, rects in re.findall(r"LAYER (\S+) ;(.*?)(?=LAYER|END)", p.group(2), re.S):
+                    if lay != "met2":
+                        continue
+                    for r in re.findall(r"RECT ([^;]*);", rects):
+                        x0, y0, x1, y1 = map(float, r.split())
+                        if x0 <= 0.0 or x1 >= w:
+                            edge.append((cell, p.group(1), y0, y1))
+    bad = set()
+    for c1, p1, a0, a1 in edge:
+        for c2, p2, b0, b1 in edge:
+            if p1 < p2 and a0 < b1 + 0.14 and b0 < a1 + 0.14:
+                bad.add(f"{c1}.{p1} [{a0:.3f},{a1:.3f}] vs {c2}.{p2} [{b0:.3f},{b1:.3f}]")
+    return sorted(bad), sorted({p for _, p, _, _ in edge})
+
+
 def write_pwr_verilog(odb, out, workdir):
     script = Path(workdir) / "write_pwr_verilog.tcl"
     script.write_text(f"read_db {odb}\nwrite_verilog -include_pwr_gnd {out}\nexit\n")
@@ -80,6 +109,7 @@ def main(argv=None):
     ap.add_argument("--results", required=True, help="ORFS results folder of the block")
     ap.add_argument("--cells", required=True, help="library prefix, e.g. ug130_cml")
     ap.add_argument("--spice", nargs="+", required=True, help="hand-written cell schematics")
+    ap.add_argument("--lef", nargs="+", required=True, help="cell LEF(s) the block was routed with")
     ap.add_argument("--out", required=True)
     a = ap.parse_args(argv)
     res = Path(a.results).resolve()
@@ -105,6 +135,21 @@ def main(argv=None):
     findings["foreign_cells"] = foreign
     findings["unused_cells"] = missing
     findings["masters"] = masters
+    for f in a.lef:
+        if not Path(f).exists():
+            die(f, "LEF missing")
+    conflicts, strap_pins = strap_conflicts(a.lef, set(masters))
+    findings["strap_conflicts"] = conflicts
+    findings["strap_pins"] = strap_pins
+
+    # OpenROAD's own detailed-route DRC count (ORFS metrics beside the results)
+    route_json = Path(str(res).replace("/results/", "/logs/")) / "5_2_route.json"
+    if not route_json.exists():
+        die(route_json, "missing; run the ORFS flow first")
+    n_route = json.loads(route_json.read_text()).get("detailedroute__route__drc_errors")
+    if n_route is None:
+        die(route_json, "no detailedroute__route__drc_errors")
+    findings["route_drc"] = n_route
 
     # Netlist with power pins, bias-net check
     pwr_v = out / f"{a.design}.pwr.v"
@@ -130,6 +175,8 @@ def main(argv=None):
           f"| cells not of {a.cells} | {len(foreign)} {' '.join(foreign)} |",
           f"| listed cells not used | {len(missing)} {' '.join(missing)} |",
           f"| bias pins on VPWR/VGND | {len(findings['bias_on_supply'])} |",
+          f"| edge straps ({' '.join(strap_pins)}) of different names at one height | {len(conflicts)} |",
+          f"| OpenROAD detailed-route DRC | {n_route} |",
           f"| Magic drc(full) boxes | {n_magic} |",
           f"| KLayout sky130A_mr.drc (feol, beol, offgrid) items | {n_kl} |",
           f"| netgen LVS vs write_verilog -include_pwr_gnd | {why} |", ""]
@@ -138,7 +185,8 @@ def main(argv=None):
             md.append(f"- {name}: {n} x {rule}")
     (out / "signoff.md").write_text("\n".join(md) + "\n")
     print("\n".join(md))
-    bad = foreign or missing or findings["bias_on_supply"] or n_magic or n_kl or not ok
+    md += [f"- strap conflict: {c}" for c in conflicts]
+    bad = n_route or foreign or missing or conflicts or findings["bias_on_supply"] or n_magic or n_kl or not ok
     return 1 if bad else 0
 
 

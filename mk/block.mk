@@ -1,14 +1,22 @@
 # Blocks placed and routed by OpenROAD-flow-scripts on a run-time copy of sky130hs (issue 7).
-# Included by the top Makefile (PY, VENV, LIB).
-#   make block-cmos   allcells_cmos: ORFS place and route, then Magic drc(full), the kit's
-#                     KLayout deck (feol, beol, offgrid) and netgen LVS on the merged final GDS.
-# Nothing is written under $(FLOW_HOME) or committed: the platform copy, ORFS work and sign-off
-# output live in build/orfs and build/block.
+# Included by the top Makefile (PY, VENV, LIB, CELLS, TEST_DEPS).
+#   make block              every block in BLOCKS
+#   make block-NAME         one block: ORFS place and route of flow/NAME/, then flow/block_signoff.py
+#                           (placed cells, Magic drc(full), the kit's KLayout deck, netgen LVS) on
+#                           the merged final GDS -> build/block/NAME/signoff.{md,json}
+#   make block-NAME-clean   drop its ORFS results (ORFS is incremental on its own files)
+# Each block is one call of the BLOCK_RULES macro below.  Nothing is written under $(FLOW_HOME)
+# or committed: the platform copy, ORFS work and sign-off output live in build/orfs, build/block.
+BLOCKS := allcells adder8
 BLOCK_CORES ?= 2
+# The Liberty every block reads.  For development only it may be pointed at a placeholder under
+# build/ (UG130_LIBERTY=..., UG130_LEF=...); the default, and what `make block` in CI reads, is the committed one.
+UG130_LIBERTY ?= $(CURDIR)/lib/$(LIB)__tt_025C_1v80.lib
+UG130_LEF ?= $(CURDIR)/lib/$(LIB).lef
 ORFS_WORK := $(CURDIR)/build/orfs
 UG_PLAT := $(ORFS_WORK)/platform/sky130hs
 HS_PLAT := $(FLOW_HOME)/platforms/sky130hs
-UG_PLAT_SRC := flow/platform/ug130.mk flow/platform/patch_tlef.py flow/platform/patch_lyt.py mk/block.mk
+UG_PLAT_SRC := $(wildcard flow/platform/*) mk/block.mk
 # lib/ files are NOT prerequisites (even order-only ones are remade when out of date, which
 # rewrote lib/ug130_cml.lef once): `make lib` owns them; here they are only required to exist.
 REQUIRE_LIB = @for f in $(1); do test -s $$f || { echo "block.mk: $$f: missing; run make lib" >&2; exit 1; }; done
@@ -32,32 +40,51 @@ $(UG_PLAT)/.stamp: $(UG_PLAT_SRC)
 	printf '\n# ug130_cml (mk/block.mk)\ninclude $(CURDIR)/flow/platform/ug130.mk\n' >> $(UG_PLAT)/config.mk
 	touch $@
 
-.PHONY: block-platform block-cmos block-cmos-route block-cmos-signoff
-block-platform: $(UG_PLAT)/.stamp
-
-CMOS_BLOCK_CELLS := cmos_buf_1 cmos_buf_2 cmos_inv_1 cmos_inv_2 cmos_tiehi_1 cmos_tielo_1 \
-	decap_6 decap_12 fill_1 fill_2 fill_4 fill_8 tap_1
-CMOS_BLOCK_GDS := $(patsubst %,build/gds/$(LIB)__%.gds,$(CMOS_BLOCK_CELLS))
+# Rendered cell schematics (cells/spice/<cell>.spice[.in] with tech/sizing.toml) for block LVS.
+build/block/spice/%.spice: $$(wildcard cells/spice/%.spice*) tech/sizing.toml src/ug130/netlist.py | $(VENV)
+	@mkdir -p $(@D)
+	$(PY) -m ug130.netlist $* $@
 
 # ORFS with the environment of this make removed (its MAKEFLAGS would leak our variables).
 ORFS = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile \
-	WORK_HOME=$(ORFS_WORK) PLATFORM_DIR=$(UG_PLAT) UG130_ROOT=$(CURDIR) NUM_CORES=$(BLOCK_CORES)
+	WORK_HOME=$(ORFS_WORK) PLATFORM_DIR=$(UG_PLAT) UG130_ROOT=$(CURDIR) NUM_CORES=$(BLOCK_CORES) \
+	UG130_LIBERTY=$(UG130_LIBERTY) UG130_LEF=$(UG130_LEF)
 
-CMOS_RESULTS := $(ORFS_WORK)/results/sky130hs/allcells_cmos/base
-block-cmos-route: $(UG_PLAT)/.stamp $(CMOS_BLOCK_GDS)
-	$(call REQUIRE_LIB,lib/$(LIB).lef lib/$(LIB)__tt_025C_1v80.lib)
-	$(ORFS) DESIGN_CONFIG=$(CURDIR)/flow/allcells_cmos/config.mk
+# Physical cells the flow places itself (platform/ug130.mk: TAP_CELL_NAME, FILL_CELLS).
+FLOW_CELLS := $(LIB)__tap_1 $(LIB)__fill_1 $(LIB)__fill_2 $(LIB)__fill_4 $(LIB)__fill_8
 
-block-cmos-signoff: $(VENV)
-	$(PY) flow/block_signoff.py --design allcells_cmos --results $(CMOS_RESULTS) \
-	   --cells $(LIB) --spice $(patsubst %,cells/spice/$(LIB)__%.spice,$(CMOS_BLOCK_CELLS)) \
-	   --out build/block/allcells_cmos
+# BLOCK_RULES(name): the cells a block uses are every cell its netlist instantiates plus the
+# flow's tap and fill cells (allcells: every cell of the library, which the sign-off then
+# requires to be placed).  Their GDS are merged (ADDITIONAL_GDS) and their schematics read by LVS.
+define BLOCK_RULES
+$(1)_CELLS := $$(if $$(filter allcells,$(1)),$$(CELLS),$$(sort $$(shell grep -o '\b$(LIB)__[a-z0-9_]*' flow/$(1)/$(1).v) $$(FLOW_CELLS)))
+$(1)_RESULTS := $$(ORFS_WORK)/results/sky130hs/$(1)/base
+.PHONY: block-$(1) block-$(1)-route block-$(1)-signoff block-$(1)-clean
+block-$(1)-route: $$(UG_PLAT)/.stamp $$(patsubst %,build/gds/%.gds,$$($(1)_CELLS))
+	$$(call REQUIRE_LIB,$$(UG130_LEF) $$(UG130_LIBERTY))
+	@missing=$$$$(for c in $$(filter-out $$(FLOW_CELLS) $$(LIB)__decap_%,$$($(1)_CELLS)); do \
+	   grep -q "cell (\"$$$$c\")" $$(UG130_LIBERTY) || echo $$$$c; done); \
+	 test -z "$$$$missing" || { echo "block.mk: $$(UG130_LIBERTY): no Liberty for" $$$$missing >&2; exit 1; }
+	$$(ORFS) DESIGN_CONFIG=$$(CURDIR)/flow/$(1)/config.mk \
+	   UG130_BLOCK_GDS="$$(patsubst %,$$(CURDIR)/build/gds/%.gds,$$($(1)_CELLS))"
+block-$(1)-signoff: $$(patsubst %,build/block/spice/%.spice,$$($(1)_CELLS)) | $$(VENV)
+	$$(PY) flow/block_signoff.py --design $(1) --results $$($(1)_RESULTS) \
+	   --cells $$(LIB) --lef $$(UG130_LEF) --spice $$(patsubst %,build/block/spice/%.spice,$$($(1)_CELLS)) \
+	   --out build/block/$(1)
+block-$(1): block-$(1)-route
+	$$(MAKE) block-$(1)-signoff
+block-$(1)-clean:
+	rm -rf $$(ORFS_WORK)/results/sky130hs/$(1) $$(ORFS_WORK)/objects/sky130hs/$(1) \
+	   $$(ORFS_WORK)/logs/sky130hs/$(1) $$(ORFS_WORK)/reports/sky130hs/$(1) build/block/$(1)
+endef
+$(foreach b,$(BLOCKS),$(eval $(call BLOCK_RULES,$(b))))
 
-block-cmos: block-cmos-route
-	$(MAKE) block-cmos-signoff
+.PHONY: block-platform
+block-platform: $(UG_PLAT)/.stamp
 
-# ORFS steps are incremental on its own results; start a block afresh with this.
-.PHONY: block-cmos-clean
-block-cmos-clean:
-	rm -rf $(ORFS_WORK)/results/sky130hs/allcells_cmos $(ORFS_WORK)/objects/sky130hs/allcells_cmos \
-	   $(ORFS_WORK)/logs/sky130hs/allcells_cmos $(ORFS_WORK)/reports/sky130hs/allcells_cmos build/block/allcells_cmos
+# make test: both blocks routed and signed off (tests/test_block.py reads the results).
+TEST_DEPS += block
+
+# reports/block.md after every block's sign-off.
+block: $(addprefix block-,$(BLOCKS))
+	python3 flow/block_report.py reports/block.md $(BLOCKS)

@@ -2,14 +2,21 @@
 #   make lib-liberty   characterise on the Magic R+C extracted netlists (sim/char/char.py, ngspice)
 #                      and write lib/ug130_cml__tt_025C_1v80.lib and lib/ug130_cml__ss_025C_1v80.lib
 # The characterisation lands in build/char/regen/ first; `make test` compares it with lib/.
-# Corners (model, VDD, temperature) and the cells characterised are in sim/extract/cells.toml.
+# Corners (model, VDD, temperature) and the cells characterised are in sim/extract/cells.toml
+# (`liberty = true`); the dual-rail cells' drivers, bias mirror and reference (fscl_in_1,
+# fscl_buf_1, dsll_inv_1, fscl_bias_1, dsll_vref_1) have Liberty themselves, so their extracted
+# netlists are among LIBERTY_EXTRACTED.
+# Measured: `taskset -c 0,1 make -j2 CHAR_JOBS=2 build/char/regen/<both>.lib` (21 cells, both
+# corners) took 10 min 5 s wall, 19 min 50 s CPU (3x2 dual-rail tables, DSLL 5x2; sim/char/README.md),
+# before DSLL got one bench per instance (a small cell: not re-timed on 2 cores; on 8 free cores
+# the whole regeneration then took 2 min 47 s wall, 13 min 41 s CPU).
 CHAR_JOBS ?= 2
 LIBERTY_NAMES := $(LIB)__tt_025C_1v80 $(LIB)__ss_025C_1v80
 LIBERTY := $(patsubst %,lib/%.lib,$(LIBERTY_NAMES))
 LIBERTY_REGEN := $(patsubst %,build/char/regen/%.lib,$(LIBERTY_NAMES))
 LIBERTY_CELLS := $(shell python3 sim/extract/ugsim.py liberty-cells)
-CHAR_SRC := sim/char/char.py sim/extract/ugsim.py sim/extract/cells.toml \
-	$(patsubst %,cells/verilog/%.v,$(LIBERTY_CELLS))
+CHAR_SRC := sim/char/char.py sim/extract/ugsim.py sim/extract/electrical.py sim/extract/cells.toml \
+	tech/sizing.toml $(patsubst %,cells/verilog/%.v,$(LIBERTY_CELLS))
 LIBERTY_EXTRACTED := $(patsubst %,build/extract/%.done,$(LIBERTY_CELLS))
 
 .PHONY: lib-liberty
@@ -26,9 +33,11 @@ build/char/regen/$(LIB)__ss_025C_1v80.lib: $(LIBERTY_EXTRACTED) $(CHAR_SRC) $(VE
 
 TEST_DEPS += $(LIBERTY_REGEN)
 
-# reports/cells.md: our CMOS cells beside sky130_fd_sc_hd (extracted and simulated the same way,
-# one ngspice run) and sky130_fd_sc_hs (its Liberty only: no SPICE in this install).
+# reports/cells.md: our cells beside sky130_fd_sc_hd (extracted and simulated with our CMOS cells
+# in one ngspice run), our dual-rail cells from our tt Liberty, sky130_fd_sc_hs from its Liberty
+# (no SPICE in this install).
 .PHONY: cells-compare
 cells-compare: reports/cells.md
-reports/cells.md: $(LIBERTY_EXTRACTED) sim/char/compare.py sim/char/char.py sim/char/libcheck.py $(VENV)
+reports/cells.md: $(LIBERTY_EXTRACTED) lib/$(LIB)__tt_025C_1v80.lib sim/char/compare.py sim/char/char.py \
+		sim/char/libcheck.py $(VENV)
 	$(PY) sim/char/compare.py $@

@@ -20,7 +20,11 @@ LIBS = {k: ROOT / "lib" / f"{c['liberty']}.lib" for k, c in DESC["corner"].items
 REGEN = {k: ROOT / "build" / "char" / "regen" / p.name for k, p in LIBS.items()}
 ROW_CELLS = sorted(c for c, d in DESC["cell"].items() if d.get("liberty"))
 ARC_CELLS = [c for c in ROW_CELLS if DESC["cell"][c]["kind"] == "logic"]
-STA_NET = ROOT / "tests" / "cases" / "electrical" / "sta_top.v"
+STA_NET = ROOT / "tests" / "cases" / "liberty_sta_top.v"
+DUAL = [c for c in ARC_CELLS if DESC["cell"][c].get("pairs")]
+# fscl_fasum_1 joins the STA netlist when it has a Liberty view (its flag in cells.toml)
+FASUM = ("  output ys, ys_n;\n  ug130_cml__fscl_fasum_1 f21 (.A(f6), .A_N(f6n), .B(f4), .B_N(f4n), "
+         ".CI(f5), .CI_N(f5n), .S(ys), .S_N(ys_n), .VBN(iref), .VBP(vbp));\n")
 
 
 @pytest.mark.parametrize("corner", list(LIBS))
@@ -49,13 +53,21 @@ def test_liberty_content(corner):
         c = cells[name]
         assert float(c["cell_leakage_power"]) > 0
         ins, _ = ugsim.verilog_ports(name)
+        cd = DESC["cell"][name]
+        comp = set((cd.get("pairs") or {}).values())
         for pin in c.get_groups("pin"):
+            pname = str(pin.args[0]).strip('"')
+            if pname in (cd.get("bias") or []):
+                continue        # bias pins: static nets, no arcs (test_dual_rail_pins_and_arcs)
             if str(pin["direction"]) == "input":
                 assert 0.0005 < float(pin["capacitance"]) < 0.05, (name, pin.args)
-            else:
+            elif pname not in comp:     # a pair's energy is stated once, on its true output
                 assert pin.get_groups("internal_power"), name
+        # dual-rail cells: 3 slews x 2 loads (DSLL: 5 slews), CMOS 7 x 7
+        n1, n2 = ((5 if DESC["cell"][name]["family"] == "dsll" else 3), 2) if name in DUAL else (7, 7)
         for key, (i1, i2, rows) in tb[name].items():
-            assert len(rows) == len(i1) == 7 and all(len(r) == len(i2) == 7 for r in rows), key
+            assert len(rows) == len(i1) == n1 and all(len(r) == len(i2) == n2 for r in rows), key
+            assert all(b > a for a, b in zip(i1, i1[1:])), (name, key, i1)
             for r in rows:      # more load, more delay and slower edges
                 assert all(b > a for a, b in zip(r, r[1:])), (name, key, r)
                 # a delay may be negative (slow input, light load); a transition may not
@@ -67,11 +79,49 @@ def test_liberty_content(corner):
 
 
 def test_ss_slower_than_tt():
+    """At the same slew and load (a slew inside both tables: driver-driven pairs start slower)."""
     tt, ss = libcheck.tables(LIBS["tt"]), libcheck.tables(LIBS["ss"])
     for cell in ARC_CELLS:
         for key in tt[cell]:
             if key[2].startswith("cell_"):
-                assert libcheck.interp(ss[cell][key], 0.1, 0.01) > libcheck.interp(tt[cell][key], 0.1, 0.01)
+                s = max(0.1, tt[cell][key][0][0], ss[cell][key][0][0])
+                assert libcheck.interp(ss[cell][key], s, 0.01) > libcheck.interp(tt[cell][key], s, 0.01), (cell, key)
+
+
+@pytest.mark.parametrize("corner", list(LIBS))
+def test_dual_rail_pins_and_arcs(corner):
+    """Both pins of every pair declared; arcs from each input pin of a pair to each output pin,
+    the complement's sense the opposite; bias pins inputs without arcs; static power stated."""
+    from liberty.parser import parse_liberty
+    lib = parse_liberty(LIBS[corner].read_text())
+    cells = {str(c.args[0]).strip('"'): c for c in lib.get_groups("cell")}
+    flip = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
+    for name in DUAL:
+        cd = DESC["cell"][name]
+        pairs = cd["pairs"]
+        pins = {str(p.args[0]).strip('"'): p for p in cells[name].get_groups("pin")}
+        ins, outs = ugsim.verilog_ports(name)
+        assert set(pins) == set(ins) | set(outs), (name, sorted(pins))
+        for b in cd.get("bias") or []:
+            assert str(pins[b]["direction"]) == "input" and not pins[b].get_groups("timing"), (name, b)
+        # FSCL gates draw their tail current all the time: > 10 uA x VDD (the restorer's FSCL
+        # input stage: > 1 uA x VDD)
+        if DESC["cell"][name]["family"] == "fscl":
+            assert float(cells[name]["cell_leakage_power"]) > 10e-6 * 1.8 * 1e9, name
+        elif cd.get("in_family") == "fscl":
+            assert float(cells[name]["cell_leakage_power"]) > 1e-6 * 1.8 * 1e9, name
+        lin = ugsim.logical_inputs(name, cd)
+        for o in ugsim.logical_outputs(name, cd):
+            for opin in [o] + ([pairs[o]] if o in pairs else []):
+                arcs = {}
+                for t in pins[opin].get_groups("timing"):
+                    arcs[str(t["related_pin"]).strip('"')] = str(t["timing_sense"]) if "timing_sense" in \
+                        [a.name for a in t.attributes] else str(t["timing_type"])
+                for i in lin:
+                    want = [i] + ([pairs[i]] if i in pairs else [])
+                    assert all(w in arcs for w in want), (name, opin, i, sorted(arcs))
+                    if len(want) == 2 and arcs[i] in flip:
+                        assert arcs[want[1]] == flip[arcs[i]], (name, opin, i, arcs)
 
 
 @pytest.fixture(scope="module")
@@ -102,7 +152,7 @@ def _halve(text, cell, table):
 
 @pytest.mark.parametrize("cell", ARC_CELLS)
 def test_halved_delay_is_caught(resim, tmp_path, cell):
-    _, _, d = resim["tt"][cell]
+    d = resim["tt"][cell][2]
     table = sorted(d)[0]
     bad = tmp_path / "halved.lib"
     bad.write_text(_halve(LIBS["tt"].read_text(), cell, table))
@@ -111,18 +161,31 @@ def test_halved_delay_is_caught(resim, tmp_path, cell):
 
 
 def _sta(lib, tmp_path):
+    net = tmp_path / "sta_top.v"
+    text = STA_NET.read_text()
+    through = ""
+    if "ug130_cml__fscl_fasum_1" in ROW_CELLS:
+        text = text.replace("yd, yd_n);", "yd, yd_n, ys, ys_n);", 1).replace("endmodule", FASUM + "endmodule")
+        through = "report_checks -path_delay max -digits 4 -through [get_pins f21/S]\n"
+    net.write_text(text)
     script = tmp_path / "sta.tcl"
     script.write_text(f"""read_liberty {lib}
-read_verilog {STA_NET}
+read_verilog {net}
 link_design ug130_sta_top
-create_clock -name vclk -period 2
-set_input_delay 0 -clock vclk [get_ports a]
-set_output_delay 0 -clock vclk [all_outputs]
+create_clock -name clk -period 20 [get_ports clk]
+set_input_delay 0 -clock clk [get_ports {{a b c c_n d d_n}}]
+set_output_delay 0 -clock clk [all_outputs]
 set_input_transition 0.1 [all_inputs]
 set_load 0.005 [all_outputs]
+foreach inst [get_cells *] {{ puts "INST [get_full_name $inst] [get_property $inst ref_name]" }}
 report_checks -path_delay max -digits 4
 report_checks -path_delay min -digits 4
-report_power
+foreach p {{f10/X f11/X f12/X f13/X f14/X f15/X f16/X f17/CO f18/X f19/Q f20/Y}} {{
+  report_checks -path_delay max -digits 4 -through [get_pins $p]
+}}
+report_checks -path_delay max -digits 4 -through [get_pins c2/X]
+report_checks -path_delay max -digits 4 -through [get_pins d1/X_N]
+{through}report_power
 exit
 """)
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
@@ -137,10 +200,14 @@ def test_opensta_reads_links_and_times(corner, tmp_path):
     bad = [ln for ln in out.splitlines() if re.search(r"\b(warning|error)\b", ln, re.I)]
     assert not bad, "\n".join(bad)
     assert "slack (MET)" in out
+    linked = set(re.findall(r"^INST \S+ (\S+)$", out, re.M))
+    assert linked == set(ROW_CELLS), sorted(set(ROW_CELLS) ^ linked)
     for cell in ("cmos_inv_1", "cmos_buf_1", "cmos_inv_2", "cmos_buf_2"):
         assert f"ug130_cml__{cell}" in out, cell
+    for cell in DUAL:       # every dual-rail cell on a timed path
+        assert f"({cell})" in out, cell
     arrival = [float(x) for x in re.findall(r"([0-9.]+)\s+data arrival time", out)]
-    assert arrival and all(0.05 < a < 2 for a in arrival), arrival
+    assert arrival and all(0.05 < a < 40 for a in arrival), arrival
 
 
 def test_opensta_reports_a_broken_liberty(tmp_path):
@@ -148,6 +215,7 @@ def test_opensta_reports_a_broken_liberty(tmp_path):
     text = LIBS["tt"].read_text()
     start = text.index('cell ("ug130_cml__cmos_buf_2")')
     end = text.index('cell ("ug130_cml__cmos_inv_1")')
+    assert start < end
     bad = tmp_path / "nobuf2.lib"
     bad.write_text(text[:start] + text[end:])
     rc, out = _sta(bad, tmp_path)

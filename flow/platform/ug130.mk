@@ -25,3 +25,19 @@ export REMOVE_CELLS_FOR_LEC = ug130_cml__tap_1
 # The supply nets are VPWR/VGND, as the cells name them.
 export PWR_NETS_VOLTAGES = VPWR 1.8
 export GND_NETS_VOLTAGES = VGND 0.0
+
+# Per block: mk/block.mk passes UG130_BLOCK_GDS (the GDS of the cells the block uses),
+# UG130_LEF (lib/ug130_cml.lef) and UG130_LIBERTY (lib/ug130_cml__tt_025C_1v80.lib).
+export ADDITIONAL_LEFS = $(UG130_LEF)
+export ADDITIONAL_LIBS = $(UG130_LIBERTY)
+export ADDITIONAL_GDS = $(UG130_BLOCK_GDS)
+
+# Every block is a hand-written structural netlist, given as the synthesised netlist: the flow
+# must not remove, resize or add cells (dont_touch.tcl marks every instance before floorplan).
+export PRE_FLOORPLAN_TCL = $(UG130_ROOT)/flow/platform/dont_touch.tcl
+export DONT_BUFFER_PORTS = 1
+export SKIP_REPAIR_TIE_FANOUT = 1
+# No timing repair after global routing: the netlist is dont_touch, and the resizer cannot build
+# a tree for a bias net whose met2 strap pins touch across abutting FSCL cells (RSZ-0074 "found
+# route to 18 pins, expected 17" on allcells' VBN net).
+export SKIP_INCREMENTAL_REPAIR = 1

@@ -2,6 +2,9 @@
 
   python sim/char/libcheck.py compare A.lib B.lib    same text but for numbers within tolerance
   python sim/char/libcheck.py resim CORNER LIB        one arc per cell re-simulated, within 10 %
+                                                      (dual-rail cells too: the first arc of the
+                                                      true output, at the slew measured when the
+                                                      pair comes from driver cells)
 
 Tolerance for `compare`: ngspice is bit-stable on one machine and build, but its adaptive time
 step and BSIM4 OpenMP evaluation may differ in the last digits across hosts; numbers may differ by
@@ -103,7 +106,13 @@ def resim(corner, cells=None, netlists=None, workdir=None):
             if od["arcs"]:
                 a = od["arcs"][0]
                 r = a["res"][(RESIM_SLEW, RESIM_LOAD)]
-                res[cell] = (a["pin"], o, {"cell_rise": r["rise"]["delay"], "cell_fall": r["fall"]["delay"]})
+                d = {"cell_rise": r["rise"]["delay"], "cell_fall": r["fall"]["delay"]}
+                if a.get("drive") in ("driver", "gate"):
+                    # a pair driven by the family's driver cells (char.RESIM_DRIVE_CAP shaping,
+                    # off the table's grid): the table is read at the slew measured at the pins
+                    res[cell] = (a["pin"], o, d, {"cell_rise": r["rise"]["slew"], "cell_fall": r["fall"]["slew"]})
+                else:
+                    res[cell] = (a["pin"], o, d)
                 break
     return res
 
@@ -112,15 +121,18 @@ def check_resim(lib_path, sims):
     """Failures (strings) where a table value is off the simulated delay by more than 10 %."""
     tb = tables(lib_path)
     fails = []
-    for cell, (pin, out, d) in sims.items():
+    for cell, sim_arc in sims.items():
+        pin, out, d = sim_arc[:3]
+        slews = sim_arc[3] if len(sim_arc) > 3 else {}
         for name, sim in d.items():
+            slew = slews.get(name, RESIM_SLEW)
             key = (pin, out, name)
             if cell not in tb or key not in tb[cell]:
                 fails.append(f"{lib_path}: {cell}: no {name} table for {pin}->{out}")
                 continue
-            t = interp(tb[cell][key], RESIM_SLEW, RESIM_LOAD)
+            t = interp(tb[cell][key], slew, RESIM_LOAD)
             if abs(t - sim) > RESIM_TOL * sim:
-                fails.append(f"{lib_path}: {cell} {pin}->{out} {name} at slew {RESIM_SLEW} ns, load "
+                fails.append(f"{lib_path}: {cell} {pin}->{out} {name} at slew {slew:.4g} ns, load "
                              f"{RESIM_LOAD} pF: table {t:.4f} ns, extracted netlist {sim:.4f} ns "
                              f"({(t - sim) / sim:+.1%}, limit {RESIM_TOL:.0%})")
     return fails
