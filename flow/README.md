@@ -120,8 +120,8 @@ one after the other (make without -j), the platform copy and both blocks' ORFS r
 first (`make block-allcells-clean block-adder8-clean; rm -rf build/orfs/platform build/block/spice`):
 `time make block` 5 min 46 s wall (8 min 18 s user), each block's sign-off about 30 s of it, on
 a machine also running other ngspice jobs.  That run read `lib/ug130_cml__tt_025C_1v80.lib` as
-it stood in the working tree on 2026-12-16 05:16 UTC (differential cells included, not yet
-committed).  An earlier run with a development Liberty (pin-only differential cells) gave the same
+it stood in the working tree on 2026-12-16 05:16 UTC (differential cells included; committed
+later with the DSLL rows re-characterised; `make test` re-runs both blocks on the committed file).  An earlier run with a development Liberty (pin-only differential cells) gave the same
 counts in 6 min 46 s.
 `make measure`: 11 min 47 s wall after `make block` (ORFS incremental; the two ngspice runs in
 parallel, adder8's the longer, ~14k R and ~10k C at the top level).
