@@ -196,12 +196,16 @@ def extract(cell, gds=None):
     return out
 
 
-def subckt_ports(netlist, cell):
-    p = Path(netlist)
+def read_netlist(netlist):
+    """The text of a SPICE netlist; one clear error naming the file when it cannot be read."""
     try:
-        text = p.read_text()
+        return Path(netlist).read_text()
     except OSError as e:
-        raise SimError(f"{p}: cannot read netlist ({e})")
+        raise SimError(f"{netlist}: cannot read netlist ({e})")
+
+
+def subckt_ports(netlist, cell):
+    text = read_netlist(netlist)
     lines = text.splitlines()
     for k, line in enumerate(lines):
         w = line.split()
@@ -211,16 +215,12 @@ def subckt_ports(netlist, cell):
                     break
                 w += cont[1:].split()
             return [x for x in w[2:] if "=" not in x]
-    raise SimError(f"{p}: no .subckt {cell}")
+    raise SimError(f"{netlist}: no .subckt {cell}")
 
 
 def subckt_body(netlist, cell):
     """The lines of .subckt cell ... .ends (continuation lines joined)."""
-    p = Path(netlist)
-    try:
-        text = p.read_text()
-    except OSError as e:
-        raise SimError(f"{p}: cannot read netlist ({e})")
+    text = read_netlist(netlist)
     lines, inside = [], False
     for line in text.splitlines():
         w = line.split()
@@ -236,7 +236,7 @@ def subckt_body(netlist, cell):
                 lines[-1] += " " + line[1:]
             else:
                 lines.append(line)
-    raise SimError(f"{p}: no complete .subckt {cell}")
+    raise SimError(f"{netlist}: no complete .subckt {cell}")
 
 
 def instance(iname, cell, ports, nets):
