@@ -10,6 +10,12 @@
 # corners) took 10 min 5 s wall, 19 min 50 s CPU (3x2 dual-rail tables, DSLL 5x2; sim/char/README.md),
 # before DSLL got one bench per instance (a small cell: not re-timed on 2 cores; on 8 free cores
 # the whole regeneration then took 2 min 47 s wall, 13 min 41 s CPU).
+# With the latch's setup/hold (a coarse round and up to 4 refining rounds per corner, each one
+# ngspice deck) and the bias-pin capacitance (one ac deck per corner): 17 min 33 s wall, 32 min
+# 31 s CPU on 2 cores, against 11 min 33 s / 22 min 23 s measured just before on the same host
+# (both shared it with other ngspice jobs): about +6 min. On 8 cores (make -j8 CHAR_JOBS=6,
+# host otherwise idle) the whole regeneration takes 4 min 19 s. The setup/hold rounds alone:
+# 122 s per corner on one core (coarse round of 12 instances 69 s, then 31, 11, 10 s).
 CHAR_JOBS ?= 2
 LIBERTY_NAMES := $(LIB)__tt_025C_1v80 $(LIB)__ss_025C_1v80
 LIBERTY := $(patsubst %,lib/%.lib,$(LIBERTY_NAMES))
@@ -33,9 +39,9 @@ build/char/regen/$(LIB)__ss_025C_1v80.lib: $(LIBERTY_EXTRACTED) $(CHAR_SRC) $(VE
 
 TEST_DEPS += $(LIBERTY_REGEN)
 
-# reports/cells.md: our cells beside sky130_fd_sc_hd (extracted and simulated with our CMOS cells
-# in one ngspice run), our dual-rail cells from our tt Liberty, sky130_fd_sc_hs from its Liberty
-# (no SPICE in this install).
+# reports/cells.md: our cells beside sky130_fd_sc_hd and sky130_fd_sc_hs, every one Magic R+C
+# extracted from its GDS (hs from $FLOW_HOME/platforms/sky130hs/gds) and simulated, one ngspice
+# deck per function, CHAR_JOBS decks at a time; each row's own Liberty delay beside it.
 .PHONY: cells-compare
 cells-compare: reports/cells.md
 reports/cells.md: $(LIBERTY_EXTRACTED) lib/$(LIB)__tt_025C_1v80.lib sim/char/compare.py sim/char/char.py \

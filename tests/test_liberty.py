@@ -220,3 +220,84 @@ def test_opensta_reports_a_broken_liberty(tmp_path):
     bad.write_text(text[:start] + text[end:])
     rc, out = _sta(bad, tmp_path)
     assert rc != 0 or re.search(r"\b(warning|error)\b", out, re.I), out
+
+
+# ---- the latch's setup/hold at its closing edge, the bias pins' capacitance (issue 5)
+LATCH = "ug130_cml__fscl_latch_1"
+LATCH_PINS = (LATCH, "D", "D_N", "CLK", "CLK_N", "Q")
+# every bias input: the dual-rail cells' VBN/VBP/VREF and the reference generator's VBP
+BIAS_PINS = {c: list(DESC["cell"][c].get("bias") or []) for c in ROW_CELLS if DESC["cell"][c].get("bias")}
+BIAS_PINS.update({c: ugsim.verilog_ports(c)[0] for c in ROW_CELLS if DESC["cell"][c]["kind"] == "vref"})
+
+
+def _latch_text(text):
+    start = text.index(f'cell ("{LATCH}")')
+    end = text.index('\n  cell (', start + 1) if '\n  cell (' in text[start + 1:] else len(text)
+    return start, end
+
+
+@pytest.mark.parametrize("corner", list(LIBS))
+def test_latch_setup_hold(corner):
+    """Groups present (D, D_N x CLK falling, CLK_N rising x setup, hold x rise, fall), finite, and
+    within the bounds of libcheck.check_latch: setup + hold >= 0, hold <= CLK slew,
+    setup <= D->Q delay + CLK slew; D_N and CLK_N consistent with D and CLK."""
+    fails = libcheck.check_latch(LIBS[corner], *LATCH_PINS)
+    assert not fails, "\n".join(fails)
+    cons = libcheck.constraints(LIBS[corner])[LATCH]
+    assert len(cons) == 16, sorted(cons)
+
+
+def test_latch_check_catches_a_removed_setup_group(tmp_path):
+    text = LIBS["tt"].read_text()
+    s, e = _latch_text(text)
+    cell = text[s:e]
+    m = re.search(r'      timing \(\) \{\n        related_pin : "CLK";\n        timing_type : setup_falling;\n'
+                  r'.*?\n      \}\n', cell, re.S)
+    assert m
+    bad = tmp_path / "nosetup.lib"
+    bad.write_text(text[:s] + cell[:m.start()] + cell[m.end():] + text[e:])
+    fails = libcheck.check_latch(bad, *LATCH_PINS)
+    assert any("no constraint setup_falling" in f for f in fails), fails
+
+
+def test_latch_check_catches_setup_beyond_minus_hold(tmp_path):
+    """Every setup value (all pins, both clocks, so the copies stay consistent) set 50 ps below
+    -hold: a window of negative width, which a latch cannot have."""
+    text = LIBS["tt"].read_text()
+    cons = libcheck.constraints(LIBS["tt"])[LATCH]
+    hold = max(v for k, (_, _, v) in cons.items() if k[2].startswith("hold_"))
+    s, e = _latch_text(text)
+    parts = LATCH_TIMING.split(text[s:e])
+    for i, p in enumerate(parts):
+        if "timing_type : setup_" in p:
+            parts[i] = re.sub(r'values \( "[-0-9.e]+" \)', f'values ( "{-hold - 0.05:.6g}" )', p)
+    bad = tmp_path / "negsetup.lib"
+    bad.write_text(text[:s] + "".join(parts) + text[e:])
+    fails = libcheck.check_latch(bad, *LATCH_PINS)
+    assert any("setup" in f and "+ hold" in f for f in fails), fails
+
+
+LATCH_TIMING = re.compile(r"(?=      timing \(\) \{\n)")
+
+
+@pytest.mark.parametrize("corner", list(LIBS))
+def test_bias_pin_capacitance(corner):
+    """Every bias input has a capacitance: > 0.5 fF (each drives at least one transistor gate,
+    the smallest 0.42 x 0.15 um at ~8 fF/um2, plus its wiring) and < 0.1 pF (a few gates of a
+    standard-cell-sized bias mirror)."""
+    caps = libcheck.bias_caps(LIBS[corner], BIAS_PINS)
+    assert LATCH in BIAS_PINS and {c for c, _ in caps} == set(BIAS_PINS), caps
+    bad = {k: v for k, v in caps.items() if v is None or not 0.0005 < v < 0.1}
+    assert not bad, bad
+
+
+def test_bias_cap_check_catches_a_missing_capacitance(tmp_path):
+    text = LIBS["tt"].read_text()
+    start = text.index('cell ("ug130_cml__fscl_buf_1")')
+    p = text.index('pin ("VBN")', start)
+    c = text.index("capacitance :", p)
+    line_end = text.index("\n", c)
+    bad = tmp_path / "nocap.lib"
+    bad.write_text(text[:text.rindex("\n", 0, c)] + text[line_end:])     # the line removed
+    caps = libcheck.bias_caps(bad, {"ug130_cml__fscl_buf_1": ["VBN", "VBP"]})
+    assert caps[("ug130_cml__fscl_buf_1", "VBN")] is None and caps[("ug130_cml__fscl_buf_1", "VBP")] > 0

@@ -16,6 +16,8 @@ Conventions (stated in the Liberty header too):
   slew 0.0531 ns, load 0.00357 pF (Miller effect included); rise and fall separately.
 - leakage = VDD x supply current at DC for every input state; cell_leakage_power = the mean.
 - arcs and functions come from the Verilog model simulated by Icarus, not from a table typed here.
+- dual-rail cells, the latch's setup/hold and the bias-pin capacitance: see the Liberty header
+  and sim/char/README.md.
 Decap, fill and tap cells have no pins but power: they are physical-only and are left out of
 the Liberty file (OpenROAD places them from the LEF)."""
 import itertools
@@ -208,10 +210,19 @@ def run(corner_name, cells=None, jobs=None, **kw):
         order = sorted(cells, key=lambda c: -len(ugsim.logical_inputs(c, ugsim.cell_desc(desc, c)))
                        * (4 if c in dual else 1))
         order = [c for c in order if ugsim.cell_desc(desc, c)["kind"] not in ("bias", "vref")]
+        seq = [c for c in order if ugsim.cell_desc(desc, c).get("sequence")]
+        capc = [c for c in cells if ugsim.cell_desc(desc, c)["kind"] == "vref"
+                or is_diff(ugsim.cell_desc(desc, c)) and ugsim.cell_desc(desc, c).get("bias")]
         with ThreadPoolExecutor(jobs) as ex:
+            # the latch's setup/hold rounds first (the longest job), then the static ones
+            fsh = {c: ex.submit(run_setup_hold, corner_name, c, kw.get("netlists"), kw.get("workdir"))
+                   for c in seq}
             fs = ex.submit(run_static, corner_name, dual, kw.get("netlists"), kw.get("workdir")) if dual else None
+            fc = ex.submit(run_biascap, corner_name, capc, kw.get("netlists"), kw.get("workdir")) if capc else None
             parts = list(ex.map(lambda c: _run1(corner_name, [c], **kw), order))
             static = fs.result() if fs else {}
+            setup_hold = {c: f.result() for c, f in fsh.items()}
+            bias_cap = fc.result() if fc else {}
     info = {}
     for _, i in parts:
         info.update(i)
@@ -227,6 +238,11 @@ def run(corner_name, cells=None, jobs=None, **kw):
     info = {c: info[c] for c in cells if c in info}
     for c, lk in static.items():
         info[c]["leak"] = lk
+    if kw.get("points") is None:
+        for c, r in setup_hold.items():
+            info[c]["setup_hold"] = r
+        for c, r in bias_cap.items():
+            info[c]["bias_cap"] = r
     return parts[0][0], info
 
 
@@ -282,7 +298,7 @@ DRIVE_CAPS = [0.0, 0.015, 0.05]                  # pF on each driver output: dri
 # with the slew (ss: 3.7 -> 7.5 ns over 0.25 -> 0.48 ns; 3 slews missed the re-simulation by 17 %)
 DRIVE_CAPS_GATE = [0.0, 0.003, 0.006, 0.01, 0.015]
 HALF_FAMILY = {"dsll": {"tt": 12e-9, "ss": 20e-9}}
-LOADS_D = [0.0005, 0.04]                         # pF on each output pin (delay is linear in it)
+LOADS_D = [0.0005, 0.04]                         # pF on each output pin (sim/char/README.md: why two)
 HALF_D = {"tt": 8e-9, "ss": 11e-9}               # per edge: the slowest point settles within it
 CAP_POINT_D = (1, 0)
 OPTS_D = "method=gear reltol=1e-4 trtol=1"
@@ -667,14 +683,18 @@ def plan_vref(cell, cd, deck, fam):
 RESIM_DRIVE_CAP = 0.008     # pF: the spot check's shaping cap for a driven pair (off DRIVE_CAPS)
 
 
+def diff_deck(corner_name, netlists=None, workdir=None):
+    """(descriptions, an empty DiffDeck at the corner, its work folder)."""
+    desc = ugsim.load_desc()
+    workdir = Path(workdir or ugsim.BUILD / "char" / corner_name)
+    return desc, DiffDeck(corner_name, desc["corner"][corner_name], desc, workdir, netlists), workdir
+
+
 def run_static(corner_name, cells, netlists=None, workdir=None):
     """Static power of the dual-rail cells and the bias mirror at every input state, one op-only
     ngspice process for all of them (each state its own bench: bias mirror, drivers at DC).
     Returns {cell: [(input vector, nW)]}."""
-    desc = ugsim.load_desc()
-    corner = desc["corner"][corner_name]
-    workdir = Path(workdir or ugsim.BUILD / "char" / corner_name)
-    deck = DiffDeck(corner_name, corner, desc, workdir, netlists)
+    desc, deck, workdir = diff_deck(corner_name, netlists, workdir)
     names = {}
     for cell in cells:
         cd = ugsim.cell_desc(desc, cell)
@@ -712,6 +732,253 @@ def collect_diff(ci, vals, where, V):
                                 abs(gq[q] / dv) * 1e12
                 res[ij] = r
             a["res"] = res
+
+
+# ---------------------------------------------------------------- latch setup / hold (issue 5)
+# The latch (cells.toml `sequence`, transparent while CLK = 1) closes on the falling CLK edge
+# (CLK_N rising).  One bench instance per D-to-CLK offset x = t(CLK crossing) - t(D crossing)
+# (both read at the cell's pins as the zero crossing of the pair), each with its own bias mirror
+# and its own fscl_in_1 -> fscl_buf_1 chains on D and CLK (DiffDeck.inputs), shaping cap 0, Q
+# loaded by LOADS_D[0].  Before the D edge the latch holds `old` (transparent, D = old since t = 0).
+# Pass criteria, read on the differential Q = Q - Q_N, S = |Q| before the D edge:
+#   setup (the new value is latched): Q ends (SH_HOLD after the clock edge) on the new side
+#         with >= 50 % of S, and the D -> Q delay (zero crossings) is no more than SH_PUSHOUT
+#         over the transparent D -> Q delay of the same bench (the reference instance,
+#         x = SH_REF): the 10 % push-out criterion of the commercial characterisers.
+#   hold  (the old value is kept): Q stays on the old side with >= 50 % of S over the whole
+#         run (a receiving pair switches at the zero crossing; 50 % keeps half the swing as margin).
+# Both margins are continuous in x: the constraint is their zero, linearly interpolated between
+# the nearest failing and passing instances once these are at most SH_RES apart (rounds of two
+# instances, SH_RES/2 either side of the estimate, after a coarse round over SH_COARSE).
+SH_COARSE = [-0.4, -0.2, 0.0, 0.2, 0.4]     # ns, x as scheduled at the CMOS sources
+SH_REF = 1.0            # ns: D this long before the closing edge: the transparent D -> Q delay
+SH_RES = 0.02           # ns: the final bracket (failing - passing instance) is at most this wide
+SH_ROUNDS = 4           # refining rounds after the coarse one
+SH_PUSHOUT = 1.10
+SH_TC = 1.5e-9          # the CMOS source's CLK falling edge
+SH_HOLD = {"tt": 1.5e-9, "ss": 2e-9}         # run lasts SH_TC + this
+SH_Q0 = 0.4e-9          # Q before any D edge (the earliest scheduled D edge: SH_TC - SH_REF)
+
+
+def sh_point(deck, cell, cd, edge, x, tag):
+    """One instance: D goes old -> new (edge 'rise': 0 -> 1) at SH_TC - x, CLK falls at SH_TC.
+    Returns the meas names."""
+    d, clk = ugsim.logical_inputs(cell, cd)
+    q = ugsim.logical_outputs(cell, cd)[0]
+    old = 0 if edge == "rise" else 1
+    tend = SH_TC + SH_HOLD.get(deck.cn, max(SH_HOLD.values()))
+    sch = {d: [(0.0, old), (SH_TC - x * 1e-9, 1 - old)], clk: [(0.0, 1), (SH_TC, 0)]}
+    bench, drv, _ = deck.inputs(cd, tag, sch, {d: 0.0, clk: 0.0}, 1)
+    nets, _ = deck.dut(cell, tag, bench, drv[0], LOADS_D[0], set())
+    eq, _ = deck.sig(cd, nets, q)
+    ed, _ = deck.sig(cd, nets, d)
+    ec, _ = deck.sig(cd, nets, clk)
+    n = {k: f"{k}_{tag}" for k in ("q0", "qe", "qmn", "qmx", "td", "tc", "tq")}
+    deck.meas += [f"meas tran {n['q0']} find {eq} at={SH_Q0:.6g}",
+                  f"meas tran {n['qe']} find {eq} at={tend:.6g}",
+                  f"meas tran {n['qmn']} min {eq} from={SH_Q0:.6g} to={tend:.6g}",
+                  f"meas tran {n['qmx']} max {eq} from={SH_Q0:.6g} to={tend:.6g}",
+                  f"meas tran {n['td']} when {ed}=0 cross=1",
+                  f"meas tran {n['tc']} when {ec}=0 cross=1",
+                  f"meas tran {n['tq']} when {eq}=0 cross=LAST"]
+    if x == SH_REF:     # the slews of the table indices: D's edge, CLK's falling edge
+        _, n["sd"] = deck.edge_meas(f"d{tag}", ed, True, edge, SH_TC - x * 1e-9, tend)
+        _, n["sc"] = deck.edge_meas(f"c{tag}", ec, True, "fall", SH_TC, tend)
+    deck.tstop = max(deck.tstop, tend)
+    return n
+
+
+def sh_margins(vals, n, edge, dref=None):
+    """(measured x ns, setup margin, hold margin, D -> Q delay ns) of one instance."""
+    g = {k: vals.get(v.lower()) for k, v in n.items()}
+    for k in ("q0", "qe", "qmn", "qmx", "td", "tc"):
+        if g[k] is None:
+            return None
+    s = abs(g["q0"])
+    new = 1 if edge == "rise" else -1
+    x = (g["tc"] - g["td"]) * 1e9
+    dq = (g["tq"] - g["td"]) * 1e9 if g["tq"] is not None else None
+    if new * g["qe"] >= 0.5 * s and dq is not None:
+        ms = (SH_PUSHOUT * dref - dq) / dref if dref else 0.0
+    else:
+        ms = float("-inf")
+    mh = (-new * (g["qmn"] if new < 0 else g["qmx"])) / s - 0.5
+    return x, ms, mh, dq
+
+
+def sh_bracket(pts, kind):
+    """(failing x, its margin, passing x, its margin) around the boundary, or None.
+    setup passes for large x (D early), hold for small x (D late)."""
+    k = 1 if kind == "setup" else 2
+    ps = sorted(pts, key=lambda p: p[0])
+    if kind == "setup":     # the first x from which every larger x passes
+        i = len(ps)
+        while i > 0 and ps[i - 1][k] >= 0:
+            i -= 1
+        if i == 0 or i == len(ps):
+            return None
+        return ps[i - 1][0], ps[i - 1][k], ps[i][0], ps[i][k]
+    i = 0
+    while i < len(ps) and ps[i][k] >= 0:
+        i += 1
+    if i == 0 or i == len(ps):
+        return None
+    return ps[i][0], ps[i][k], ps[i - 1][0], ps[i - 1][k]
+
+
+def sh_zero(b):
+    xf, mf, xp, mp = b
+    if mf == float("-inf"):
+        return xp
+    return xf + (xp - xf) * (0 - mf) / (mp - mf)
+
+
+def run_setup_hold(corner_name, cell, netlists=None, workdir=None):
+    """Setup and hold of the latch at its closing (falling CLK) edge, both D edges.  Returns
+    dict(rise/fall: dict(setup, hold, d_slew, clk_slew, dq_ref, points), rounds)."""
+    desc = ugsim.load_desc()
+    corner = desc["corner"][corner_name]
+    cd = ugsim.cell_desc(desc, cell)
+    workdir = Path(workdir or ugsim.BUILD / "char" / corner_name)
+    pts = {e: [] for e in ("rise", "fall")}
+    ref = {}
+    shift = {}
+    todo = {(e, k): None for e in pts for k in ("setup", "hold")}
+    for rnd in range(SH_ROUNDS + 1):
+        deck = DiffDeck(corner_name, corner, desc, workdir, netlists)
+        deck.include(cell, (netlists or {}).get(cell))
+        names = []
+        for e in pts:
+            if rnd == 0:
+                xs = SH_COARSE + [SH_REF]
+            else:
+                xs = []
+                for k in ("setup", "hold"):
+                    b = todo[(e, k)]
+                    if b is not None and abs(b[2] - b[0]) > SH_RES:
+                        z = sh_zero(b) if b[1] != float("-inf") else (b[0] + b[2]) / 2
+                        # keep new points strictly inside the bracket
+                        lo, hi = sorted((b[0], b[2]))
+                        for dx in (-SH_RES / 2, SH_RES / 2):
+                            xs.append(min(max(z + dx, lo + SH_RES / 4), hi - SH_RES / 4) - shift[e])
+            for m, x in enumerate(xs):
+                names.append((e, x, sh_point(deck, cell, cd, e, round(x, 6), f"sh{rnd}_{e[0]}{m}")))
+        if not names:
+            break
+        name = f"char_{corner_name}_{short(cell)}_sh{rnd}"
+        vals = ugsim.run_ngspice(deck.text(), workdir, name)
+        where = workdir / f"{name}.log"
+        if rnd == 0:
+            for e in pts:
+                n = next(nn for ee, x, nn in names if ee == e and x == SH_REF)
+                r = sh_margins(vals, n, e)
+                if r is None or r[3] is None:
+                    raise SimError(f"{where}: {cell}: the reference instance (D {SH_REF} ns before "
+                                   f"the closing edge) gave no D -> Q crossing")
+                g = ugsim.need(vals, [n["sd"], n["sc"]], where)
+                ref[e] = dict(dq_ref=r[3], d_slew=g[n["sd"]] * 1e9, clk_slew=g[n["sc"]] * 1e9)
+        for e, x, n in names:
+            r = sh_margins(vals, n, e, ref[e]["dq_ref"])
+            if r is None:
+                raise SimError(f"{where}: {cell}: no D/CLK crossing or Q level for {n['q0']}")
+            pts[e].append(r)
+            if rnd == 0:
+                shift.setdefault(e, []).append(r[0] - x)
+        if rnd == 0:
+            shift = {e: sum(v) / len(v) for e, v in shift.items()}
+        for key in todo:
+            todo[key] = sh_bracket(pts[key[0]], key[1])
+            if todo[key] is None:
+                raise SimError(f"{where}: {cell}: no {key[1]} boundary for a {key[0]} D edge within "
+                               f"x = {min(p[0] for p in pts[key[0]]):.3g} .. "
+                               f"{max(p[0] for p in pts[key[0]]):.3g} ns")
+    for key, b in todo.items():
+        if abs(b[2] - b[0]) > SH_RES:
+            raise SimError(f"{workdir}: {cell}: {key[1]} ({key[0]} D edge) still bracketed by "
+                           f"{abs(b[2] - b[0]) * 1e3:.0f} ps after {SH_ROUNDS} rounds")
+    res = {}
+    for e in pts:
+        # setup: D at least x_s before the edge; hold: D stable until -x_h after it
+        res[e] = dict(ref[e], setup=sh_zero(todo[(e, "setup")]), hold=-sh_zero(todo[(e, "hold")]),
+                      points=sorted(pts[e]))
+    return res
+
+
+# ---------------------------------------------------------------- bias-pin capacitance
+BIASCAP_F = 1e6         # Hz: small-signal AC at the DC operating point
+
+
+def run_biascap(corner_name, cells, netlists=None, workdir=None):
+    """Capacitance of every bias input pin (VBN, VBP, VREF of the dual-rail cells, VBP of the
+    reference generator) at its operating point: one instance per (cell, pin, input state: all
+    inputs 0, all 1) on its own bench (bias mirror, VREF, inputs held by their drivers at DC), a
+    0 V source with AC 1 V in series with that pin only; C = Im(I / V(pin)) / (2 pi f) at
+    BIASCAP_F.  One op + ac ngspice process.  Returns {cell: {pin: pF}} (the larger state)."""
+    desc, deck, workdir = diff_deck(corner_name, netlists, workdir)
+    names = {}
+    for cell in cells:
+        cd = ugsim.cell_desc(desc, cell)
+        deck.include(cell, (netlists or {}).get(cell))
+        ports = deck.ports[cell]
+        if cd["kind"] == "vref":
+            pins, states, lin = [p for p in ugsim.verilog_ports(cell)[0] if p in ports], [()], []
+        elif is_diff(cd):
+            pins, lin = list(cd.get("bias") or []), ugsim.logical_inputs(cell, cd)
+            states = [tuple([b] * len(lin)) for b in (0, 1)]
+            if cd.get("sequence"):      # the latch: transparent (CLK = 1), a defined state
+                states = [tuple([b] * (len(lin) - 1) + [1]) for b in (0, 1)]
+        else:
+            continue
+        # one bench per cell (bias mirror, VREF, the inputs' drivers at 0 and at 1, DC), one
+        # instance per (pin, state): the other sources' AC reaches a bench net only through the
+        # mirror's low impedance (63 nA x its kohms against 1 V), and V(pin) is read anyway
+        tag0 = f"bc_{short(cell)}".lower()
+        if cd["kind"] == "vref":
+            bench, drvs = deck.e.add_bias_source(cd["family"], tag0), {(): {}}
+        else:
+            fam, bench = deck.bench(cd, tag0)
+            drvs, one = {}, {}
+            for s in states:
+                drvs[s] = {}
+                for pin, b in zip(lin, s):
+                    if (pin, b) not in one:
+                        one[(pin, b)] = deck.drive(cd, fam, pin, [(0.0, b)], 0.0, f"{tag0}_{pin}{b}",
+                                                   bench, 1)[1][0]
+                    drvs[s].update(one[(pin, b)])
+        for p in pins:
+            if p not in bench:
+                raise SimError(f"{ugsim.DESC_FILE}: {cell}: bias pin {p} has no bench net")
+            for s in states:
+                tag = f"{tag0}_{p}_{''.join(map(str, s))}".lower()
+                pwr = f"p_{tag}"
+                nets = {k: v for k, v in {"VPWR": pwr, "VPB": pwr, "VGND": "0", "VNB": "0"}.items()
+                        if k in ports}
+                nets.update({k: v for k, v in bench.items() if k in ports})
+                nets.update(drvs[s])
+                pin_net = f"{tag}_pin"
+                nets[p] = pin_net
+                for o in ugsim.verilog_ports(cell)[1]:
+                    nets[o] = f"o_{tag}_{o}".lower()
+                deck.body += [f"Vp_{tag} {pwr} 0 dc {deck.vdd}", f"Vc_{tag} {bench[p]} {pin_net} dc 0 ac 1",
+                              ugsim.instance(f"u_{tag}", cell, ports, nets)]
+                nm = f"c_{tag}"
+                deck.op.append(f"let {nm} = imag(i(Vc_{tag}) / v({pin_net})) / (2*pi*{BIASCAP_F:g})*1e12")
+                deck.op.append(f"print {nm}")
+                names.setdefault(cell, {}).setdefault(p, []).append(nm)
+    deck.op.insert(0, f"ac lin 1 {BIASCAP_F:g} {BIASCAP_F:g}")
+    name = f"char_{corner_name}_biascap"
+    text = deck.text()
+    if "set noaskquit\nop\n" not in text:
+        raise SimError(f"{workdir / name}.sp: no op line to replace by the ac analysis")
+    # the ac analysis computes its own operating point: no separate op (half the run time)
+    vals = ugsim.run_ngspice(text.replace("set noaskquit\nop\n", "set noaskquit\n", 1), workdir, name)
+    where = workdir / f"{name}.log"
+    out = {}
+    for cell, d in names.items():
+        for p, ns in d.items():
+            g = ugsim.need(vals, ns, where)
+            out.setdefault(cell, {})[p] = max(g.values())
+    return out
 
 
 # ---------------------------------------------------------------- Liberty writer
@@ -754,8 +1021,18 @@ def liberty(corner_name, deck, info, areas):
          "   fscl_bias_1 (Iref = tech/sizing.toml bias.iref_ua): their table index_1 is the slew",
          "   measured at the cell's pins (per table); a 3x2 grid (DSLL 5x2), load on each output pin.",
          "   Dual-rail internal energy = supply energy above the static current over the edge",
-         "   (the static current is leakage_power).  Bias pins (VBN, VBP, VREF): inputs without",
-         "   arcs; fscl_bias_1 leakage excludes the external Iref (VDD x Iref). */",
+         "   (the static current is leakage_power).  Bias pins (VBN, VBP, VREF; dsll_vref_1 VBP):",
+         f"   inputs without arcs, capacitance = Im(I/V)/(2 pi f) of a {BIASCAP_F / 1e6:g} MHz AC",
+         "   source in series with the pin at its operating point (the larger of inputs all 0 /",
+         "   all 1; the latch with CLK = 1); fscl_bias_1 leakage excludes the external Iref.",
+         "   Latch fscl_latch_1 (transparent on CLK = 1): setup/hold of D at the closing edge",
+         "   (CLK falling: setup_falling/hold_falling; CLK_N rising: setup_rising/hold_rising), D_N",
+         "   the same with rise/fall swapped (D_N rises when D falls).  Offset D -> CLK between the",
+         "   pairs' zero crossings at the pins; setup = smallest offset at which Q takes the new",
+         f"   value with a D -> Q delay within {SH_PUSHOUT - 1:.0%} of the transparent one (push-out),",
+         "   hold = time after the edge before which D may not change without Q leaving 50 % of",
+         f"   its swing on the old side; zero of each margin interpolated within a {SH_RES * 1e3:g} ps bracket;",
+         "   1x1 tables at the measured slews of the fan-out-of-one driver chain, Q load 0.5 fF. */",
          f"library (\"{name}\") {{",
          "  technology (cmos);", "  delay_model : table_lookup;",
          "  time_unit : \"1ns\";", "  voltage_unit : \"1V\";", "  current_unit : \"1mA\";",
@@ -794,6 +1071,11 @@ def liberty(corner_name, deck, info, areas):
             L += [f"  {kind} ({t}) {{", f"    variable_1 : {var};",
                   "    variable_2 : total_output_net_capacitance;", f"    index_1 (\"{i1}\");",
                   "    index_2 (\"" + ", ".join(fmt(s) for s in LOADS_D) + "\");", "  }"]
+    if any(ci.get("setup_hold") for ci in info.values()):
+        # latch setup/hold: 1 x 1 (the measured CLK and D slews of the setup/hold bench)
+        L += ["  lu_table_template (tbl_sh_1x1) {", "    variable_1 : related_pin_transition;",
+              "    variable_2 : constrained_pin_transition;", "    index_1 (\"0.5\");",
+              "    index_2 (\"0.5\");", "  }"]
     for cell, ci in info.items():
         if ci.get("diff") or ci["kind"] in ("bias", "vref"):
             L += diff_cell(cell, ci, areas[cell])
@@ -883,9 +1165,13 @@ def diff_cell(cell, ci, area):
         return L + ["  }"]
     if ci["kind"] == "vref":
         # no logic: VBP in (a bias net), the reference voltage out (a static net)
+        bc = ci.get("bias_cap") or {}
         for p, d in [(p, "input") for p in ci["pins_in"]] + [(p, "output") for p in ci["pins_out"]]:
+            if d == "input" and p not in bc:
+                raise SimError(f"{cell}: no capacitance measured on bias input {p}")
             L += [f"    pin (\"{p}\") {{", f"      direction : {d};",
-                  "      related_power_pin : VPWR;", "      related_ground_pin : VGND;", "    }"]
+                  "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"] + \
+                 ([f"      capacitance : {fmt(bc[p])};"] if d == "input" else []) + ["    }"]
         return L + ["  }"]
     seq = ci.get("seq")
     if seq:
@@ -910,10 +1196,16 @@ def diff_cell(cell, ci, area):
                   "      related_power_pin : VPWR;", "      related_ground_pin : VGND;",
                   f"      capacitance : {fmt((r + f) / 2)};", f"      rise_capacitance : {fmt(r)};",
                   f"      fall_capacitance : {fmt(f)};"] + \
-                 (["      clock : true;"] if seq and pin == ins[1] else []) + ["    }"]
+                 (["      clock : true;"] if seq and pin == ins[1] else []) + \
+                 (constraint_groups(ci, ins[1], pairs[ins[1]], p != pin) if seq and pin == ins[0] else []) + \
+                 ["    }"]
+    bc = ci.get("bias_cap") or {}
     for b in cd.get("bias") or []:
+        if b not in bc:
+            raise SimError(f"{cell}: no capacitance measured on bias pin {b}")
         L += [f"    pin (\"{b}\") {{", "      direction : input;",
-              "      related_power_pin : VPWR;", "      related_ground_pin : VGND;", "    }"]
+              "      related_power_pin : VPWR;", "      related_ground_pin : VGND;",
+              f"      capacitance : {fmt(bc[b])};", "    }"]
     for o, od in ci["outs"].items():
         comp = pairs.get(o)
         fn = "IQ" if seq else od["function"]
@@ -960,6 +1252,26 @@ def diff_cell(cell, ci, area):
                     L += ["      }"]
             L += ["    }"]
     return L + ["  }"]
+
+
+def constraint_groups(ci, clk, clk_n, comp):
+    """Setup and hold of the latch's data pin (comp: its complement pin, whose rising edge is
+    the D falling edge) at the closing edge: CLK falling (setup_falling / hold_falling) and
+    CLK_N rising (setup_rising / hold_rising), the same measured values."""
+    sh = ci.get("setup_hold")
+    if not sh:
+        raise SimError("latch without setup/hold results")
+    L = []
+    for rel, kind in ((clk, "falling"), (clk_n, "rising")):
+        for c in ("setup", "hold"):
+            L += ["      timing () {", f"        related_pin : \"{rel}\";", f"        timing_type : {c}_{kind};"]
+            for ce, de in (("rise", "fall" if comp else "rise"), ("fall", "rise" if comp else "fall")):
+                r = sh[de]
+                L += [f"        {ce}_constraint (\"tbl_sh_1x1\") {{", f"          index_1 (\"{fmt(r['clk_slew'])}\");",
+                      f"          index_2 (\"{fmt(r['d_slew'])}\");", f"          values ( \"{fmt(r[c])}\" );",
+                      "        }"]
+            L += ["      }"]
+    return L
 
 
 def cell_areas(cells):

@@ -138,6 +138,92 @@ def check_resim(lib_path, sims):
     return fails
 
 
+def _parse(lib_path):
+    from liberty.parser import parse_liberty
+    try:
+        lib = parse_liberty(Path(lib_path).read_text())
+    except Exception as e:  # parser errors have many types
+        raise SimError(f"{lib_path}: cannot parse Liberty ({str(e).splitlines()[0] if str(e) else e})")
+    return {str(c.args[0]).strip('"'): c for c in lib.get_groups("cell")}
+
+
+def constraints(lib_path):
+    """{cell: {(pin, related_pin, timing_type, 'rise'|'fall'): (clk slew, d slew, value)}}."""
+    out = {}
+    for cname, cell in _parse(lib_path).items():
+        for pin in cell.get_groups("pin"):
+            pname = str(pin.args[0]).strip('"')
+            for t in pin.get_groups("timing"):
+                names = [a.name for a in t.attributes]
+                tt = str(t["timing_type"]) if "timing_type" in names else ""
+                if not tt.startswith(("setup_", "hold_")):
+                    continue
+                rp = str(t["related_pin"]).strip('"')
+                for g in t.groups:
+                    if g.group_name in ("rise_constraint", "fall_constraint"):
+                        i1 = _floats(g["index_1"][0] if isinstance(g["index_1"], list) else g["index_1"])
+                        i2 = _floats(g["index_2"][0] if isinstance(g["index_2"], list) else g["index_2"])
+                        v = [_floats(r) for r in g["values"]]
+                        out.setdefault(cname, {})[(pname, rp, tt, g.group_name[:4])] = (i1[0], i2[0], v[0][0])
+    return out
+
+
+def check_latch(lib_path, cell, d, d_n, clk, clk_n, q):
+    """Failures (strings) of the latch's setup/hold at its closing edge (CLK falling, CLK_N
+    rising), against bounds from the cell's physics, not from the values:
+      - every group present (D and D_N; setup/hold; CLK and CLK_N), finite;
+      - setup + hold >= 0: at one offset Q cannot both take the new value and keep the old;
+      - hold <= the CLK slew: once the closing edge has ended (its 0-100 % ramp is 1/0.6 of the
+        20-80 % slew, half of it after the crossing) the input pair is off and D cannot reach Q;
+      - setup <= D->Q delay + CLK slew: D that has passed to Q (the transparent delay, from this
+        file's D->Q table at the same D slew) before the clock starts to close is not pushed out;
+      - D_N's rise = D's fall (and vice versa), CLK_N's values = CLK's."""
+    import math
+    cons = constraints(lib_path).get(cell, {})
+    tb = tables(lib_path).get(cell, {})
+    fails = []
+    want = {(p, r, f"{c}_{k}", e) for p in (d, d_n) for r, k in ((clk, "falling"), (clk_n, "rising"))
+            for c in ("setup", "hold") for e in ("rise", "fall")}
+    miss = sorted(want - set(cons))
+    if miss:
+        return [f"{lib_path}: {cell}: no constraint {m[2]} {m[3]} on {m[0]} related to {m[1]}" for m in miss]
+    for key, (cs, ds, v) in cons.items():
+        if not math.isfinite(v) or cs <= 0 or ds <= 0:
+            fails.append(f"{lib_path}: {cell}: {key}: value {v}, slews {cs} {ds}")
+    for e in ("rise", "fall"):
+        s = cons[(d, clk, "setup_falling", e)]
+        h = cons[(d, clk, "hold_falling", e)]
+        cs, ds = s[0], s[1]
+        tq = max(interp(tb[(d, q, n)], ds, 0.0005) for n in ("cell_rise", "cell_fall"))
+        if s[2] + h[2] < 0:
+            fails.append(f"{lib_path}: {cell}: D {e}: setup {s[2]:.4g} + hold {h[2]:.4g} ns < 0")
+        if h[2] > cs:
+            fails.append(f"{lib_path}: {cell}: D {e}: hold {h[2]:.4g} ns beyond the CLK slew {cs:.4g} ns")
+        if s[2] > tq + cs:
+            fails.append(f"{lib_path}: {cell}: D {e}: setup {s[2]:.4g} ns beyond D->Q {tq:.4g} + "
+                         f"CLK slew {cs:.4g} ns")
+        o = "fall" if e == "rise" else "rise"
+        for c in ("setup", "hold"):
+            ref = cons[(d, clk, f"{c}_falling", e)]
+            for k2 in ((d_n, clk, f"{c}_falling", o), (d, clk_n, f"{c}_rising", e), (d_n, clk_n, f"{c}_rising", o)):
+                if cons[k2] != ref:
+                    fails.append(f"{lib_path}: {cell}: {k2} = {cons[k2]}, not D {e} {c} {ref}")
+    return fails
+
+
+def bias_caps(lib_path, pins):
+    """{(cell, pin): capacitance or None} of the given {cell: [bias pins]}."""
+    cells = _parse(lib_path)
+    out = {}
+    for cell, ps in pins.items():
+        got = {str(p.args[0]).strip('"'): p for p in cells[cell].get_groups("pin")} if cell in cells else {}
+        for p in ps:
+            g = got.get(p)
+            names = [a.name for a in g.attributes] if g is not None else []
+            out[(cell, p)] = float(g["capacitance"]) if "capacitance" in names else None
+    return out
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:

@@ -47,12 +47,16 @@ fscl_in_1 (CMOS -> FSCL), fscl_out_1 (FSCL -> CMOS), cvsl_inv/xor2, dsll_inv.
   cell's pins: each table has its own index_1 (the measured slews; the fan-out-of-one FSCL chain
   gives 0.6-0.8 ns at tt). Ramp-driven inputs use 0.05, 0.3, 1.2 ns.
 - **Table size: 3 slews x 2 loads** (0.0005 and 0.04 pF on each output pin), chosen for the CI
-  budget (the whole regeneration, both corners, every cell, within ~10 min on 2 cores; the
-  measured time is in mk/liberty.mk); a 3x3 grid with the same benches took 14.7 min on 2
-  cores. Two loads suffice because a pair's delay is nearly linear in its load (an
-  RC with the diode load's resistance): on a 5-load table of fscl_buf_1 the slope fell from 24 to
-  18 ns/pF from the lightest to the heaviest load, so a straight line between 0.0005 and 0.04 pF
-  reads up to about 6 % low in the middle (the re-simulation check at 0.015 pF holds it to 10 %).
+  budget, on the argument that a pair's delay is nearly linear in its load (an RC with the diode
+  load's resistance): on a 5-load table of fscl_buf_1 the slope fell from 24 to 18 ns/pF from the
+  lightest to the heaviest load. reports/cells.md, which simulates every cell at 0.01 pF beside
+  its own Liberty value, shows where that holds and where not: FSCL within 4 %, but cvsl_inv_1's
+  table reads 11 % low there. Tried and not kept: a 0.7 ns slew point (moved cvsl_inv_1 by 1 %:
+  the error is on the load axis); a middle load of 0.01 pF (cvsl_inv_1 then within 5 %, 8-core
+  regeneration 5 min 47 s), which made dsll_inv_1's ss A -> X rise delay non-monotonic in the load
+  (3.470, 3.421, 4.129 ns at 0.0005, 0.01, 0.04 pF) so that the content test rejected the file;
+  not yet understood, so the two loads stay. The re-simulation check at 0.015 pF holds every
+  cell's first arc to 10 %.
   One bench per slew drives two instances of the cell, one per load, each with its own driver
   chain and supply (DSLL: one bench per instance, each with its own bias mirror and
   dsll_vref_1: a VREF shared by two instances slowed the ss delay by 14-18 % against the
@@ -68,8 +72,44 @@ fscl_in_1 (CMOS -> FSCL), fscl_out_1 (FSCL -> CMOS), cvsl_inv/xor2, dsll_inv.
   input and the complement output each invert the sense (A -> X positive, A_N -> X negative,
   A -> X_N negative, A_N -> X_N positive); X_N's rise tables are X's fall tables. The latch
   (`latch` group, enable CLK, data D): D -> Q combinational (transparent, CLK = 1) and CLK -> Q
-  `rising_edge` (CLK_N: `falling_edge`), measured after a hold phase in which D changed. No
-  setup/hold constraints are characterised yet.
+  `rising_edge` (CLK_N: `falling_edge`), measured after a hold phase in which D changed.
+- **Latch setup and hold** (`run_setup_hold`), at the closing edge: on D and D_N,
+  `setup_falling`/`hold_falling` related to CLK and `setup_rising`/`hold_rising` related to CLK_N
+  (CLK_N rises when CLK falls), the same values; D_N's `rise_constraint` is D's `fall_constraint`
+  (D_N rises when D falls) and vice versa. Method: one bench instance per offset x = t(CLK
+  crossing) - t(D crossing), both read at the latch's pins as the zero crossing of the pair; each
+  instance has its own bias mirror and its own fscl_in_1 -> fscl_buf_1 chains on D and CLK
+  (shaping cap 0), Q loaded by 0.5 fF. D goes old -> new at x before the falling CLK edge; the
+  run continues 1.5 ns (ss 2 ns) after it. Criteria on the differential Q (S = |Q| before the D
+  edge):
+  - setup (the new value is latched): Q ends on the new side with >= 50 % of S **and** the D -> Q
+    delay (zero crossings) is within 10 % of the transparent D -> Q delay of the same bench
+    (an instance with D 1 ns before the edge): the push-out criterion of the commercial
+    characterisers. A level-only criterion would give the metastability point (about 0.1 ns at
+    tt, where Q still resolves to the new value but 40 % late), which no timing path can use.
+  - hold (the old value is kept): Q stays on the old side with >= 50 % of S during the whole run
+    (a receiving pair switches at the zero crossing; 50 % keeps half the swing as noise margin).
+  Both margins (push-out, glitch depth) are continuous in x: a coarse round (x = -0.4 .. 0.4 ns
+  in 0.2 ns steps, plus the reference) brackets each boundary, then rounds of two instances
+  10 ps either side of the interpolated zero until the failing and passing instances are at
+  most 20 ps apart (at most 4 rounds; each round is one ngspice deck, both D edges); the
+  constraint is the zero of the margin interpolated linearly between them. The delay read
+  near the push-out point scatters by about 2 ps between neighbouring instances, i.e. about
+  +-5 ps in setup. Tables 1 x 1 at the measured slews (index_1 the CLK slew, index_2 the D
+  slew, 20-80 % of the differential step within the run; the D slews agree with the D->Q
+  tables' first index within 1 %). Measured (D rise / D fall; Q load 0.5 fF; D slew 0.61 / 0.57
+  ns at tt, 0.64 / 0.59 ns at ss; CLK falling slew 0.52 ns at tt, 0.58 ns at ss):
+
+  | corner | setup (ns)    | hold (ns)     | transparent D->Q (ns) |
+  |--------|---------------|---------------|-----------------------|
+  | tt     | 0.324 / 0.341 | 0.018 / 0.016 | 0.217 / 0.216         |
+  | ss     | 0.335 / 0.363 | 0.019 / 0.018 | 0.230 / 0.229         |
+
+  (ss barely slower: the FSCL tail current is set by the bias mirror from Iref, not by the
+  corner.) libcheck.check_latch bounds them by physics: setup + hold >= 0 (at one offset Q
+  cannot both take the new value and keep the old), hold <= the CLK slew (after the closing
+  edge the input pair is off), setup <= D->Q delay + CLK slew (D that has reached Q before the
+  clock starts to close is not pushed out).
 - **Power.** leakage_power per input state and cell_leakage_power (their mean) = VDD x I(VPWR)
   at DC with the inputs held by their drivers: the FSCL tail current, about 30 uA per gate, i.e.
   ~55 uW. internal_power (on the true output, once per pair) = the supply energy over the edge's
@@ -77,8 +117,15 @@ fscl_in_1 (CMOS -> FSCL), fscl_out_1 (FSCL -> CMOS), cvsl_inv/xor2, dsll_inv.
   is small; no C_load*VDD^2 is subtracted for a pair; fscl_out_1's CMOS output: as the CMOS cells).
 - **Input capacitance** of each pin of a pair: the charge through a 0 V source in front of the pin
   over an edge divided by the pin's voltage step, at the table point (slew index 1, load index 0).
-- **Bias pins** (VBN, VBP, VREF) are `direction : input` pins without arcs or capacitance
-  (static nets); OpenSTA reads and links them without a warning. fscl_bias_1: VBN `inout`
+- **Bias pins** (VBN, VBP, VREF; dsll_vref_1's VBP) are `direction : input` pins without arcs
+  (static nets) with a `capacitance` (`run_biascap`): ngspice AC at the operating point, a 0 V
+  source with AC 1 V in series with that pin only, C = Im(I / V(pin)) / (2 pi x 1 MHz), one
+  instance per (pin, input state) on one bench per cell (bias mirror, VREF, inputs held by
+  their drivers at DC); written is the larger of inputs all 0 / all 1 (the latch with CLK = 1:
+  with CLK = 0 its state is whatever the operating point found); the states differ by <= 9 %.
+  Measured at tt (ss within 5 %): VBN 9.5-11.9 fF on the FSCL gates (fscl_in_1 14.7 fF),
+  VBP 11.3-12.5 fF (fscl_out_1 2.1 fF), dsll_inv_1 VREF 5.3 fF, dsll_vref_1 VBP 17.0 fF.
+  OpenSTA reads and links them without a warning. fscl_bias_1: VBN `inout`
   (Iref in, bias out), VBP `output`, no function, no arcs, leakage = VDD x I(VPWR) with Iref from
   an external source (VDD x Iref, 28 uW, is the reference's own). dsll_vref_1: VBP input, VREF
   output, leakage on one bias mirror's VBP.
@@ -93,4 +140,4 @@ fscl_in_1 (CMOS -> FSCL), fscl_out_1 (FSCL -> CMOS), cvsl_inv/xor2, dsll_inv.
   0.008 pF shaping capacitor (between the table's rows), the table read at the slew measured in
   that run; off the grid on both axes, so the table is interpolated bilinearly. Within 10 %, both
   cell_rise and cell_fall.
-- `compare.py` (`make cells-compare`) writes reports/cells.md beside sky130_fd_sc_hd/hs.
+- `compare.py` (`make cells-compare`) writes reports/cells.md: every row simulated (ours, hd and hs, each Magic R+C extracted from its GDS), one ngspice deck per function, FSCL/DSLL pairs on their driver cells read between two measured slews that bracket the stated one; each cell's own Liberty delay beside its simulated one.
