@@ -126,7 +126,7 @@ LVS; the topology is still written by hand and never derived from layout.
 | liberty-parser | QA kit Liberty reading | PyPI |
 | pytest | tests | PyPI |
 | lclayout | technology file and driver proved on two CMOS cells; no library cell yet (see above) | PyPI, separate venv `build/lclayout-venv` |
-| lctime | not used: our own ngspice characteriser (`sim/char/`) batches the points of a cell in one ngspice process and drives differential pairs through the extracted driver cells and bias mirror, which lctime cannot (sim/char/README.md) | — |
+| lctime | not served: PyPI on this machine has no version of `lctime` (`pip install lctime`: "from versions: none", 2026-12-16). The nearest characteriser that is served, `charlib` 1.0.0, imports PySpice and documents a PySpice fork installed from GitHub, not from a registry, so it was not used either. Every Liberty view comes from our own ngspice characteriser (`sim/char/`), which also does what lctime could not: differential pairs driven through the extracted driver cells and bias mirror, reduced-swing thresholds, setup/hold of the FSCL latch | — |
 
 ## Template in short
 
