@@ -16,9 +16,9 @@
 # (both shared it with other ngspice jobs): about +6 min. On 8 cores (make -j8 CHAR_JOBS=6,
 # host otherwise idle) the whole regeneration takes 4 min 19 s. The setup/hold rounds alone:
 # 122 s per corner on one core (coarse round of 12 instances 69 s, then 31, 11, 10 s).
-# With a third load on the dual-rail tables (0.02 pF, sim/char/README.md): 7 min 37 s wall,
-# 41 min 53 s CPU on 6 cores (taskset -c 2-7 make -j6 CHAR_JOBS=5) while a CI run used the other
-# two; the 2-core figure is in the CI time of the closing note.
+# The whole CI (.ci/run on a clean clone, taskset -c 0,1) with this: 50 min 54 s, pytest 11 min
+# 28 s of it, while other jobs used the host's other cores (33 min before the setup/hold). A third
+# table load (0.02 pF) took it to 58 min 0 s and was reverted (sim/char/README.md).
 CHAR_JOBS ?= 2
 LIBERTY_NAMES := $(LIB)__tt_025C_1v80 $(LIB)__ss_025C_1v80
 LIBERTY := $(patsubst %,lib/%.lib,$(LIBERTY_NAMES))

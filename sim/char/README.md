@@ -46,19 +46,21 @@ fscl_in_1 (CMOS -> FSCL), fscl_out_1 (FSCL -> CMOS), cvsl_inv/xor2, dsll_inv.
   gave no output crossing within 11 ns at ss with 0.05 pF) and **measured** at the
   cell's pins: each table has its own index_1 (the measured slews; the fan-out-of-one FSCL chain
   gives 0.6-0.8 ns at tt). Ramp-driven inputs use 0.05, 0.3, 1.2 ns.
-- **Table size: 3 slews x 3 loads** (0.0005, 0.02 and 0.04 pF on each output pin). Until this
-  revision there were two loads (0.0005 and 0.04 pF), for the CI budget, on the argument that a
-  pair's delay is nearly linear in its load; reports/cells.md, which simulates every cell at
-  0.01 pF beside its own Liberty value, showed that it is not at light loads: cvsl_inv_1's
-  two-load table read 11 % low there (a 0.7 ns slew point, tried first, moved it by 1 % only: the
-  error was on the load axis). The middle load is 0.02 pF, not 0.01: dsll_inv_1's ss delay dips
-  at light loads (A -> X rise at 0.24 ns slew: 3.468, 3.380, 3.416, 3.619, 4.124 ns at 0.0005,
-  0.005, 0.01, 0.02, 0.04 pF; fall 3.809, 3.768, 3.829, 4.071, 4.666 ns; a 5-load sweep), so a
-  0.01 pF point made its table non-monotonic in load and the content test rejected it; at
-  0.02 pF the table is monotonic and the 2.6 % dip lies inside the interpolation error. The
-  re-simulation point (0.015 pF) stays off the grid. The middle load costs a third more
-  instances per bench (measured time in mk/liberty.mk).
-  One bench per slew drives three instances of the cell, one per load, each with its own driver
+- **Table size: 3 slews x 2 loads** (0.0005 and 0.04 pF on each output pin), chosen for the CI
+  budget, on the argument that a pair's delay is nearly linear in its load (an RC with the diode
+  load's resistance): on a 5-load table of fscl_buf_1 the slope fell from 24 to 18 ns/pF from the
+  lightest to the heaviest load. reports/cells.md, which simulates every cell at 0.01 pF beside
+  its own Liberty value, shows where that holds and where not: FSCL within 4 %, but cvsl_inv_1's
+  table reads 11 % low there. Tried and not kept: a 0.7 ns slew point (moved cvsl_inv_1 by 1 %:
+  the error is on the load axis); a middle load of 0.01 pF (cvsl_inv_1 then within 5 %), which
+  made dsll_inv_1's ss delay non-monotonic in the load: a 5-load sweep shows the dip is real
+  (A -> X rise at 0.24 ns slew: 3.468, 3.380, 3.416, 3.619, 4.124 ns at 0.0005, 0.005, 0.01,
+  0.02, 0.04 pF; fall 3.809, 3.768, 3.829, 4.071, 4.666 ns); a middle load of 0.02 pF (monotonic,
+  cvsl_inv_1 6.5 % low at 0.01 pF, all tests passed, commit 617bd54), reverted because the
+  whole CI then took 58 min 0 s on 2 cores (160 passed; against 50 min 54 s with two loads, both measured while
+  other jobs ran on the host's other cores), too close to the 60 min budget. The re-simulation
+  check at 0.015 pF holds every cell's first arc to 10 %.
+  One bench per slew drives two instances of the cell, one per load, each with its own driver
   chain and supply (DSLL: one bench per instance, each with its own bias mirror and
   dsll_vref_1: a VREF shared by two instances slowed the ss delay by 14-18 % against the
   one-instance re-simulation, so the DSLL delay depends on how many gates share a VREF cell;
