@@ -278,7 +278,12 @@ def start_ngspice(deck_text, workdir, name):
 def _collect(proc, workdir, name, timeout=900):
     # stdout and stderr apart: a stderr note (e.g. gmin stepping) written in the middle of a
     # printed `name = value` line would cut the value
-    out, err = proc.communicate(timeout=timeout)
+    try:
+        out, err = proc.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        proc.kill()
+        proc.communicate()
+        raise SimError(f"{Path(workdir) / (name + '.sp')}: ngspice did not finish within {timeout} s")
     log = Path(workdir) / f"{name}.log"
     log.write_text(out + ("\n* stderr:\n" + err if err else ""))
     both = out + err
@@ -293,10 +298,6 @@ def _collect(proc, workdir, name, timeout=900):
             except ValueError:
                 pass
     return vals
-
-
-def finish_ngspice(proc, workdir, name, timeout=900):
-    return _collect(proc, workdir, name, timeout)
 
 
 def need(vals, keys, where):
