@@ -126,7 +126,7 @@ def area(defn, lefs):
 
 def deck(name, netlist, top_ports, probes, iref_ua):
     m = ["* " + name + ": extracted (Magic R+C) block, tt 1.8 V 25 C",
-         f'.lib "{tools.TECHDIR}/combined/sky130.lib.spice" tt',
+         f'.lib "{tools.model_lib("tt")}" tt',
          f".include {netlist}", f".temp {TEMP}", ".option method=gear",
          f"Vdd VPWR 0 {VDD}", "Vss VGND 0 0"]
     outer = {"VPWR": "VPWR", "VDD": "VPWR", "VGND": "VGND", "VSS": "VGND", "CI": "ci_src"}

@@ -13,7 +13,6 @@ the whole deck. A vector passes when sign(X - X_N) matches the Verilog-level fun
 Exit 1 when any vector fails, 2 on bad input."""
 import argparse
 import itertools
-import os
 import re
 import string
 import sys
@@ -23,10 +22,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 from ug130.netlist import render  # noqa: E402
+from ug130.tools import model_lib  # noqa: E402
 from ug130.tools import ngspice_values  # noqa: E402
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-LIBSP = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 BUILD = ROOT / "build" / "cells_dc_arith"
 NF = "sky130_fd_pr__nfet_01v8"
 BIAS_ROLES = ("nref", "nmir", "pref", "npr", "psr", "lr", "su")
@@ -83,7 +81,7 @@ def deck(cell, corner, sz):
     dut, _ = schematic(full)
     pl = ports(dut, full)
     vdd = sz["design"]["vdd"]
-    lines = [f"* {full} DC vectors, corner {corner}", f'.lib "{LIBSP}" {corner}', ".temp 27",
+    lines = [f"* {full} DC vectors, corner {corner}", f'.lib "{model_lib(corner)}" {corner}', ".temp 27",
              ".option gmin=1e-15", render(buf), dut, bias_subckt(sz),
              f"VDD vdd 0 {vdd}", f"IREF vdd vbn {sz['bias']['iref_ua']}u",
              "XBIAS vbn vbp vdd 0 fscl_bias", f"VHI hi 0 {vdd}", "VLO lo 0 0"]

@@ -7,7 +7,6 @@ by the bias-mirror cell.  Writes reports/cells_dc_mixed.md; exits 1 if a stated 
     python sim/cells/mixed_dc.py [--corners tt,ss] [--cells fscl_bias_1,...]
 """
 import argparse
-import os
 import sys
 import tomllib
 from pathlib import Path
@@ -15,11 +14,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 from ug130 import netlist  # noqa: E402
-from ug130.tools import ngspice_values  # noqa: E402
+from ug130.tools import model_lib, ngspice_values  # noqa: E402
 
 BUILD = ROOT / "build" / "cells_dc_mixed"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 P = "ug130_cml__"
 SZ = tomllib.load(open(ROOT / "tech" / "sizing.toml", "rb"))
 VDD = SZ["design"]["vdd"]
@@ -48,7 +45,7 @@ def run(name, corner, cells, body, prints):
     d = BUILD / corner
     d.mkdir(parents=True, exist_ok=True)
     deck = (f"* {name} ({corner}, 27 C, VDD {VDD} V), written by sim/cells/mixed_dc.py\n"
-            f'.lib "{LIB}" {corner}\n.temp 27\n.option gmin=1e-15\n'
+            f'.lib "{model_lib(corner)}" {corner}\n.temp 27\n.option gmin=1e-15\n'
             f"{subckts(cells)}\nVDD vdd 0 {VDD}\nVHI hi 0 {VDD}\nVLO lo 0 0\n{body}\n"
             ".control\nop\n" + "".join(f"print {p}\n" for p in prints) + ".endc\n.end\n")
     rc, vals = ngspice_values(deck, d, name, timeout=600)

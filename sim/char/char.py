@@ -146,7 +146,7 @@ class CharDeck:
         return "\n".join([
             f"* ug130_cml NLDM characterisation, corner {self.cn}: {self.vdd} V, {self.c['temp']} C",
             "* Written by sim/char/char.py; do not edit.",
-            f'.lib "{ugsim.MODEL_LIB}" {self.c["model"]}', f".temp {self.c['temp']}",
+            f'.lib "{ugsim.model_lib(self.c["model"])}" {self.c["model"]}', f".temp {self.c['temp']}",
             ".option method=gear reltol=1e-4 trtol=1", *self.includes, f"Vdd vdd 0 dc {self.vdd}", *self.body,
             ".control", "set noaskquit", "op", *self.op,
             *([f"tran 1p {2 * self.half:.6g} 0 50p"] if self.meas else []), *self.meas,
@@ -552,7 +552,7 @@ class DiffDeck(CharDeck):
             f"* ug130_cml NLDM characterisation (dual-rail cells), corner {self.cn}: {self.vdd} V, "
             f"{self.c['temp']} C",
             "* Written by sim/char/char.py; do not edit.",
-            f'.lib "{ugsim.MODEL_LIB}" {self.c["model"]}', f".temp {self.c['temp']}",
+            f'.lib "{ugsim.model_lib(self.c["model"])}" {self.c["model"]}', f".temp {self.c['temp']}",
             f".option {self.opts}", *self.includes, f"Vdd vdd 0 dc {self.vdd}",
             *self.body, ".control", "set noaskquit", "op", *self.op,
             *([("save " + " ".join(f"v({n})" for n in nodes) + " " +

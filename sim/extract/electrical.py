@@ -431,7 +431,7 @@ class Deck:
             ac_block = f"save all\nac lin 1 {AC_F:g} {AC_F:g}\n" + "\n".join(self.ac)
         tstop = self.tstop or 1e-9
         return tpl.substitute(corner=self.cn, vdd=self.vdd, temp=self.corner["temp"],
-                              model_lib=ugsim.MODEL_LIB, model=self.corner["model"],
+                              model_lib=ugsim.model_lib(self.corner["model"]), model=self.corner["model"],
                               includes="\n".join(self.includes), body="\n".join(self.body),
                               op_lets="\n".join(self.op), tstep="10p", tstop=f"{tstop:.6g}",
                               tmax=f"{TMAX:g}", tran_save=self.save_line(),

@@ -14,9 +14,8 @@ ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 BUILD = ROOT / "build"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODEL_LIB = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 sys.path.insert(0, str(ROOT / "src"))
-from ug130.tools import write_spiceinit  # noqa: E402
+from ug130.tools import model_lib, write_spiceinit  # noqa: E402
 DESC_FILE = HERE / "cells.toml"
 RAILS = ("VPWR", "VGND", "VPB", "VNB")
 
@@ -249,7 +248,7 @@ def instance(iname, cell, ports, nets):
 
 # ---------------------------------------------------------------- ngspice
 def header(corner, title):
-    return "\n".join([f"* {title}", f'.lib "{MODEL_LIB}" {corner["model"]}',
+    return "\n".join([f"* {title}", f'.lib "{model_lib(corner["model"])}" {corner["model"]}',
                       f".temp {corner['temp']}", ""])
 
 

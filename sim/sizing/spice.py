@@ -1,21 +1,20 @@
 """Tiny ngspice runner shared by the sizing script and its tests."""
-import os
 import shutil
 import string
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 BUILD = ROOT / "build" / "sizing"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
-SPINIT = f"{PDK_ROOT}/sky130A/libs.tech/ngspice/spinit"
+sys.path.insert(0, str(ROOT / "src"))
+from ug130.tools import SPINIT, model_lib  # noqa: E402
 
 
 def render(template: str, **kw) -> str:
     text = (HERE / template).read_text()
-    kw.setdefault("lib", LIB)
+    kw.setdefault("lib", model_lib(kw["corner"]))
     return string.Template(text).substitute({k: str(v) for k, v in kw.items()})
 
 

@@ -202,6 +202,47 @@ def _subckt(path, top):
 
 
 SPINIT = TECHDIR / "ngspice" / "spinit"
+KIT_MODEL_LIB = TECHDIR / "combined" / "sky130.lib.spice"
+MODEL_DIR = Path(__file__).resolve().parents[2] / "build" / "models"
+
+
+def model_lib(section):
+    """The kit's model library cut down to one section (`tt`, `ss`, ...): a run-time file
+    build/models/<PDK>__<section>.lib holding only that `.lib <section>` ... `.endl` block, with
+    its includes made absolute.  Use it as `.lib "<path>" <section>`: the same models and
+    parameters as the kit's combined/sky130.lib.spice, but ngspice then reads one section's
+    files instead of all 19 sections' (measured: 0.2 s instead of 7 s to load, one nfet .op
+    current equal to the last digit; tests/test_tools.py)."""
+    out = MODEL_DIR / f"{PDK}__{section}.lib"
+    if out.exists() and out.stat().st_mtime >= KIT_MODEL_LIB.stat().st_mtime:
+        return out
+    try:
+        lines = KIT_MODEL_LIB.read_text().splitlines()
+    except OSError as e:
+        raise ToolError(f"{KIT_MODEL_LIB}: cannot read the kit's model library ({e.strerror})")
+    base = KIT_MODEL_LIB.parent
+    keep, inside = [], False
+    for ln in lines:
+        w = ln.split()
+        if not inside and w[:2] == [".lib", section]:
+            inside = True
+        if inside:
+            if w and w[0].lower() == ".include":
+                f = ln.split(None, 1)[1].strip().strip('"')
+                ln = f'.include "{f if os.path.isabs(f) else base / f}"'
+            keep.append(ln)
+            if w[:2] == [".endl", section]:
+                break
+    if not keep or keep[-1].split()[:2] != [".endl", section]:
+        raise ToolError(f"{KIT_MODEL_LIB}: no complete section `.lib {section}` ... `.endl {section}`")
+    MODEL_DIR.mkdir(parents=True, exist_ok=True)
+    import tempfile
+    fd, tmp = tempfile.mkstemp(prefix=f".{section}.", dir=MODEL_DIR)
+    with os.fdopen(fd, "w") as f:
+        f.write(f"* {KIT_MODEL_LIB}, section {section} only (written by ug130.tools.model_lib)\n"
+                + "\n".join(keep) + "\n")
+    os.replace(tmp, out)
+    return out
 
 
 def write_spiceinit(workdir):
