@@ -162,9 +162,7 @@ def arc_tables(lib_path, cell, pin, out, side, unate):
     res = {}
     for g in groups[0].groups:
         if g.group_name in ("cell_rise", "cell_fall"):
-            i1 = libcheck._floats(g["index_1"][0] if isinstance(g["index_1"], list) else g["index_1"])
-            i2 = libcheck._floats(g["index_2"][0] if isinstance(g["index_2"], list) else g["index_2"])
-            res[g.group_name] = (i1, i2, [libcheck._floats(r) for r in g["values"]])
+            res[g.group_name] = libcheck.table_of(g)
     return res
 
 

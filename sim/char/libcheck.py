@@ -70,11 +70,15 @@ def tables(lib_path):
                 rp = str(t["related_pin"]).strip('"')
                 for g in t.groups:
                     if g.group_name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                        i1 = _floats(g["index_1"][0] if isinstance(g["index_1"], list) else g["index_1"])
-                        i2 = _floats(g["index_2"][0] if isinstance(g["index_2"], list) else g["index_2"])
-                        rows = [_floats(r) for r in g["values"]]
-                        d[(rp, pname, g.group_name)] = (i1, i2, rows)
+                        d[(rp, pname, g.group_name)] = table_of(g)
     return out
+
+
+def table_of(g):
+    """(index_1, index_2, rows) of one liberty-parser table group."""
+    i1 = _floats(g["index_1"][0] if isinstance(g["index_1"], list) else g["index_1"])
+    i2 = _floats(g["index_2"][0] if isinstance(g["index_2"], list) else g["index_2"])
+    return i1, i2, [_floats(r) for r in g["values"]]
 
 
 def interp(tbl, x, y):
