@@ -523,21 +523,21 @@ class DiffDeck(CharDeck):
             row[j] = m
         return row, kinds[arc["pin"]]
 
-    def static_points(self, cell, cd, lin, tag):
-        """Every input state of the cell at DC: one bench whose inputs are driven at 0 and at 1
-        by their drivers (each driver output feeds the instances of the states that need it, DC
+    def static_points(self, cell, cd, lin, tag, states=None):
+        """Input states of the cell at DC (every one of the logical inputs `lin`, or the listed
+        `states`, tuples in the order of lin): one bench whose inputs are driven at 0 and at 1 by
+        their drivers (each driver output feeds the instances of the states that need it, DC
         only), one instance per state with its own supply.  Returns [(state, print name)]."""
         ifn, bench = self.bench(cd, tag)
         drv = {}
-        for pin in lin:
-            for b in (0, 1):
-                _, d = self.drive(cd, ifn, pin, [(0.0, b)], 0.0, f"{tag}_{pin}{b}".lower(), bench, 1)
-                drv[(pin, b)] = d[0]
         res = []
-        for k, v in enumerate(itertools.product((0, 1), repeat=len(lin))):
+        for k, v in enumerate(states or list(itertools.product((0, 1), repeat=len(lin)))):
             t = f"{tag}_s{k}"
             nets = {}
             for pin, b in zip(lin, v):
+                if (pin, b) not in drv:
+                    _, d = self.drive(cd, ifn, pin, [(0.0, b)], 0.0, f"{tag}_{pin}{b}".lower(), bench, 1)
+                    drv[(pin, b)] = d[0]
                 nets.update(drv[(pin, b)])
             self.dut(cell, t, bench, nets, None, set())
             name = f"lk_{t}"

@@ -327,16 +327,8 @@ def plan_diff_row(deck, desc, cell, pin, out, tag, work):
     for i, x in enumerate(xs):
         row, _ = deck.arc_row(cell, cd, dict(arc, pin=pin, out=o), x, [LOAD], f"{tag}_{i}")
         pts[(i, LOAD)] = row[0]
-    ifn, bench = deck.bench(cd, f"{tag}_s")
-    lk = []
-    for b in (0, 1):
-        nets = {}
-        for p, v in [(pin, b)] + list(side.items()):
-            _, d = deck.drive(cd, ifn, p, [(0.0, v)], 0.0, f"{tag}_s{b}{p}".lower(), bench, 1)
-            nets.update(d[0])
-        deck.dut(cell, f"{tag}_s{b}", bench, nets, None, set())
-        lk.append(f"lk_{tag}_s{b}")
-        deck.op.append(f"let {lk[-1]} = -i(Vp_{tag}_s{b})*{deck.vdd}\nprint {lk[-1]}")
+    lin = [pin] + list(side)
+    lk = [n for _, n in deck.static_points(cell, cd, lin, f"{tag}_s", [(b, *side.values()) for b in (0, 1)])]
     return dict(cell=cell, kind=kind, outs={o: dict(arcs=[dict(pts=pts)])}, leak=lk)
 
 
