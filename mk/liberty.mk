@@ -19,6 +19,9 @@
 # The whole CI (.ci/run on a clean clone, taskset -c 0,1) with this: 50 min 54 s, pytest 11 min
 # 28 s of it, while other jobs used the host's other cores (33 min before the setup/hold). A third
 # table load (0.02 pF) took it to 58 min 0 s and was reverted (sim/char/README.md).
+# With one-section model libraries (tools.model_lib) and per-cell electrical decks: the whole CI
+# 48 min 35 s on 2 cores (taskset -c 0,1; make stage 36 min 30 s, of it the characterisation
+# 19 min; pytest 12 min 10 s), 89 min CPU.
 CHAR_JOBS ?= 2
 LIBERTY_NAMES := $(LIB)__tt_025C_1v80 $(LIB)__ss_025C_1v80
 LIBERTY := $(patsubst %,lib/%.lib,$(LIBERTY_NAMES))
