@@ -4,26 +4,24 @@ import pytest
 
 from ug130 import tools
 
-# one nfet and one pfet of the sizes our cells use, a few bias points each
-DEVICES = """
-Vg g 0 {vg}
-Vd d 0 {vd}
-Vb b 0 {vb}
-Xn d g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-Xp d g b b sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-"""
+# one nfet and one pfet of the sizes our cells use, at a few bias points (one pair per point)
+POINTS = [(0.6, 0.9), (1.2, 0.4), (1.8, 1.8)]
 
 
 def op_currents(tmp_path, lib, section, tag):
-    vals = {}
-    for k, (vg, vd) in enumerate([(0.6, 0.9), (1.2, 0.4), (1.8, 1.8)]):
-        deck = "\n".join([f"* model_lib check {tag}", f'.lib "{lib}" {section}', ".temp 25",
-                          DEVICES.format(vg=vg, vd=vd, vb=1.8), ".control", "op",
-                          "print i(Vd)", "print i(Vb)", ".endc", ".end"])
-        rc, v = tools.ngspice_values(deck, tmp_path / tag, f"op{k}")
-        assert rc == 0 and "i(vd)" in v and "i(vb)" in v, f"ngspice failed: {tmp_path / tag}"
-        vals[k] = (v["i(vd)"], v["i(vb)"])
-    return vals
+    """One ngspice run (the kit library takes ~7 s to load): {point: (I(drain), I(pfet body))}."""
+    body = []
+    for k, (vg, vd) in enumerate(POINTS):
+        body += [f"Vg{k} g{k} 0 {vg}", f"Vd{k} d{k} 0 {vd}", f"Vb{k} b{k} 0 1.8",
+                 f"Xn{k} d{k} g{k} 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+                 f"Xp{k} d{k} g{k} b{k} b{k} sky130_fd_pr__pfet_01v8 w=1.0 l=0.15"]
+    prints = [f"print i(Vd{k}) i(Vb{k})" for k in range(len(POINTS))]
+    deck = "\n".join([f"* model_lib check {tag}", f'.lib "{lib}" {section}', ".temp 25", *body,
+                      ".control", "op", *prints, ".endc", ".end"])
+    rc, v = tools.ngspice_values(deck, tmp_path / tag, "op")
+    keys = [(f"i(vd{k})", f"i(vb{k})") for k in range(len(POINTS))]
+    assert rc == 0 and all(x in v for kk in keys for x in kk), f"ngspice failed: {tmp_path / tag}"
+    return {k: (v[a], v[b]) for k, (a, b) in enumerate(keys)}
 
 
 @pytest.mark.parametrize("section", ["tt", "ss"])

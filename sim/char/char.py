@@ -154,7 +154,8 @@ class CharDeck:
 
 
 def plan(corner_name, cells=None, netlists=None, points=None, workdir=None):
-    """Build the deck. points: None for the full table, or [(slew, load)] for spot checks."""
+    """Build the deck. points: None for the full table, or [(slew, load)] for a spot check of
+    each cell's first arc only (no static states)."""
     desc = ugsim.load_desc()
     corner = desc["corner"][corner_name]
     workdir = Path(workdir or ugsim.BUILD / "char" / corner_name)
@@ -188,7 +189,11 @@ def plan(corner_name, cells=None, netlists=None, points=None, workdir=None):
                     tag = f"{short(cell)}_{pin}_{o}_{n}".lower()
                     pts[ij] = deck.point(cell, pin, side, o, unate, s, l, tag, ins, all_outs)
                 ci["outs"][o]["arcs"].append(dict(pin=pin, side=side, unate=unate, pts=pts))
-        for k, v in enumerate(vecs):
+                if points is not None:
+                    break
+            if points is not None and ci["outs"][o]["arcs"]:
+                break
+        for k, v in enumerate(vecs if points is None else []):
             ci["leak"].append((v, deck.static(cell, v, ins, all_outs, f"{short(cell)}_s{k}".lower())))
         info[cell] = ci
     return deck, info, workdir
@@ -199,9 +204,10 @@ def run(corner_name, cells=None, jobs=None, **kw):
     desc = ugsim.load_desc()
     cells = cells or [c for c in ugsim.library_cells() if ugsim.cell_desc(desc, c).get("liberty")]
     jobs = int(jobs or os.environ.get("CHAR_JOBS", "2"))
-    if kw.get("points") is not None:       # spot checks: a few points, all cells in one process
+    if kw.get("points") is not None:       # spot checks: a few points of one arc, one process per cell
         cells = [c for c in cells if ugsim.cell_desc(desc, c)["kind"] not in ("bias", "vref")]
-        parts = [_run1(corner_name, cells, **kw)]
+        with ThreadPoolExecutor(jobs) as ex:
+            parts = list(ex.map(lambda c: _run1(corner_name, [c], **kw), cells))
         static = {}
     else:
         dual = [c for c in cells if is_diff(ugsim.cell_desc(desc, c))
@@ -633,6 +639,8 @@ def plan_diff(corner_name, cell, cd, desc, deck, workdir, points=None):
                 row, _ = deck.arc_row(cell, cd, arc, s if kind == "ramp" else RESIM_DRIVE_CAP, [l], tag)
                 pts[(s, l)] = row[0]
         ci["outs"][o]["arcs"].append(dict(pin=pin, side=side, unate=unate, pts=pts, drive=kind))
+        if points is not None:
+            break
     return ci          # leakage: run_static()
 
 
