@@ -19,7 +19,12 @@ make test     # the same build, then the tests (what CI runs: .ci/run)
 Both create `build/venv` with `python3 -m venv` and install what `pyproject.toml` names. The
 sign-off uses the tools already on the machine: `magic`, `netgen`, `klayout`, `ngspice`, with the
 kit at `$PDK_ROOT` (`sky130A`) and OpenROAD-flow-scripts at `$FLOW_HOME` (read in place, never
-copied into the repo).
+copied into the repo). Every ngspice deck reads the kit's models through a run-time file
+`build/models/sky130A__<corner>.lib`: the one `.lib <corner>` section of the kit's
+`combined/sky130.lib.spice` with its includes made absolute (`ug130.tools.model_lib`; same
+numbers, tests/test_tools.py), because ngspice spends ~7 s per process reading all 19 sections.
+`make test` on a clean clone takes 43 min on 2 cores (`taskset -c 0,1 bash .ci/run`, 164 tests,
+2026-12-16); `SIM_JOBS` and `CHAR_JOBS` set how many ngspice processes run at once.
 
 ## The QA kit
 
