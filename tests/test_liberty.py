@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sim" / "extract"))
 sys.path.insert(0, str(ROOT / "sim" / "char"))
+import char  # noqa: E402
 import libcheck  # noqa: E402
 import ugsim  # noqa: E402
 
@@ -63,8 +64,8 @@ def test_liberty_content(corner):
                 assert 0.0005 < float(pin["capacitance"]) < 0.05, (name, pin.args)
             elif pname not in comp:     # a pair's energy is stated once, on its true output
                 assert pin.get_groups("internal_power"), name
-        # dual-rail cells: 3 slews x 2 loads (DSLL: 5 slews), CMOS 7 x 7
-        n1, n2 = ((5 if DESC["cell"][name]["family"] == "dsll" else 3), 2) if name in DUAL else (7, 7)
+        # dual-rail cells: 3 slews x char.LOADS_D (DSLL: 5 slews), CMOS 7 x 7
+        n1, n2 = ((5 if DESC["cell"][name]["family"] == "dsll" else 3), len(char.LOADS_D)) if name in DUAL else (7, 7)
         for key, (i1, i2, rows) in tb[name].items():
             assert len(rows) == len(i1) == n1 and all(len(r) == len(i2) == n2 for r in rows), key
             assert all(b > a for a, b in zip(i1, i1[1:])), (name, key, i1)

@@ -304,7 +304,7 @@ DRIVE_CAPS = [0.0, 0.015, 0.05]                  # pF on each driver output: dri
 # with the slew (ss: 3.7 -> 7.5 ns over 0.25 -> 0.48 ns; 3 slews missed the re-simulation by 17 %)
 DRIVE_CAPS_GATE = [0.0, 0.003, 0.006, 0.01, 0.015]
 HALF_FAMILY = {"dsll": {"tt": 12e-9, "ss": 20e-9}}
-LOADS_D = [0.0005, 0.04]                         # pF on each output pin (sim/char/README.md: why two)
+LOADS_D = [0.0005, 0.02, 0.04]                   # pF on each output pin (sim/char/README.md: why these)
 HALF_D = {"tt": 8e-9, "ss": 11e-9}               # per edge: the slowest point settles within it
 CAP_POINT_D = (1, 0)
 OPTS_D = "method=gear reltol=1e-4 trtol=1"
@@ -1027,7 +1027,7 @@ def liberty(corner_name, deck, info, areas):
          "   (fscl_in A, fscl_out Y): 50 % and 20-80 % of VDD.  FSCL/DSLL pairs are driven by the",
          "   extracted driver cells (fscl_in_1 -> fscl_buf_1, dsll_inv_1) biased by one extracted",
          "   fscl_bias_1 (Iref = tech/sizing.toml bias.iref_ua): their table index_1 is the slew",
-         "   measured at the cell's pins (per table); a 3x2 grid (DSLL 5x2), load on each output pin.",
+         f"   measured at the cell's pins (per table); a 3x{len(LOADS_D)} grid (DSLL 5x{len(LOADS_D)}), load on each output pin.",
          "   Dual-rail internal energy = supply energy above the static current over the edge",
          "   (the static current is leakage_power).  Bias pins (VBN, VBP, VREF; dsll_vref_1 VBP):",
          f"   inputs without arcs, capacitance = Im(I/V)/(2 pi f) of a {BIASCAP_F / 1e6:g} MHz AC",

@@ -46,8 +46,8 @@ fscl_in_1 (CMOS -> FSCL), fscl_out_1 (FSCL -> CMOS), cvsl_inv/xor2, dsll_inv.
   gave no output crossing within 11 ns at ss with 0.05 pF) and **measured** at the
   cell's pins: each table has its own index_1 (the measured slews; the fan-out-of-one FSCL chain
   gives 0.6-0.8 ns at tt). Ramp-driven inputs use 0.05, 0.3, 1.2 ns.
-- **Table size: 3 slews x 2 loads** (0.0005 and 0.04 pF on each output pin), chosen for the CI
-  budget, on the argument that a pair's delay is nearly linear in its load (an RC with the diode
+- **Table size: 3 slews x 3 loads** (0.0005, 0.02 and 0.04 pF on each output pin). Two loads
+  (0.0005, 0.04 pF) were used first, for the CI budget, on the argument that a pair's delay is nearly linear in its load (an RC with the diode
   load's resistance): on a 5-load table of fscl_buf_1 the slope fell from 24 to 18 ns/pF from the
   lightest to the heaviest load. reports/cells.md, which simulates every cell at 0.01 pF beside
   its own Liberty value, shows where that holds and where not: FSCL within 4 %, but cvsl_inv_1's
@@ -58,7 +58,10 @@ fscl_in_1 (CMOS -> FSCL), fscl_out_1 (FSCL -> CMOS), cvsl_inv/xor2, dsll_inv.
   0.02, 0.04 pF; fall 3.809, 3.768, 3.829, 4.071, 4.666 ns); a middle load of 0.02 pF (monotonic,
   cvsl_inv_1 6.5 % low at 0.01 pF, all tests passed, commit 617bd54), reverted because the
   whole CI then took 58 min 0 s on 2 cores (160 passed; against 50 min 54 s with two loads, both measured while
-  other jobs ran on the host's other cores), too close to the 60 min budget. The re-simulation
+  other jobs ran on the host's other cores), too close to the 60 min budget. Restored once the
+  CI got faster (one-section model libraries, per-cell electrical decks, a one-arc spot check:
+  35 min 58 s with two loads on 2 idle cores; the characterisation alone on 2 cores 16 min 8 s with
+  two loads, 21 min 28 s with three). The re-simulation
   check at 0.015 pF holds every cell's first arc to 10 %.
   One bench per slew drives two instances of the cell, one per load, each with its own driver
   chain and supply (DSLL: one bench per instance, each with its own bias mirror and
