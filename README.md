@@ -23,7 +23,7 @@ copied into the repo). Every ngspice deck reads the kit's models through a run-t
 `build/models/sky130A__<corner>.lib`: the one `.lib <corner>` section of the kit's
 `combined/sky130.lib.spice` with its includes made absolute (`ug130.tools.model_lib`; same
 numbers, tests/test_tools.py), because ngspice spends ~7 s per process reading all 19 sections.
-`make test` on a clean clone takes 43 min on 2 cores (`taskset -c 0,1 bash .ci/run`, 164 tests,
+`make test` on a clean clone takes 44 min 32 s on 2 cores (`taskset -c 0,1 bash .ci/run`, 164 tests,
 2026-12-16); `SIM_JOBS` and `CHAR_JOBS` set how many ngspice processes run at once.
 
 ## The QA kit
