@@ -10,10 +10,13 @@ LIB := ug130_cml
 
 all: signoff lib area qa
 
-$(VENV): pyproject.toml
+# pyproject.toml's dependencies at the versions CI was run with (constraints.txt pins every package
+# of the venv, transitive ones included).
+$(VENV): pyproject.toml constraints.txt
 	@mkdir -p build
 	test -x build/venv/bin/python || $(PYTHON) -m venv build/venv
-	build/venv/bin/pip install -q $$(build/venv/bin/python -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml","rb"))["project"]["dependencies"]))' | sed 's/>=[^ ]*//g')
+	build/venv/bin/python -c 'import tomllib; print("\n".join(tomllib.load(open("pyproject.toml","rb"))["project"]["dependencies"]))' > build/venv/requirements.txt
+	build/venv/bin/pip install -q --disable-pip-version-check -c constraints.txt -r build/venv/requirements.txt
 	@# src/ on the venv's path and the console script, without fetching build tools from PyPI
 	build/venv/bin/python -c 'import sysconfig; open(sysconfig.get_paths()["purelib"] + "/ulna_gauge_src.pth", "w").write("$(CURDIR)/src\n")'
 	printf '#!%s\nimport sys\nfrom ulna_gauge.cli import main\nsys.exit(main())\n' "$(CURDIR)/build/venv/bin/python" > build/venv/bin/ulna-gauge
@@ -60,8 +63,9 @@ TEST_DEPS :=
 
 block: $(addprefix block-,$(BLOCKS))
 
+# -rs: a skip would be listed (there is none: a missing kit or tool fails, tests/needs.py).
 test: signoff $(VENV) $(TEST_DEPS)
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -rs tests
 
 clean:
 	rm -rf build/gds build/signoff build/ext

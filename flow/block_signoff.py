@@ -62,6 +62,7 @@ def strap_conflicts(lef_files, used):
 def write_pwr_verilog(odb, out, workdir):
     script = Path(workdir) / "write_pwr_verilog.tcl"
     script.write_text(f"read_db {odb}\nwrite_verilog -include_pwr_gnd {out}\nexit\n")
+    tools.need_tool("openroad")
     r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
                        cwd=workdir, capture_output=True, text=True)
     if r.returncode != 0 or not Path(out).exists():
@@ -84,7 +85,7 @@ def netgen_block(layout, spice_files, verilog, top, workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     report = workdir / f"{top}.lvs.out"
     setup = workdir / "netgen_setup.tcl"
-    setup.write_text(tools.NETGEN_SETUP.read_text())
+    setup.write_text(tools.need_file(tools.NETGEN_SETUP, "the kit's netgen setup").read_text())
     lines = [f"set c1 [readnet spice {layout}]", f"set c2 [readnet spice {spice_files[0]}]"]
     lines += [f"readnet spice {s} $c2" for s in spice_files[1:]]
     lines += [f"readnet verilog {verilog} $c2",
@@ -112,6 +113,11 @@ def main(argv=None):
     ap.add_argument("--lef", nargs="+", required=True, help="cell LEF(s) the block was routed with")
     ap.add_argument("--out", required=True)
     a = ap.parse_args(argv)
+    # every tool and kit file of the sign-off, before any work (ToolError: one line naming it)
+    tools.need_tool("openroad")
+    tools.need_magic()
+    tools.need_klayout()
+    tools.need_netgen()
     res = Path(a.results).resolve()
     out = Path(a.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -193,6 +199,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except tools.ToolError as e:
+    except (tools.ToolError, OSError) as e:
         print(f"block_signoff: {e}", file=sys.stderr)
         sys.exit(2)

@@ -8,6 +8,9 @@
 # Each block is one call of the BLOCK_RULES macro below.  Nothing is written under $(FLOW_HOME)
 # or committed: the platform copy, ORFS work and sign-off output live in build/orfs, build/block.
 BLOCKS := allcells adder8
+# NUM_CORES given to ORFS (OpenROAD's thread count).  The layout does not depend on it: runs from
+# clean at 1, 2 and 4 gave the same .odb at every stage (flow/README.md, "Pinned runs").  It stays
+# 2, CI's size, so that a run here takes CI's time; OR_SEED is set in flow/platform/ug130.mk.
 BLOCK_CORES ?= 2
 # The Liberty every block reads.  For development only it may be pointed at a placeholder under
 # build/ (UG130_LIBERTY=..., UG130_LEF=...); the default, and what `make block` in CI reads, is the committed one.
@@ -85,6 +88,11 @@ block-platform: $(UG_PLAT)/.stamp
 # make test: both blocks routed and signed off (tests/test_block.py reads the results).
 TEST_DEPS += block
 
-# reports/block.md after every block's sign-off.
+# The table of every block after its sign-off: build/block/block.md.  `make block` (and so
+# `make test`) never writes reports/block.md: tests/test_block.py compares the committed one with
+# this run's results.  A change that moves a block's figures takes them in with `make block-report`.
 block: $(addprefix block-,$(BLOCKS))
-	python3 flow/block_report.py reports/block.md $(BLOCKS)
+	python3 flow/block_report.py build/block/block.md $(BLOCKS)
+.PHONY: block-report
+block-report: block
+	cp build/block/block.md reports/block.md

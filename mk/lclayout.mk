@@ -8,10 +8,10 @@ LC_NETLIST := tests/cases/lclayout/cells.sp
 LC_SRC := tech/lclayout_tech.py tech/template.toml src/ug130/lclayout_run.py $(LC_NETLIST)
 TEST_DEPS += $(LCV)
 
-$(LCV):
+$(LCV): constraints-lclayout.txt
 	@mkdir -p build
 	test -x build/lclayout-venv/bin/python || $(PYTHON) -m venv build/lclayout-venv
-	build/lclayout-venv/bin/pip install -q lclayout==0.0.18
+	build/lclayout-venv/bin/pip install -q --disable-pip-version-check -c constraints-lclayout.txt lclayout==0.0.18
 	touch $@
 
 # One GDS + LEF per cell under build/lclayout/.

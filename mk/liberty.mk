@@ -22,11 +22,18 @@
 # With one-section model libraries (tools.model_lib) and per-cell electrical decks: the whole CI
 # 48 min 35 s on 2 cores (taskset -c 0,1; make stage 36 min 30 s, of it the characterisation
 # 19 min; pytest 12 min 10 s), 89 min CPU.
-CHAR_JOBS ?= 2
+# CHAR_JOBS: ngspice processes at once per corner.  The two corner targets below run at the same
+# time under `make -j`, so by default each gets half the CPUs this make may run on (nproc honours
+# taskset: 2 cores give 1 + 1, 8 give 4 + 4), at least 1, and their sum fits the machine.
+CHAR_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 LIBERTY_NAMES := $(LIB)__tt_025C_1v80 $(LIB)__ss_025C_1v80
 LIBERTY := $(patsubst %,lib/%.lib,$(LIBERTY_NAMES))
 LIBERTY_REGEN := $(patsubst %,build/char/regen/%.lib,$(LIBERTY_NAMES))
+# (ugsim.py prints one `error:` line and nothing on stdout if sim/extract/cells.toml is bad;
+# NEED_LIBERTY_CELLS then stops the targets below with one line)
 LIBERTY_CELLS := $(shell python3 sim/extract/ugsim.py liberty-cells)
+NEED_LIBERTY_CELLS = @test -n "$(LIBERTY_CELLS)" || { echo "liberty.mk: no Liberty cells: \
+	python3 sim/extract/ugsim.py liberty-cells failed (its error line is above)" >&2; exit 1; }
 CHAR_SRC := sim/char/char.py sim/extract/ugsim.py sim/extract/electrical.py sim/extract/cells.toml \
 	tech/sizing.toml $(patsubst %,cells/verilog/%.v,$(LIBERTY_CELLS))
 LIBERTY_EXTRACTED := $(patsubst %,build/extract/%.done,$(LIBERTY_CELLS))
@@ -36,10 +43,12 @@ lib-liberty: $(LIBERTY_REGEN)
 	cp $(LIBERTY_REGEN) lib/
 
 build/char/regen/$(LIB)__tt_025C_1v80.lib: $(LIBERTY_EXTRACTED) $(CHAR_SRC) $(VENV)
+	$(NEED_LIBERTY_CELLS)
 	@mkdir -p $(@D)
 	CHAR_JOBS=$(CHAR_JOBS) $(PY) sim/char/char.py tt $@.tmp && mv $@.tmp $@
 
 build/char/regen/$(LIB)__ss_025C_1v80.lib: $(LIBERTY_EXTRACTED) $(CHAR_SRC) $(VENV)
+	$(NEED_LIBERTY_CELLS)
 	@mkdir -p $(@D)
 	CHAR_JOBS=$(CHAR_JOBS) $(PY) sim/char/char.py ss $@.tmp && mv $@.tmp $@
 
@@ -52,4 +61,5 @@ TEST_DEPS += $(LIBERTY_REGEN)
 cells-compare: reports/cells.md
 reports/cells.md: $(LIBERTY_EXTRACTED) lib/$(LIB)__tt_025C_1v80.lib sim/char/compare.py sim/char/char.py \
 		sim/char/libcheck.py $(VENV)
+	$(NEED_LIBERTY_CELLS)
 	$(PY) sim/char/compare.py $@

@@ -1,7 +1,10 @@
 # QA kit runs (issue 6). Included by the top Makefile, which defines PY and VENV.
 HD_DIR   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HS_DIR   := $(FLOW_HOME)/platforms/sky130hs
-QA_JOBS  ?= 2
+# worker processes of each ulna-gauge run: the CPUs this make may run on (nproc honours taskset)
+QA_JOBS  ?= $(shell nproc)
+# the benchmark is stated for 2 workers (issue 6: the hd library within 2 minutes on 2 cores)
+QA_BENCH_JOBS ?= 2
 QA_TOOL  := build/venv/bin/ulna-gauge
 
 .PHONY: qa qa-hd qa-hs qa-ug130 qa-test
@@ -37,9 +40,9 @@ qa-hs: $(VENV)
 qa-test: $(VENV)
 	$(PY) -m pytest -q tests/test_qa_checks.py tests/test_qa_function.py
 
-# Benchmark (not a timed test): the kit on all of sky130_fd_sc_hd (-j $(QA_JOBS)) beside Magic drc(full)
-# on a 40-cell sample, extrapolated.
+# Benchmark (not a timed test): the kit on all of sky130_fd_sc_hd (-j $(QA_BENCH_JOBS)) beside Magic
+# drc(full) on a 40-cell sample, extrapolated.
 .PHONY: qa-bench
 qa-bench: $(VENV)
 	@mkdir -p reports/qa
-	$(PY) -m ulna_gauge.bench --jobs $(QA_JOBS) --magic-sample 40 --out reports/qa/benchmark.md
+	$(PY) -m ulna_gauge.bench --jobs $(QA_BENCH_JOBS) --magic-sample 40 --out reports/qa/benchmark.md

@@ -3,7 +3,11 @@ block, zero Magic drc(full) boxes, zero kit KLayout items, netgen LVS match agai
 powered netlist, only our cells, every listed cell placed, no bias pin on a supply and no two
 differently named edge straps at one height.  The checks themselves are shown to fail on damaged
 input: a Verilog with two outputs swapped (netgen on the block's own extraction), a LEF with a
-strap moved onto another strap's height, and a bias pin tied to VGND."""
+strap moved onto another strap's height, and a bias pin tied to VGND.
+
+Pinned runs (issue 12): the committed reports/block.md equals, cell by cell, the table written
+again from this run's results (counts, utilisation, wire length), and the detailed router of
+every block ran with the seed that flow/platform/ug130.mk sets."""
 import importlib.util
 import json
 import re
@@ -12,17 +16,20 @@ from pathlib import Path
 
 import pytest
 
+from needs import need_path
 from ug130.template import ROOT
 
 BLOCKS = ["allcells", "adder8"]
 spec = importlib.util.spec_from_file_location("block_signoff", ROOT / "flow" / "block_signoff.py")
 bs = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bs)
+spec = importlib.util.spec_from_file_location("block_report", ROOT / "flow" / "block_report.py")
+br = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(br)
 
 
 def result(block):
-    f = ROOT / "build" / "block" / block / "signoff.json"
-    assert f.exists(), f"{f}: missing; run `make block`"
+    f = need_path(ROOT / "build" / "block" / block / "signoff.json", "make block")
     return json.loads(f.read_text())
 
 
@@ -53,9 +60,8 @@ def test_adder8_cells():
 
 def test_lvs_catches_swapped_outputs(tmp_path):
     out = ROOT / "build" / "block" / "adder8"
-    layout = out / "extract" / "adder8.lvs.spice"
-    pwr = out / "adder8.pwr.v"
-    assert layout.exists() and pwr.exists(), "run `make block` first"
+    layout = need_path(out / "extract" / "adder8.lvs.spice", "make block")
+    pwr = need_path(out / "adder8.pwr.v", "make block")
     spice = sorted(str(p) for p in (ROOT / "build" / "block" / "spice").glob("*.spice"))
     text = pwr.read_text()
     bad = text.replace(".Y(S[0])", ".Y(TMP)").replace(".Y(S[1])", ".Y(S[0])").replace(".Y(TMP)", ".Y(S[1])")
@@ -94,8 +100,8 @@ def test_block_drc_catches_narrow_met1(tmp_path):
     Magic drc(full) and the kit's KLayout deck, as block_signoff.py runs them, both count it."""
     import klayout.db as db
     from ug130 import tools
-    gds = ROOT / "build" / "orfs" / "results" / "sky130hs" / "adder8" / "base" / "6_final.gds"
-    assert gds.exists(), "run `make block` first"
+    gds = need_path(ROOT / "build" / "orfs" / "results" / "sky130hs" / "adder8" / "base" / "6_final.gds",
+                    "make block")
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell("adder8")
@@ -105,3 +111,49 @@ def test_block_drc_catches_narrow_met1(tmp_path):
     n_magic, _ = tools.magic_drc(bad, "adder8", tmp_path / "magic")
     n_kl, _ = tools.kit_drc(bad, "adder8", tmp_path / "klayout")
     assert n_magic > 0 and n_kl > 0, (n_magic, n_kl)
+
+
+def test_block_report_matches_rebuild(tmp_path):
+    """reports/block.md (committed; `make block` writes build/block/block.md, never this file) is
+    the table this run's results give: every cell equal (counts, utilisation, wire length, vias)."""
+    committed = need_path(ROOT / "reports" / "block.md", "committed block report")
+    for b in BLOCKS:
+        for what, f in br.inputs(b).items():
+            need_path(f, f"make block ({b} {what})")
+    out = tmp_path / "block.md"
+    assert br.main([str(out), *BLOCKS]) == 0
+    diff = br.differences(committed.read_text(), out.read_text())
+    if diff:
+        pytest.fail("reports/block.md differs from this run's results (`make block-report` takes "
+                    "them in):\n  " + "\n  ".join(diff), pytrace=False)
+
+
+def test_block_report_diff_catches_one_cell():
+    """The comparison fails on one cell changed by one unit or on a missing row, passes on a copy."""
+    text = (ROOT / "reports" / "block.md").read_text()
+    cells = br.table(text)
+    assert {b for b, _ in cells} == set(BLOCKS)
+    assert {c for _, c in cells} == set(br.HEADER[1:]), "reports/block.md: columns are not block_report's"
+    assert br.differences(text, text) == []
+    wire = cells[("adder8", "routed wire um")]
+    rows = [ln for ln in text.splitlines() if ln.startswith("| adder8 |")]
+    assert len(rows) == 1
+    parts = rows[0].split("|")           # parts[0] is the text before the first "|"
+    i = br.HEADER.index("routed wire um") + 1
+    assert parts[i].strip() == wire
+    parts[i] = f" {int(wire) + 1} "
+    bumped = "|".join(parts)
+    assert br.differences(text, text.replace(rows[0], bumped)) == [
+        f"adder8 / routed wire um: committed '{wire}', rebuilt '{int(wire) + 1}'"]
+    assert len(br.differences(text, text.replace(rows[0] + "\n", ""))) == len(br.HEADER) - 1
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_route_seed_reached_router(block):
+    """The detailed router of this run was given flow/platform/ug130.mk's OR_SEED."""
+    m = re.search(r"^export OR_SEED = (\d+)$", (ROOT / "flow" / "platform" / "ug130.mk").read_text(), re.M)
+    assert m, "flow/platform/ug130.mk: no `export OR_SEED = N`"
+    log = need_path(ROOT / "build" / "orfs" / "logs" / "sky130hs" / block / "base" / "5_2_route.log",
+                    "make block")
+    cmd = [ln for ln in log.read_text().splitlines() if ln.startswith("detailed_route ")]
+    assert cmd and all(f" -or_seed {m.group(1)} " in ln + " " for ln in cmd), cmd

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from needs import need_path
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sim" / "extract"))
 sys.path.insert(0, str(ROOT / "sim" / "char"))
@@ -29,6 +31,10 @@ def test_interp_refuses_to_extrapolate(pts):
 
 
 def test_missing_kit_gds_is_one_line(tmp_path, monkeypatch, capsys):
+    # compare.main checks our Liberty and the hd files before the hs GDS made missing here
+    need_path(compare.OUR_LIB, "make lib-liberty")
+    for f in compare.KITS["hd"]:
+        need_path(f, "the kit's hd library")
     gone = tmp_path / "nothere.gds"
     monkeypatch.setitem(compare.KITS, "hs", (gone, compare.KITS["hs"][1]))
     assert compare.main([str(tmp_path / "cells.md")]) == 2
@@ -46,7 +52,7 @@ def test_when_selects_the_side_state(when, side, want):
 
 def test_kit_fa_sum_table_is_the_simulated_sense():
     # hd fa_1 has a positive and a negative A -> SUM group; B = CIN = 0 makes SUM follow A
-    lib = compare.KITS["hd"][1]
+    lib = need_path(compare.KITS["hd"][1], "the kit's hd Liberty at tt")
     pos = compare.arc_tables(lib, "sky130_fd_sc_hd__fa_1", "A", "SUM", {"B": 0, "CIN": 0}, "positive_unate")
     neg = compare.arc_tables(lib, "sky130_fd_sc_hd__fa_1", "A", "SUM", {"B": 1, "CIN": 0}, "negative_unate")
     assert pos["cell_rise"] != neg["cell_rise"]

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from needs import need_icarus, need_ngspice, need_path
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sim" / "extract"))
 import electrical  # noqa: E402
@@ -21,12 +23,27 @@ HEADER = "cell,corner,vectors,mismatches,min_swing_mv,stated_swing_mv"
 
 
 def rows():
-    assert CSV.exists(), f"{CSV} missing: run make sim"
+    need_path(CSV, "make sim")
     return list(csv.DictReader(CSV.open()))
 
 
+@pytest.fixture(scope="module")
+def extracted():
+    """What electrical.build_deck reads: every cell's extracted netlist (`make sim`) and Icarus
+    (the expected outputs come from the Verilog models)."""
+    need_icarus()
+    for c in CELLS:
+        need_path(ugsim.ext_path(c), "extracted netlist: make sim")
+
+
+@pytest.fixture(scope="module")
+def sim_kit(extracted):
+    """What electrical.simulate runs besides: ngspice with the kit's spinit and models."""
+    need_ngspice()
+
+
 def test_csv_header_exact():
-    assert CSV.read_text().splitlines()[0] == HEADER
+    assert need_path(CSV, "make sim").read_text().splitlines()[0] == HEADER
 
 
 def test_every_cell_every_corner_passes():
@@ -68,7 +85,7 @@ def test_differential_stated_swing_is_the_sizing_target():
             assert float(r["stated_swing_mv"]) == pytest.approx(800 * target)
 
 
-def test_every_fscl_cell_is_biased_by_the_extracted_bias_cell(tmp_path):
+def test_every_fscl_cell_is_biased_by_the_extracted_bias_cell(tmp_path, extracted):
     """The deck of a differential cell holds an extracted fscl_bias_1 fed by Iref and no ideal
     source on a bias net; its inputs come from extracted fscl_in_1 -> fscl_buf_1 drivers."""
     cell = "ug130_cml__fscl_and2_1"
@@ -84,6 +101,7 @@ def test_every_fscl_cell_is_biased_by_the_extracted_bias_cell(tmp_path):
 def test_latch_sequence_exercises_transparent_and_hold():
     """The latch's sequence (over [D, CLK]) changes one input per vector; D toggles while CLK = 1
     (Q follows, by the Icarus model) and while CLK = 0 with Q held at 1 and at 0."""
+    need_icarus()
     cell = "ug130_cml__fscl_latch_1"
     cd = DESC["cell"][cell]
     assert ugsim.logical_inputs(cell, cd) == ["D", "CLK"]
@@ -100,7 +118,7 @@ def test_latch_sequence_exercises_transparent_and_hold():
     assert held == {0: {0, 1}, 1: {0, 1}}, held            # both held values, D toggling under each
 
 
-def test_dsll_bench_uses_the_vref_cell_and_gates(tmp_path):
+def test_dsll_bench_uses_the_vref_cell_and_gates(tmp_path, extracted):
     """dsll_inv_1: VREF from ONE extracted library cell dsll_vref_1 fed by VBP of ONE extracted
     fscl_bias_1 (Iref into VBN), no ideal source on VREF and no bench-only generator; every DSLL
     gate of the bench (driver, cell, load) on that VREF; driven and loaded by extracted dsll_inv_1."""
@@ -161,6 +179,7 @@ def test_sequence_is_exhaustive():
 
 
 def test_icarus_model_is_used():
+    need_icarus()
     cd = DESC["cell"]["ug130_cml__cmos_inv_1"]
     out = ugsim.icarus_outputs("ug130_cml__cmos_inv_1", cd, [(0,), (1,)], ROOT / "build" / "test_el")
     assert out == [{"Y": 1}, {"Y": 0}]
@@ -309,7 +328,7 @@ DAMAGES = {
 
 
 @pytest.fixture(scope="module")
-def damaged(tmp_path_factory):
+def damaged(tmp_path_factory, sim_kit):
     def one(item):
         label, (cell, edit) = item
         tmp = tmp_path_factory.mktemp(re.sub(r"\W+", "_", label))
@@ -353,7 +372,7 @@ def test_vref_failure_names_cell_corner_and_level(damaged):
     assert any("vector A=0" in x for x in f) and any("vector A=1" in x for x in f), f
 
 
-def test_vref_cut_caught_at_ss_and_clean_cell_passes(tmp_path):
+def test_vref_cut_caught_at_ss_and_clean_cell_passes(tmp_path, sim_kit):
     """At ss the cut moves VREF by only ~12 mV: still caught; the clean extracted cell passes both
     corners with the same bench."""
     cell = "ug130_cml__dsll_vref_1"

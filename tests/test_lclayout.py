@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from needs import need_magic, need_netgen, need_path, need_tool
 from ug130 import lclayout_run, tools
 from ug130.template import ROOT
 
@@ -14,13 +15,10 @@ CASES = ROOT / "tests" / "cases" / "lclayout"
 NETLIST = CASES / "cells.sp"
 CELL = "ug130_cml__lc_inv_1"
 
-pytestmark = pytest.mark.skipif(
-    not lclayout_run.LC_PY.exists(),
-    reason=f"{lclayout_run.LC_PY} missing: build it with `make build/lclayout-venv/.stamp`")
-
 
 @pytest.fixture(scope="module")
 def inv(tmp_path_factory):
+    need_path(lclayout_run.LC_PY, "the lclayout venv: make build/lclayout-venv/.stamp")
     out = tmp_path_factory.mktemp("lclayout")
     r = subprocess.run([sys.executable, "-m", "ug130.lclayout_run", str(NETLIST), CELL, str(out)],
                        capture_output=True, text=True, timeout=300)
@@ -31,6 +29,7 @@ def inv(tmp_path_factory):
 
 
 def test_relaxed_deck_clean(inv):
+    need_tool("klayout")
     out, gds = inv
     n, detail = tools.relaxed_drc(gds, CELL, out / "relaxed")
     assert n == 0, f"relaxed deck: {detail}"
@@ -39,6 +38,7 @@ def test_relaxed_deck_clean(inv):
 def test_relaxed_deck_catches_cut(inv):
     """A li1 bar 0.18 from the input pad (kit li.3 0.17 passes, our relaxed 0.20 does not)."""
     import klayout.db as kdb
+    need_tool("klayout")
     out, gds = inv
     ly = kdb.Layout()
     ly.read(str(gds))
@@ -59,6 +59,8 @@ def test_relaxed_deck_catches_cut(inv):
 
 
 def test_lvs_matches_schematic(inv):
+    need_magic()
+    need_netgen()
     out, gds = inv
     lay = tools.magic_extract(gds, CELL, out / "lvs")
     ok, why = tools.netgen_lvs(lay, CASES / f"{CELL}.spice", CELL, out / "lvs")
@@ -66,6 +68,8 @@ def test_lvs_matches_schematic(inv):
 
 
 def test_lvs_rejects_wrong_schematic(inv):
+    need_magic()
+    need_netgen()
     out, gds = inv
     lay = tools.magic_extract(gds, CELL, out / "lvs_bad")
     bad = out / "wrong.spice"

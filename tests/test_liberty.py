@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from needs import need_icarus, need_ngspice, need_path, need_tool
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sim" / "extract"))
 sys.path.insert(0, str(ROOT / "sim" / "char"))
@@ -30,7 +32,7 @@ FASUM = ("  output ys, ys_n;\n  ug130_cml__fscl_fasum_1 f21 (.A(f6), .A_N(f6n), 
 
 @pytest.mark.parametrize("corner", list(LIBS))
 def test_committed_equals_regenerated(corner):
-    assert REGEN[corner].exists(), f"{REGEN[corner]} missing: run make {REGEN[corner].relative_to(ROOT)}"
+    need_path(REGEN[corner], f"make {REGEN[corner].relative_to(ROOT)}")
     diffs = libcheck.compare(LIBS[corner], REGEN[corner])
     assert not diffs, f"{LIBS[corner].name} differs from the regenerated file:\n" + "\n".join(diffs[:10])
 
@@ -127,6 +129,12 @@ def test_dual_rail_pins_and_arcs(corner):
 
 @pytest.fixture(scope="module")
 def resim(tmp_path_factory):
+    # the characteriser's needs: ngspice with the kit's models, Icarus for the expected outputs,
+    # every cell's extracted netlist (cells under test, their drivers, loads and bias cells)
+    need_ngspice()
+    need_icarus()
+    for c in ugsim.library_cells():
+        need_path(ugsim.ext_path(c), "extracted netlist: make sim")
     base = tmp_path_factory.mktemp("resim")
     with ThreadPoolExecutor(len(LIBS)) as ex:
         futs = {k: ex.submit(libcheck.resim, k, workdir=base / k) for k in LIBS}
@@ -162,6 +170,7 @@ def test_halved_delay_is_caught(resim, tmp_path, cell):
 
 
 def _sta(lib, tmp_path):
+    need_tool("sta")
     net = tmp_path / "sta_top.v"
     text = STA_NET.read_text()
     through = ""

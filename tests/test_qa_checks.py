@@ -3,25 +3,26 @@ tmp_path. Kit files are read in place from $PDK_ROOT; nothing damaged is committ
 from __future__ import annotations
 
 import json
-import os
 import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from needs import HD_GDS, HD_LEF, HD_TLEF, HS_PLATFORM, need_path
 from ulna_gauge.cli import main
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-HD = Path(PDK) / "sky130A/libs.ref/sky130_fd_sc_hd"
-HD_GDS = HD / "gds/sky130_fd_sc_hd.gds"
-HD_LEF = HD / "lef/sky130_fd_sc_hd.lef"
-HD_TLEF = HD / "techlef/sky130_fd_sc_hd__nom.tlef"
 CASES = Path(__file__).parent / "cases/qa"
 P = "sky130_fd_sc_hd__"
 TAP = P + "tapvpwrvgnd_1"
 
-pytestmark = pytest.mark.skipif(not HD_GDS.exists(), reason="sky130_fd_sc_hd not installed under $PDK_ROOT")
+
+@pytest.fixture(scope="module", autouse=True)
+def hd_kit():
+    """every test here reads sky130_fd_sc_hd in place from the kit"""
+    need_path(HD_GDS, "the kit's hd GDS")
+    need_path(HD_LEF, "the kit's hd LEF")
+    need_path(HD_TLEF, "the kit's hd tech LEF")
 
 
 @pytest.fixture(scope="module")
@@ -394,12 +395,13 @@ def test_contacts_lvtn_gate_keeps_periphery_licon11(lib):
     assert not [f for f in rules(fs, NAND, "contacts.single_cut") if "(0.280, 0.720)" in f["message"]]
 
 
-HS_DIR = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/sky130hs"
+HS_DIR = HS_PLATFORM
 
 
-@pytest.mark.skipif(not (HS_DIR / "gds/sky130_fd_sc_hs.gds").exists(), reason="sky130hs platform not installed")
 def test_contacts_hs_dlxtn_licon11_lvtn(tmp_path):
     # the former false site: dlxtn_1's second licon at (6.43, 0.855) next to an lvtn gate (Magic: 3 x licon.11)
+    for f in ("gds/sky130_fd_sc_hs.gds", "lef/sky130_fd_sc_hs_merged.lef", "lef/sky130_fd_sc_hs.tlef"):
+        need_path(HS_DIR / f, "the sky130hs platform")
     rc = main(["check", "--gds", str(HS_DIR / "gds/sky130_fd_sc_hs.gds"),
                "--lef", str(HS_DIR / "lef/sky130_fd_sc_hs_merged.lef"), "--tech", str(HS_DIR / "lef/sky130_fd_sc_hs.tlef"),
                "--cells", r"__(dlxtn_1|a2111oi_2)$", "--checks", "contacts", "-j", "1",

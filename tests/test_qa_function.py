@@ -7,13 +7,12 @@
 - A synthetic FSCL inverter drawn here (klayout.db) to test the current-steering evaluation: clean
   and with A/A_N swapped.
 - A synthetic mirror-loaded comparator + inverter (FSCL-to-CMOS restorer): clean, A/A_N swapped,
-  the mirror's diode connection cut, a wrong model; and the real ug130_cml__fscl_out_1 when its
-  layout generator exists.
+  the mirror's diode connection cut, a wrong model; and the real ug130_cml__fscl_out_1 from its
+  layout generator.
 - Synthetic double mcon and double via pairs, one of each deleted."""
 from __future__ import annotations
 
 import json
-import os
 import re
 import subprocess
 import sys
@@ -24,9 +23,9 @@ import pytest
 
 from ulna_gauge.cli import main
 from ulna_gauge.checks.function import simulate
-from test_qa_checks import Lib, HD, HD_GDS, HD_TLEF, P, rules, macro_text
+from needs import BUILD, HD_GDS, HD_LEF, HD_LIB_TT as HD_LIB, HD_TLEF, need_glob, need_path
+from test_qa_checks import Lib, P, rules, macro_text
 
-HD_LIB = HD / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 ROOT = Path(__file__).resolve().parents[1]
 A21 = P + "a21oi_1"
 CLEAN = [P + "inv_1", P + "nand2_1", A21, P + "mux2_1", P + "fah_1"]
@@ -44,9 +43,7 @@ def _cell_group(text, name):
 
 @pytest.fixture(scope="module")
 def small_lib(tmp_path_factory):
-    if not HD_LIB.exists():
-        pytest.skip("sky130_fd_sc_hd Liberty not installed")
-    text = HD_LIB.read_text()
+    text = need_path(HD_LIB, "the kit's hd Liberty at tt").read_text()
     p = tmp_path_factory.mktemp("lib") / "hd_small.lib"
     p.write_text("library (hd_small) {\n" + "\n".join(_cell_group(text, c) for c in CLEAN) + "\n}\n")
     return str(p)
@@ -54,9 +51,9 @@ def small_lib(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def hd_lef_text():
-    if not HD_GDS.exists():
-        pytest.skip("sky130_fd_sc_hd not installed under $PDK_ROOT")
-    return (HD / "lef/sky130_fd_sc_hd.lef").read_text()
+    need_path(HD_GDS, "the kit's hd GDS")
+    need_path(HD_TLEF, "the kit's hd tech LEF")          # Lib.run's default --tech
+    return need_path(HD_LEF, "the kit's hd LEF").read_text()
 
 
 def fn(fs, cell, rule="function."):
@@ -129,8 +126,7 @@ def test_hd_a21oi_output_li1_cut(tmp_path, hd_lef_text, small_lib):
 
 
 def test_ug130_cmos_cells_function(tmp_path):
-    cells = sorted((ROOT / "build/gds").glob("ug130_cml__cmos_*.gds"))
-    assert cells, "no CMOS cells built (make cells)"
+    cells = need_glob(BUILD / "gds", "ug130_cml__cmos_*.gds", "make cells")
     merged = tmp_path / "m.gds"
     every = sorted((ROOT / "build/gds").glob("ug130_cml__*.gds"))
     subprocess.run([sys.executable, "-m", "ug130.build", "--merge", str(merged)] + [str(c) for c in every], check=True)
@@ -328,8 +324,7 @@ def test_ug130_fscl_out_real_cell(tmp_path):
     """the real restorer, generated from cells/layout, against its Verilog (and against a wrong one)"""
     cell = "ug130_cml__fscl_out_1"
     lst = subprocess.run([sys.executable, "-m", "ug130.build", "--list"], capture_output=True, text=True, check=True)
-    if cell not in lst.stdout.split():
-        pytest.skip(f"no layout generator for {cell}")
+    assert cell in lst.stdout.split(), f"no layout generator for {cell} in cells/layout/"
     gds = tmp_path / f"{cell}.gds"
     subprocess.run([sys.executable, "-m", "ug130.build", cell, str(gds)], check=True)
     lef = tmp_path / "fo.lef"

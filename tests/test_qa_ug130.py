@@ -3,13 +3,13 @@ import json
 import subprocess
 import sys
 
+from needs import need_glob, need_path
 from ug130.template import ROOT
 
 
 def test_ug130_library_has_no_hard_findings(tmp_path):
     gds_dir = ROOT / "build" / "gds"
-    cells = sorted(p for p in gds_dir.glob("ug130_cml__*.gds"))
-    assert cells, "no cells built (make cells)"
+    cells = need_glob(gds_dir, "ug130_cml__*.gds", "make cells")
     merged = tmp_path / "ug130_cml.gds"
     subprocess.run([sys.executable, "-m", "ug130.build", "--merge", str(merged)] + [str(c) for c in cells],
                    check=True)
@@ -41,7 +41,7 @@ def test_bias_strap_moved_onto_vpwr_is_caught(tmp_path):
     from ug130 import lefgen
     from ug130.template import LAYERS, T
     cell = "ug130_cml__fscl_buf_1"
-    src = ROOT / "build" / "gds" / f"{cell}.gds"
+    src = need_path(ROOT / "build" / "gds" / f"{cell}.gds", "make cells")
     y0, y1 = T["bias"]["vbp_y"], T["cell"]["height"]
     for name, g in (("clean", src), ("damaged", tmp_path / "damaged.gds")):
         if name == "damaged":

@@ -1,10 +1,9 @@
 """The sign-off harness must catch a damaged cell: a spacing cut below the rule (Magic,
 the kit's KLayout deck, our relaxed deck) and a schematic/layout mismatch (netgen)."""
-from pathlib import Path
-
 import gdstk
 import pytest
 
+from needs import need_kit_drc, need_magic, need_netgen, need_path
 from ug130 import signoff, tools
 from ug130.template import LAYERS, ROOT
 
@@ -15,8 +14,9 @@ SCH = ROOT / "cells" / "spice" / f"{CELL}.spice"
 
 @pytest.fixture(scope="module")
 def work(tmp_path_factory):
-    if not GDS.exists():
-        pytest.fail(f"{GDS} missing: run make cells first")
+    need_path(GDS, "make cells")
+    need_path(signoff.gds_path(signoff.TAP), "make cells")     # the tap cells of the contexts
+    need_magic()
     return tmp_path_factory.mktemp("harness")
 
 
@@ -38,6 +38,7 @@ def damaged_spacing(work):
 
 
 def test_clean_cell_is_clean(work):
+    need_kit_drc()
     ctx = signoff.contexts(CELL, work / "clean")
     assert tools.magic_drc(ctx, f"{CELL}__taps", work / "clean")[0] == 0
     assert tools.kit_drc(ctx, f"{CELL}__taps", work / "clean")[0] == 0
@@ -45,6 +46,7 @@ def test_clean_cell_is_clean(work):
 
 
 def test_spacing_cut_is_caught(work):
+    need_kit_drc()
     d = work / "spacing"
     d.mkdir()
     ctx = signoff.contexts(CELL, d, gds=damaged_spacing(work))
@@ -57,6 +59,7 @@ def test_spacing_cut_is_caught(work):
 
 
 def _lvs(work, name, text):
+    need_netgen()
     sch = work / f"{name}.spice"
     sch.write_text(text)
     lay = tools.magic_extract(GDS, CELL, work / name, mode="lvs")
@@ -82,7 +85,8 @@ def test_lvs_catches_swapped_nets(work):
 
 def test_lvs_empty_cell_catches_rail_short(work):
     fill = ROOT / "cells" / "spice" / "ug130_cml__fill_1.spice"
-    g = ROOT / "build" / "gds" / "ug130_cml__fill_1.gds"
+    g = need_path(ROOT / "build" / "gds" / "ug130_cml__fill_1.gds", "make cells")
+    need_netgen()
     lay = tools.magic_extract(g, "ug130_cml__fill_1", work / "fill", mode="lvs")
     assert tools.netgen_lvs(lay, fill, "ug130_cml__fill_1", work / "fill")[0]
     bad = work / "fill_bad.spice"
@@ -90,10 +94,12 @@ def test_lvs_empty_cell_catches_rail_short(work):
     assert not tools.netgen_lvs(lay, bad, "ug130_cml__fill_1", work / "fill2")[0]
 
 
-def test_kit_xor_finds_a_kit_cell():
+def test_kit_xor_finds_a_kit_cell(tmp_path):
     """The XOR check can fail: a kit cell, mirrored, is found equal to itself."""
     from ug130 import kitxor
     import klayout.db as db
+    for g in kitxor.KIT_GDS:            # the hd library of the kit and the sky130hs platform's GDS
+        need_path(g, "a kit library the XOR reads")
     src = kitxor.KIT_GDS[1]
     ly = db.Layout()
     ly.read(str(src))
@@ -107,7 +113,7 @@ def test_kit_xor_finds_a_kit_cell():
         ol = out.layer(info)
         for s in c.shapes(li).each():
             oc.shapes(ol).insert(s, db.Trans(db.Trans.M90, w, 0))
-    p = Path(pytest.importorskip("tempfile").mkdtemp()) / "m.gds"
+    p = tmp_path / "m.gds"
     out.write(str(p))
     hits = kitxor.equal_kit_cells(p, "sky130_fd_sc_hs__inv_1")
     assert any(h.startswith("sky130_fd_sc_hs__inv_1") for h in hits)

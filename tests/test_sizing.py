@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from needs import need_ngspice
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sim" / "sizing"))
 import fscl  # noqa: E402
@@ -26,6 +28,7 @@ def sizing():
 
 @pytest.fixture(scope="module")
 def runs(sizing):
+    need_ngspice()
     bad = copy.deepcopy(sizing)
     bad["fscl"]["nf_pair"] = bad["fscl"]["nf_load"]          # beta = 1
     bad["fscl"]["w_pair"] = bad["fscl"]["w_load"]

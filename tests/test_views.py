@@ -1,6 +1,7 @@
 """The committed LEF files equal the ones regenerated from the layout."""
 import difflib
 
+from needs import need_glob
 from ug130 import lefgen
 from ug130.template import ROOT
 
@@ -12,7 +13,7 @@ def test_tech_lef_matches():
 
 
 def test_cell_lef_matches(tmp_path):
-    gds = sorted((ROOT / "build" / "gds").glob("ug130_cml__*.gds"))
+    gds = need_glob(ROOT / "build" / "gds", "ug130_cml__*.gds", "make cells")
     cells = sorted(p.name.split(".")[0] for p in (ROOT / "cells" / "spice").glob("*.spice*"))
     assert [g.stem for g in gds] == cells, "build/gds does not hold exactly the library's cells"
     out = tmp_path / "lib.lef"

@@ -7,6 +7,9 @@ export VERILOG_FILES = $(UG130_ROOT)/flow/hdfa8/hdfa8.v
 export SYNTH_NETLIST_FILES = $(VERILOG_FILES)
 export SDC_FILE = $(UG130_ROOT)/flow/adder8/constraint.sdc
 
+# Pinned runs (issue 12): the detailed router's seed, as flow/platform/ug130.mk sets it for our blocks.
+export OR_SEED = 1
+
 # The chain is kept as written (no buffering, resizing) as adder8 is.
 export PRE_FLOORPLAN_TCL = $(UG130_ROOT)/flow/hdfa8/dont_touch.tcl
 export DONT_BUFFER_PORTS = 1

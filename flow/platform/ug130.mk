@@ -8,6 +8,12 @@ UG130_ROOT ?= $(abspath $(PLATFORM_DIR)/../../../..)
 # (mk/block.mk patches it), so the cells' VPB (nwell) and VNB (pwell) pins survive.
 export PLACE_SITE = ug130_cml_site
 
+# Pinned runs (issue 12): the detailed router's seed, for every block on this platform.  ORFS's
+# detail_route.tcl passes it as `detailed_route -or_seed`.  It seeds the router's net-order shuffle,
+# done only when OR_K > 0 (unset here, as in ORFS); flow/README.md ("Pinned runs") shows that two
+# runs from clean give the same layout at every stage, with or without it.
+export OR_SEED = 1
+
 # Keep every kit cell out.  No kit cell is needed by the platform once the variables below
 # point at our cells (tap, fill, tie, buffer); the flow checks the final DEF for kit cells.
 export DONT_USE_CELLS += sky130_fd_sc_hs__*

@@ -199,6 +199,12 @@ def main(argv=None):
     ap.add_argument("--out", required=True)
     ap.add_argument("--report", required=True)
     a = ap.parse_args(argv)
+    # every tool and kit file of the two runs, before either starts
+    tools.need_magic()
+    tools.need_ngspice()
+    for b in BLOCKS.values():
+        for f in b["lef"]:
+            tools.need_file(f, "cell LEF of a measured block")
     sizing = ROOT / "tech" / "sizing.toml"
     iref_ua = tomllib.load(open(sizing, "rb"))["bias"]["iref_ua"]
     out = Path(a.out).resolve()
@@ -261,6 +267,6 @@ def report(r, iref_ua):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except tools.ToolError as e:
+    except (tools.ToolError, OSError) as e:
         print(f"measure: {e}", file=sys.stderr)
         sys.exit(2)

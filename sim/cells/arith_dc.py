@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT / "src"))
 from ug130.netlist import render  # noqa: E402
 from ug130.tools import model_lib  # noqa: E402
 from ug130.tools import ngspice_values  # noqa: E402
+from ug130.tools import ToolError, need_ngspice  # noqa: E402
 
 BUILD = ROOT / "build" / "cells_dc_arith"
 NF = "sky130_fd_pr__nfet_01v8"
@@ -124,6 +125,13 @@ def run(cell, corner, sz):
 
 
 def main(argv=None):
+    try:
+        return _main(argv)
+    except (ToolError, OSError) as e:
+        die(str(e))
+
+
+def _main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--corners", default="tt,ss")
     ap.add_argument("--report")
@@ -135,6 +143,7 @@ def main(argv=None):
             c = c[len(LIB) + 2:]
         if c not in CELLS:
             die(f"{c}: not an arithmetic cell of this bench ({', '.join(CELLS)})")
+    need_ngspice()              # before any deck: one line naming what is missing
     sz = tomllib.load(open(ROOT / "tech" / "sizing.toml", "rb"))
     need = 0.8 * sz["design"]["swing_target"]
     rows, bad = [], 0

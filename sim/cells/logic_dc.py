@@ -21,6 +21,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 from ug130 import netlist  # noqa: E402
+from ug130 import tools  # noqa: E402
 from ug130.tools import model_lib, ngspice_values  # noqa: E402
 
 SZ = tomllib.load(open(ROOT / "tech" / "sizing.toml", "rb"))
@@ -100,7 +101,8 @@ def run(name, deck, bdir):
     return vals
 
 
-def comb_vectors(cell, corner, bdir):
+def comb_vectors(cell, corner, bdir, n_jobs=1):
+    """Every input vector one .op deck, n_jobs ngspice processes at once."""
     ins, f, (o, on) = CELLS[cell]
     rows = []
     jobs = []
@@ -116,7 +118,7 @@ def comb_vectors(cell, corner, bdir):
                  f" @m.xdut.xt0.m{NF}[vds] @m.xdut.xt0.m{NF}[vdsat] @m.xdut.xt0.m{NF}[id]\n"
                  ".endc\n.end\n")
         jobs.append((v, name, deck))
-    with ThreadPoolExecutor(8) as ex:
+    with ThreadPoolExecutor(min(n_jobs, len(jobs))) as ex:
         res = list(ex.map(lambda j: run(j[1], j[2], bdir), jobs))
     for (v, name, _), m in zip(jobs, res):
         x, xn = m[f"v({o.lower()})"], m[f"v({on.lower()})"]
@@ -168,6 +170,14 @@ def latch_vectors(cell, corner, bdir):
 
 
 def main():
+    try:
+        return _main()
+    except (tools.ToolError, OSError) as e:
+        print(f"sim/cells/logic_dc.py: {e}", file=sys.stderr)
+        return 2
+
+
+def _main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", action="append", help="model corner(s), default tt and ss")
     ap.add_argument("--report")
@@ -175,6 +185,8 @@ def main():
     a = ap.parse_args()
     cells = a.cells or list(CELLS)
     corners = a.corner or ["tt", "ss"]
+    tools.need_ngspice()          # before any deck: one line naming what is missing
+    n_jobs = tools.jobs("SIM_JOBS")   # ngspice processes at once (CPU affinity, not the host)
     for c in cells:
         if c not in CELLS:
             raise SystemExit(f"sim/cells/logic_dc.py: unknown cell {c} (known: {', '.join(CELLS)})")
@@ -200,7 +212,7 @@ def main():
     bad = 0
     for c, corner in itertools.product(cells, corners):
         rows = latch_vectors(c, corner, bdir) if CELLS[c][0] == ["D", "CLK"] else \
-            comb_vectors(c, corner, bdir)
+            comb_vectors(c, corner, bdir, n_jobs)
         o, on = CELLS[c][2]
         out += [f"## {c} ({corner})", "", f"| inputs | expected {o} | {o} (V) | {on} (V) | {o} - {on} (V) | "
                 "tail VDS-VDSAT (mV) | I1 (uA) | pass |", "|---|---|---|---|---|---|---|---|"]

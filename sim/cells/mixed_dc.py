@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 from ug130 import netlist  # noqa: E402
-from ug130.tools import model_lib, ngspice_values  # noqa: E402
+from ug130.tools import ToolError, model_lib, need_ngspice, ngspice_values  # noqa: E402
 
 BUILD = ROOT / "build" / "cells_dc_mixed"
 P = "ug130_cml__"
@@ -341,6 +341,7 @@ def main(argv=None):
           f"Iref = {IREF} uA and driven / loaded by ug130_cml__fscl_buf_1.", ""]
     fails = []
     try:
+        need_ngspice()              # before any deck: one line naming what is missing
         for c in cells:
             md += [f"## {c}", "", f"Criterion: {CRIT[c]}.", ""]
             md += ["| corner | " + " | ".join(HEAD[c]) + " |", "|" + "---|" * (len(HEAD[c]) + 1)]
@@ -349,7 +350,7 @@ def main(argv=None):
                 fails += f
                 md += [f"| {corner} | " + " | ".join(r) + " |" for r in rows]
             md.append("")
-    except Bad as e:
+    except (Bad, ToolError, OSError) as e:
         print(f"sim/cells/mixed_dc.py: {e}", file=sys.stderr)
         return 2
     md += NOTES.splitlines() + [""]

@@ -30,6 +30,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "extract"))
 import ugsim  # noqa: E402
 from ugsim import SimError  # noqa: E402
+from ug130 import tools  # noqa: E402  (src/ is on the path through ugsim)
 
 SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]          # ns, 20-80 %
 LOADS = [0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284]  # pF
@@ -199,11 +200,20 @@ def plan(corner_name, cells=None, netlists=None, points=None, workdir=None):
     return deck, info, workdir
 
 
+def char_jobs():
+    """ngspice processes at once: $CHAR_JOBS, else one per CPU this process may run on (its
+    affinity, not the host's count; mk/liberty.mk gives each of its two corners half)."""
+    try:
+        return tools.jobs("CHAR_JOBS")
+    except tools.ToolError as e:
+        raise SimError(str(e))
+
+
 def run(corner_name, cells=None, jobs=None, **kw):
     """One ngspice process per cell (each batching all its table points), `jobs` at a time."""
     desc = ugsim.load_desc()
     cells = cells or [c for c in ugsim.library_cells() if ugsim.cell_desc(desc, c).get("liberty")]
-    jobs = int(jobs or os.environ.get("CHAR_JOBS", "2"))
+    jobs = int(jobs or char_jobs())
     if kw.get("points") is not None:       # spot checks: a few points of one arc, one process per cell
         cells = [c for c in cells if ugsim.cell_desc(desc, c)["kind"] not in ("bias", "vref")]
         with ThreadPoolExecutor(jobs) as ex:
@@ -1310,12 +1320,14 @@ def main(argv=None):
         return 2
     corner, out = argv
     try:
+        ugsim.need_tools(ngspice=True, icarus=True)     # before any deck is built
+        n_jobs = char_jobs()
         desc = ugsim.load_desc()
         if corner not in desc.get("corner", {}):
             raise SimError(f"{ugsim.DESC_FILE}: no corner {corner}")
-        deck, info = run(corner)
+        deck, info = run(corner, jobs=n_jobs)
         text = liberty(corner, deck, info, cell_areas(list(info)))
-    except SimError as e:
+    except (SimError, tools.ToolError, OSError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     Path(out).parent.mkdir(parents=True, exist_ok=True)

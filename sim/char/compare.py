@@ -36,11 +36,12 @@ import char  # noqa: E402
 import libcheck  # noqa: E402
 import ugsim  # noqa: E402
 from ugsim import SimError  # noqa: E402
+from ug130 import tools  # noqa: E402  (src/ is on the path through ugsim)
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 KITS = {    # name: (GDS, tt Liberty), read in place
-    "hd": (ugsim.PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds",
-           ugsim.PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"),
+    "hd": (ugsim.PDK_ROOT / ugsim.PDK / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds",
+           ugsim.PDK_ROOT / ugsim.PDK / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"),
     "hs": (FLOW_HOME / "platforms" / "sky130hs" / "gds" / "sky130_fd_sc_hs.gds",
            FLOW_HOME / "platforms" / "sky130hs" / "lib" / "sky130_fd_sc_hs__tt_025C_1v80.lib"),
 }
@@ -193,10 +194,12 @@ def main(argv=None):
     try:
         if not OUR_LIB.exists():
             raise SimError(f"{OUR_LIB}: no Liberty file (run make lib-liberty)")
+        # the kits' files and every tool, before any extraction or simulation
         for kit, (gds, lib) in KITS.items():
-            for f in (gds, lib):
-                if not f.exists():
-                    raise SimError(f"{f}: missing ({kit} library)")
+            tools.need_file(lib, f"{kit} tt Liberty")
+            tools.need_file(gds, f"{kit} library GDS")
+        ugsim.need_tools(ngspice=True, icarus=True, magic=True)
+        jobs = char.char_jobs()
         have = {str(m) for m in re.findall(r'cell \("(\w+)"\)', OUR_LIB.read_text())}
         missing = [c for _, _, _, o in FUNCS for c, _, _ in o if c not in have]
         if missing:
@@ -217,7 +220,6 @@ def main(argv=None):
             groups.append((re.sub(r"\W+", "_", f.split(" (")[0]), cmos, diff))
         # one ngspice deck per function: its rows (ours, hd, hs) in one simulation, the decks
         # CHAR_JOBS at a time (one deck of every row ran over 15 min: its time steps are all rows' union)
-        jobs = int(os.environ.get("CHAR_JOBS", "2"))
         with ThreadPoolExecutor(jobs) as ex:
             parts = list(ex.map(lambda g: measure(*g), groups))
         sim = {}
@@ -238,7 +240,7 @@ def main(argv=None):
                 lv = lib_values(klib, kc, pin, out, side, unate)
                 rows.append((f, f"{kit} {kc} {pin}->{out}", dict(sim[f"{g}|{kc}|{out}"], area=lv["area"],
                                                                  lib_delay=lv["delay"], lib_extrap=lv["extrap"])))
-    except SimError as e:
+    except (SimError, tools.ToolError, OSError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     Path(argv[0]).write_text(report(rows))

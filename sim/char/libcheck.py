@@ -17,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "extract"))
 import ugsim  # noqa: E402
 from ugsim import SimError  # noqa: E402
+from ug130.tools import ToolError  # noqa: E402  (src/ is on the path through ugsim)
 
 REL_TOL = 0.01
 ABS_TOL = 1e-6
@@ -240,11 +241,14 @@ def main(argv=None):
                 print(x, file=sys.stderr)
             return 1 if d else 0
         if len(argv) == 3 and argv[0] == "resim":
+            if not Path(argv[2]).exists():
+                raise SimError(f"{argv[2]}: no such Liberty file")
+            ugsim.need_tools(ngspice=True, icarus=True)     # before any deck is built
             f = check_resim(argv[2], resim(argv[1]))
             for x in f:
                 print(x, file=sys.stderr)
             return 1 if f else 0
-    except SimError as e:
+    except (SimError, ToolError, OSError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     print("usage: libcheck.py compare A.lib B.lib | resim CORNER LIB", file=sys.stderr)

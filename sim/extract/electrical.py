@@ -15,7 +15,6 @@ the highest '0' over the sequence (sign(X - X_N) and |X - X_N| for differential 
 No-logic cells: see cells.toml (tie levels, decap capacitance and leakage, fill/tap leakage)."""
 import argparse
 import csv
-import os
 import re
 import string
 import sys
@@ -25,6 +24,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ugsim  # noqa: E402
 from ugsim import SimError  # noqa: E402
+from ug130 import tools  # noqa: E402  (src/ is on the path through ugsim)
+from ug130.tools import ToolError  # noqa: E402
 
 TMAX = 50e-12           # largest transient step (the sample points sit 50 ps before each edge)
 EDGE = 100e-12          # input edge, linear ramp 0-100 %
@@ -674,11 +675,12 @@ def check(deck, vals, where):
 
 
 def sim_jobs():
-    """ngspice processes at once: $SIM_JOBS, else one per core."""
+    """ngspice processes at once: $SIM_JOBS, else one per CPU this process may run on (its
+    affinity: 2 under `taskset -c 0,1`, not the host's count).  SimError on a bad $SIM_JOBS."""
     try:
-        return max(1, int(os.environ.get("SIM_JOBS") or os.cpu_count() or 1))
-    except ValueError:
-        raise SimError(f"SIM_JOBS={os.environ['SIM_JOBS']!r}: not a whole number")
+        return tools.jobs("SIM_JOBS")
+    except ToolError as e:
+        raise SimError(str(e))
 
 
 def simulate(cells, corners, netlists=None, workdir=None, desc=None, jobs=None):
@@ -802,25 +804,23 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         if a.cmd == "extract":
+            ugsim.need_tools(ngspice=False, icarus=False, magic=True)
             out = ugsim.extract(a.cell)
             dst = ugsim.ext_path(a.cell)
             if Path(out) != dst:
                 Path(out).replace(dst)
             return 0
+        ugsim.need_tools(ngspice=True, icarus=True)     # before any deck is built
+        n_jobs = sim_jobs()
         desc = ugsim.load_desc()
         cells = a.cell or ugsim.library_cells()
         for c in cells:
             ugsim.cell_desc(desc, c)
-        res = simulate(cells, a.corner or list(desc["corner"]), desc=desc)
+        res = simulate(cells, a.corner or list(desc["corner"]), desc=desc, jobs=n_jobs)
         write_reports(res, desc, a.csv, a.md)
-    except SimError as ex:
+    except (SimError, ToolError, OSError) as ex:     # ToolError: tool failures from ug130.tools
         print(f"error: {ex}", file=sys.stderr)
         return 2
-    except Exception as ex:  # tool failures from ug130.tools
-        if type(ex).__name__ == "ToolError":
-            print(f"error: {ex}", file=sys.stderr)
-            return 2
-        raise
     fails = [f for r in res.values() for f in r["failures"]]
     for f in fails:
         print(f"FAIL {f}", file=sys.stderr)

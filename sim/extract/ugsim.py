@@ -14,14 +14,31 @@ ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 BUILD = ROOT / "build"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = os.environ.get("PDK", "sky130A")
 sys.path.insert(0, str(ROOT / "src"))
-from ug130.tools import model_lib, write_spiceinit  # noqa: E402
+from ug130.tools import ToolError, model_lib, need_magic, need_ngspice, need_tool, ngspice_popen, ngspice_wait  # noqa: E402
 DESC_FILE = HERE / "cells.toml"
 RAILS = ("VPWR", "VGND", "VPB", "VNB")
 
 
 class SimError(RuntimeError):
     pass
+
+
+def need_tools(ngspice=True, icarus=True, magic=False):
+    """What a run needs from the machine, checked before any work: ngspice with the kit's spinit
+    and model library, Icarus (iverilog, vvp), Magic with the kit's rc file.  SimError naming
+    the first one missing."""
+    try:
+        if magic:
+            need_magic()
+        if ngspice:
+            need_ngspice()
+        if icarus:
+            need_tool("iverilog")
+            need_tool("vvp")
+    except ToolError as e:
+        raise SimError(str(e))
 
 
 # ---------------------------------------------------------------- descriptions
@@ -162,6 +179,7 @@ def icarus_outputs(cell, cdesc, vectors, workdir):
     tb = workdir / f"{cell}_tb.v"
     tb.write_text("\n".join(lines) + "\n")
     vvp = workdir / f"{cell}_tb.vvp"
+    need_tools(ngspice=False, icarus=True)
     r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(tb), str(verilog_path(cell))],
                        capture_output=True, text=True)
     if r.returncode:
@@ -253,36 +271,23 @@ def header(corner, title):
 
 
 def run_ngspice(deck_text, workdir, name, timeout=900):
-    """Write <workdir>/<name>.sp with the kit's spinit as .spiceinit, run ngspice in batch,
-    return {lower-case name: float} of every `name = value` line printed."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(workdir)
-    (workdir / f"{name}.sp").write_text(deck_text)
-    return _collect(start_ngspice(deck_text, workdir, name), workdir, name, timeout)
-
-
-def start_ngspice(deck_text, workdir, name):
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(workdir)
-    (workdir / f"{name}.sp").write_text(deck_text)
-    # one thread per ngspice: parallelism comes from several processes (make -j, CHAR_JOBS);
-    # BSIM4's OpenMP threads would only oversubscribe the CI's two cores
-    env = dict(os.environ, OMP_NUM_THREADS=os.environ.get("OMP_NUM_THREADS", "1"))
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, env=env,
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    """Write <workdir>/<name>.sp with the kit's spinit (and `set num_threads=1`) as .spiceinit,
+    run ngspice in batch (ug130.tools.ngspice_popen), return {lower-case name: float} of every
+    `name = value` line printed."""
+    try:
+        proc = ngspice_popen(deck_text, workdir, name)
+    except ToolError as e:
+        raise SimError(str(e))
+    return _collect(proc, workdir, name, timeout)
 
 
 def _collect(proc, workdir, name, timeout=900):
     # stdout and stderr apart: a stderr note (e.g. gmin stepping) written in the middle of a
     # printed `name = value` line would cut the value
     try:
-        out, err = proc.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        proc.kill()
-        proc.communicate()
-        raise SimError(f"{Path(workdir) / (name + '.sp')}: ngspice did not finish within {timeout} s")
+        out, err = ngspice_wait(proc, workdir, name, timeout)
+    except ToolError as e:
+        raise SimError(str(e))
     log = Path(workdir) / f"{name}.log"
     log.write_text(out + ("\n* stderr:\n" + err if err else ""))
     both = out + err
@@ -310,11 +315,20 @@ if __name__ == "__main__":
     # `python ugsim.py liberty-cells`: the cells characterised into Liberty (for mk/liberty.mk)
     import sys
     if sys.argv[1:] == ["liberty-cells"]:
+        # run by make at parse time ($(shell ...) in mk/liberty.mk): one line, never a traceback
         try:
-            print(" ".join(sorted(c for c, d in load_desc().get("cell", {}).items() if d.get("liberty"))))
+            desc = load_desc()
+            cells = sorted(c for c, d in desc.get("cell", {}).items() if d.get("liberty"))
         except SimError as e:
             print(f"error: {e}", file=sys.stderr)
             sys.exit(2)
+        except (AttributeError, TypeError) as e:     # a table where a value was expected, or so
+            print(f"error: {DESC_FILE}: not a valid cell description file ({e})", file=sys.stderr)
+            sys.exit(2)
+        if not cells:
+            print(f"error: {DESC_FILE}: no cell with liberty = true", file=sys.stderr)
+            sys.exit(2)
+        print(" ".join(cells))
     else:
         print("usage: ugsim.py liberty-cells", file=sys.stderr)
         sys.exit(2)

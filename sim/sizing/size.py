@@ -419,8 +419,13 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--no-write", action="store_true")
     args = ap.parse_args()
-    sz, info = compute()
-    res = run_all(sz)
+    try:
+        spice.need_ngspice()    # before any deck: one line naming what is missing
+        sz, info = compute()
+        res = run_all(sz)
+    except (spice.ToolError, spice.SpiceError, OSError) as e:
+        print(f"sizing: {e}", file=sys.stderr)
+        return 2
     r = res[("fscl", "tt")]
     sz["fscl"]["i1_gate_ua"] = round(r["i1"] * 1e6, 2)
     sz["fscl"]["i_static_ua"] = round(r["i_gate"] * 1e6, 2)

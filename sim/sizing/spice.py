@@ -9,7 +9,11 @@ ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 BUILD = ROOT / "build" / "sizing"
 sys.path.insert(0, str(ROOT / "src"))
-from ug130.tools import SPINIT, model_lib  # noqa: E402
+from ug130.tools import ToolError, model_lib, need_ngspice, ngspice_popen  # noqa: E402,F401
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run failed or printed no value: one line naming the run and its log."""
 
 
 def render(template: str, **kw) -> str:
@@ -28,15 +32,13 @@ def rundir(name: str, builddir: Path = BUILD) -> Path:
 
 
 def start(name: str, deck: str, builddir: Path = BUILD) -> subprocess.Popen:
-    """Write build/sizing/<name>/<name>.sp (+ its own .spiceinit) and start ngspice in there."""
+    """Write build/sizing/<name>/<name>.sp (+ its own .spiceinit) and start ngspice in there
+    (ug130.tools.ngspice_popen: one thread)."""
     work = rundir(name, builddir)
     if work.exists():
         shutil.rmtree(work)  # no output of an earlier run can be read as this run's
     work.mkdir(parents=True)
-    (work / ".spiceinit").write_text(Path(SPINIT).read_text())
-    (work / f"{name}.sp").write_text(deck)
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return ngspice_popen(deck, work, name, stderr=subprocess.STDOUT)
 
 
 def finish(proc: subprocess.Popen, name: str, builddir: Path = BUILD) -> dict:
@@ -46,7 +48,7 @@ def finish(proc: subprocess.Popen, name: str, builddir: Path = BUILD) -> dict:
     log = rundir(name, builddir) / f"{name}.log"
     log.write_text(out)
     if proc.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {name}, see {log}")
+        raise SpiceError(f"ngspice failed on {name}, see {log}")
     vals = {}
     for line in out.splitlines():
         if " = " in line:
@@ -65,7 +67,7 @@ def measures(proc: subprocess.Popen, name: str, meas: dict, builddir: Path = BUI
     m = {k: raw[e.lower()] for k, e in meas.items() if e.lower() in raw}
     missing = set(meas) - set(m)
     if missing:
-        raise RuntimeError(f"{name}: ngspice printed no value for {sorted(missing)}")
+        raise SpiceError(f"{name}: ngspice printed no value for {sorted(missing)}")
     return m
 
 

@@ -13,8 +13,9 @@ from . import netlist
 from .template import ROOT, T
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = os.environ.get("PDK", "sky130A")
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-HD_LEF = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+HD_LEF = PDK_ROOT / PDK / "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 HS_LEF = FLOW_HOME / "platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef"
 
 # our function -> kit cell suffix of the same function (hd and hs share the names)
@@ -69,11 +70,24 @@ def main(argv=None):
     if len(argv) != 2:
         print("usage: python -m ug130.area LIB.lef OUT.md", file=sys.stderr)
         return 2
-    ours = lef_sizes(argv[0])
+    from .tools import ToolError, need_file
+    try:
+        # the kit's LEFs too: a missing one would leave its columns empty without a word
+        for f, what in ((argv[0], "our LEF"), (HD_LEF, "the kit's sky130_fd_sc_hd LEF"),
+                        (HS_LEF, "the sky130hs platform's LEF")):
+            need_file(f, what)
+        ours = lef_sizes(argv[0])
+        hd, hs = lef_sizes(HD_LEF), lef_sizes(HS_LEF)
+    except (ToolError, OSError) as e:
+        print(f"ug130.area: {e}", file=sys.stderr)
+        return 2
     if not ours:
         print(f"ug130.area: {argv[0]}: no MACRO with SIZE found", file=sys.stderr)
         return 2
-    hd, hs = lef_sizes(HD_LEF), lef_sizes(HS_LEF)
+    for f, sizes in ((HD_LEF, hd), (HS_LEF, hs)):
+        if not sizes:
+            print(f"ug130.area: {f}: no MACRO with SIZE found", file=sys.stderr)
+            return 2
     site = T["cell"]["site_width"]
     pre = T["library"]["name"] + "__"
     out = ["# Cell area", "",

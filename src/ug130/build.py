@@ -31,11 +31,17 @@ def main(argv=None):
         return 0
     if argv and argv[0] == "--merge":
         import gdstk
+        from .tools import ToolError, need_file
         lib = gdstk.Library(T["library"]["name"], unit=1e-6, precision=1e-9)
-        for g in argv[2:]:
-            for c in gdstk.read_gds(g).cells:
-                lib.add(c)
-        lib.write_gds(argv[1])
+        try:
+            for g in argv[2:]:
+                need_file(g, "cell layout to merge")
+                for c in gdstk.read_gds(g).cells:
+                    lib.add(c)
+            lib.write_gds(argv[1])
+        except (ToolError, OSError) as e:
+            print(f"ug130.build: {e}", file=sys.stderr)
+            return 2
         return 0
     if len(argv) != 2:
         print("usage: python -m ug130.build CELL OUT.gds | --list | --merge OUT.gds IN.gds...", file=sys.stderr)
@@ -44,7 +50,11 @@ def main(argv=None):
     if name not in gens:
         print(f"ug130.build: no generator for cell '{name}' in cells/layout/", file=sys.stderr)
         return 2
-    gens[name](name).write(out)
+    try:
+        gens[name](name).write(out)
+    except OSError as e:
+        print(f"ug130.build: {out}: cannot write ({e})", file=sys.stderr)
+        return 2
     return 0
 
 

@@ -7,10 +7,10 @@ from pathlib import Path
 import klayout.db as db
 
 from .template import LAYERS
+from .tools import PDK, PDK_ROOT, need_file
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-KIT_GDS = [PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds",
+KIT_GDS = [PDK_ROOT / PDK / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds",
            FLOW_HOME / "platforms/sky130hs/gds/sky130_fd_sc_hs.gds"]
 XOR_LAYERS = ["diff", "poly", "li1", "met1"]
 ORIENTS = [db.Trans.R0, db.Trans.M0, db.Trans.M90, db.Trans.R180]
@@ -35,11 +35,10 @@ def _shapes(ly, c):
 
 @lru_cache(maxsize=None)
 def kit_index():
-    """{(w_nm, h_nm): [(cell name, regions)]} for every kit cell."""
+    """{(w_nm, h_nm): [(cell name, regions)]} for every kit cell.  ToolError if a kit GDS is missing."""
     idx = {}
     for g in KIT_GDS:
-        if not g.exists():
-            raise FileNotFoundError(f"{g}: kit GDS not found")
+        need_file(g, "kit GDS for the XOR")
         ly = db.Layout()
         ly.read(str(g))
         for c in ly.each_cell():

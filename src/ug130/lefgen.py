@@ -121,16 +121,25 @@ def tech_lef():
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv[:1] == ["--tech"]:
-        open(argv[1], "w").write(tech_lef())
-        return 0
-    out, gdss = argv[0], argv[1:]
-    body = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
-    for g in gdss:
-        from pathlib import Path
-        body.append(macro(g, Path(g).stem))
-    body.append("END LIBRARY")
-    open(out, "w").write("\n".join(body) + "\n")
+    if not argv or (argv[0] == "--tech" and len(argv) != 2):
+        print("usage: python -m ug130.lefgen OUT.lef CELL.gds... | --tech OUT.lef", file=sys.stderr)
+        return 2
+    from .tools import ToolError, need_file
+    try:
+        if argv[:1] == ["--tech"]:
+            open(argv[1], "w").write(tech_lef())
+            return 0
+        out, gdss = argv[0], argv[1:]
+        body = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+        for g in gdss:
+            from pathlib import Path
+            need_file(g, "cell layout")
+            body.append(macro(g, Path(g).stem))
+        body.append("END LIBRARY")
+        open(out, "w").write("\n".join(body) + "\n")
+    except (ToolError, OSError, ValueError, RuntimeError) as e:    # klayout: RuntimeError
+        print(f"ug130.lefgen: {e}", file=sys.stderr)
+        return 2
     return 0
 
 

@@ -46,7 +46,11 @@ def main(argv=None):
     except (FileNotFoundError, KeyError) as e:
         print(f"ug130.netlist: {e}", file=sys.stderr)
         return 2
-    open(argv[1], "w").write(text)
+    try:
+        open(argv[1], "w").write(text)
+    except OSError as e:
+        print(f"ug130.netlist: {argv[1]}: cannot write ({e.strerror})", file=sys.stderr)
+        return 2
     return 0
 
 

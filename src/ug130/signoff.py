@@ -76,12 +76,24 @@ def _width(cell, gds=None):
     return boundary(gds or gds_path(cell), cell)[2]
 
 
+def preflight():
+    """Every tool and kit file the sign-off uses, before any work: ToolError naming the first
+    one missing (a missing netgen setup once failed only after both DRC passes)."""
+    tools.need_magic()
+    tools.need_klayout()
+    tools.need_netgen()
+    for g in kitxor.KIT_GDS:
+        tools.need_file(g, "kit GDS for the XOR")
+
+
 def run(cell):
-    work = BUILD / "signoff" / cell
-    work.mkdir(parents=True, exist_ok=True)
+    preflight()
     gds = gds_path(cell)
     if not gds.exists():
         raise tools.ToolError(f"{gds}: no GDS for {cell} (run make cells)")
+    tools.need_file(gds_path(TAP), f"layout of the tap cell {TAP} (run make cells)")
+    work = BUILD / "signoff" / cell
+    work.mkdir(parents=True, exist_ok=True)
     from . import netlist
     try:
         text = netlist.render(cell)
@@ -162,7 +174,7 @@ def main(argv=None):
             print("usage: python -m ug130.signoff CELL | --table CELL...", file=sys.stderr)
             return 2
         return run(argv[0])
-    except tools.ToolError as e:
+    except (tools.ToolError, OSError) as e:
         print(f"signoff: {e}", file=sys.stderr)
         return 2
 

@@ -4,6 +4,7 @@ the tool fails to run or its output cannot be read."""
 import json
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -19,7 +20,43 @@ class ToolError(RuntimeError):
     pass
 
 
+def need_tool(name):
+    """`name` on PATH, else ToolError with one line naming it."""
+    if shutil.which(name) is None:
+        raise ToolError(f"{name}: not found on PATH")
+    return name
+
+
+def need_file(path, what):
+    """`path` an existing, non-empty file, else ToolError with one line naming it and `what` it is."""
+    p = Path(path)
+    if not p.is_file():
+        raise ToolError(f"{p}: missing ({what})")
+    if p.stat().st_size == 0:
+        raise ToolError(f"{p}: empty ({what})")
+    return p
+
+
+def cores():
+    """The CPUs this process may run on (its affinity: `taskset -c 0,1` gives 2), not the host's."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:          # not Linux
+        return os.cpu_count() or 1
+
+
+def jobs(var):
+    """A pool size: $`var` if set (a whole number >= 1), else cores()."""
+    v = os.environ.get(var, "").strip()
+    if not v:
+        return cores()
+    if not v.isdigit() or int(v) < 1:
+        raise ToolError(f"{var}={v!r}: not a whole number >= 1")
+    return int(v)
+
+
 def _run(cmd, cwd, log, timeout=600):
+    need_tool(cmd[0])
     cwd = Path(cwd)
     cwd.mkdir(parents=True, exist_ok=True)
     with open(cwd / log, "w") as f:
@@ -32,15 +69,25 @@ def _run(cmd, cwd, log, timeout=600):
     return r.returncode
 
 
-def magic(script_text, workdir, name):
-    """Run a Magic Tcl script in batch mode with the kit's rc file."""
+def magic(script_text, workdir, name, rcfile=None):
+    """Run a Magic Tcl script in batch mode with the kit's rc file.  Magic started with a missing
+    or foreign rc file exits 0 with its built-in "minimum" tech and finds no DRC error in any
+    layout, so the script first prints the tech that is loaded and anything but the kit's
+    ($PDK) is a failure."""
+    rcfile = Path(rcfile or MAGICRC)
+    need_tool("magic")
+    need_file(rcfile, "the kit's Magic rc file")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     script = workdir / f"{name}.tcl"
-    script.write_text(script_text + "\nquit -noprompt\n")
-    rc = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script.name)],
+    script.write_text(f'puts "ug130-magic-tech: [tech name]"\n{script_text}\nquit -noprompt\n')
+    rc = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script.name)],
               workdir, f"{name}.log")
     log = (workdir / f"{name}.log").read_text(errors="replace")
+    m = re.search(r"^ug130-magic-tech: (\S*)", log, re.M)
+    if m is None or m.group(1) != PDK:
+        raise ToolError(f"magic on {name}: tech {m.group(1) if m else '(none)'!r} loaded, not {PDK!r} "
+                        f"(rc file {rcfile}); see {workdir / (name + '.log')}")
     if rc != 0 or "Error while reading" in log:
         raise ToolError(f"magic failed on {name} (exit {rc}); see {workdir / (name + '.log')}")
     return log
@@ -106,6 +153,7 @@ def klayout_drc(gds, top, deck, workdir, kit=True, params=None):
 
 def kit_drc(gds, top, workdir):
     """The kit's KLayout deck with FEOL, BEOL and OFFGRID on."""
+    need_file(KIT_DRC, "the kit's KLayout DRC deck")
     return klayout_drc(gds, top, KIT_DRC, workdir, kit=True)
 
 
@@ -159,7 +207,7 @@ def netgen_lvs(layout, schematic, top, workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     report = workdir / f"{top}.lvs.out"
     setup = workdir / "netgen_setup.tcl"
-    setup.write_text(NETGEN_SETUP.read_text())
+    setup.write_text(need_file(NETGEN_SETUP, "the kit's netgen setup").read_text())
     rc = _run(["netgen", "-batch", "lvs", f"{layout} {top}", f"{schematic} {top}",
                str(setup), str(report)], workdir, f"{top}.lvs.log")
     if not report.exists():
@@ -214,6 +262,7 @@ def model_lib(section):
     files instead of all 19 sections' (measured: 0.2 s instead of 7 s to load, one nfet .op
     current equal to the last digit; tests/test_tools.py)."""
     out = MODEL_DIR / f"{PDK}__{section}.lib"
+    need_file(KIT_MODEL_LIB, "the kit's ngspice model library")
     if out.exists() and out.stat().st_mtime >= KIT_MODEL_LIB.stat().st_mtime:
         return out
     try:
@@ -245,17 +294,45 @@ def model_lib(section):
     return out
 
 
+# Every ngspice run reads this after the kit's spinit: one thread per process (ngspice-45 runs two
+# OpenMP threads otherwise, whatever OMP_NUM_THREADS says); parallelism comes from the pools.
+SPICEINIT_OURS = "* ug130: one thread per ngspice process\nset num_threads=1\n"
+
+
 def write_spiceinit(workdir):
-    """Put the kit's spinit beside decks in `workdir` as .spiceinit, atomically: ngspice processes
-    already starting in the same folder never read a half-written file (one that did ran without
-    the kit's `set ngbehavior=hsa`)."""
+    """Put the kit's spinit and `set num_threads=1` beside decks in `workdir` as .spiceinit,
+    atomically: ngspice processes already starting in the same folder never read a half-written
+    file (one that did ran without the kit's `set ngbehavior=hsa`)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    text = need_file(SPINIT, "the kit's ngspice spinit").read_text()
     import tempfile
     fd, tmp = tempfile.mkstemp(prefix=".spiceinit.", dir=workdir)    # unique per process and thread
     with os.fdopen(fd, "w") as f:
-        f.write(SPINIT.read_text())
+        f.write(text + SPICEINIT_OURS)
     os.replace(tmp, workdir / ".spiceinit")
+
+
+def ngspice_popen(deck_text, workdir, name, stderr=subprocess.PIPE):
+    """The one place an ngspice process starts: <workdir>/<name>.sp written, .spiceinit
+    (write_spiceinit) beside it, `ngspice -b` started in <workdir> with stdout piped."""
+    need_tool("ngspice")
+    workdir = Path(workdir)
+    write_spiceinit(workdir)
+    (workdir / f"{name}.sp").write_text(deck_text)
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=subprocess.PIPE,
+                            stderr=stderr, text=True)
+
+
+def ngspice_wait(proc, workdir, name, timeout):
+    """(stdout, stderr) of an ngspice_popen process; ToolError naming the deck if it runs past
+    `timeout` s (a hung process, not a measurement: the process is killed)."""
+    try:
+        return proc.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        proc.kill()
+        proc.communicate()
+        raise ToolError(f"{Path(workdir) / (name + '.sp')}: ngspice did not finish within {timeout} s")
 
 
 def ngspice_values(deck_text, workdir, name, timeout=900):
@@ -263,10 +340,9 @@ def ngspice_values(deck_text, workdir, name, timeout=900):
     <name>.log).  Returns (exit code, {printed name (lower case): float}) from every
     `name = value` line ngspice printed."""
     workdir = Path(workdir)
-    write_spiceinit(workdir)
-    (workdir / f"{name}.sp").write_text(deck_text)
-    r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
-                       text=True, timeout=timeout)
+    proc = ngspice_popen(deck_text, workdir, name)
+    out, err = ngspice_wait(proc, workdir, name, timeout)
+    r = subprocess.CompletedProcess(proc.args, proc.returncode, out, err)
     (workdir / f"{name}.log").write_text(r.stdout + r.stderr)
     vals = {}
     for line in r.stdout.splitlines():
@@ -277,3 +353,26 @@ def ngspice_values(deck_text, workdir, name, timeout=900):
             except (ValueError, IndexError):
                 pass
     return r.returncode, vals
+
+
+# What each kind of run needs from the machine, checked by an entry point before it does any work
+# (one ToolError line naming the missing tool or kit file, not a failure minutes later).
+def need_magic():
+    need_tool("magic")
+    need_file(MAGICRC, "the kit's Magic rc file")
+
+
+def need_klayout():
+    need_tool("klayout")
+    need_file(KIT_DRC, "the kit's KLayout DRC deck")
+
+
+def need_netgen():
+    need_tool("netgen")
+    need_file(NETGEN_SETUP, "the kit's netgen setup")
+
+
+def need_ngspice():
+    need_tool("ngspice")
+    need_file(SPINIT, "the kit's ngspice spinit")
+    need_file(KIT_MODEL_LIB, "the kit's ngspice model library")

@@ -15,6 +15,8 @@ import argparse
 import csv
 import os
 import platform
+import re
+import shutil
 import statistics
 import subprocess
 import sys
@@ -22,8 +24,48 @@ import tempfile
 import time
 from pathlib import Path
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-HD = Path(PDK) / "sky130A/libs.ref/sky130_fd_sc_hd"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = os.environ.get("PDK", "sky130A")
+HD = PDK_ROOT / PDK / "libs.ref/sky130_fd_sc_hd"
+MAGICRC = PDK_ROOT / PDK / "libs.tech/magic" / f"{PDK}.magicrc"
+TECH_TAG = "ulna-gauge-magic-tech:"
+
+
+class BenchError(RuntimeError):
+    """One line naming the missing tool or file, or the run that failed."""
+
+
+def need_tool(name):
+    if shutil.which(name) is None:
+        raise BenchError(f"{name}: not found on PATH")
+
+
+def need_file(path, what):
+    p = Path(path)
+    if not p.is_file():
+        raise BenchError(f"{p}: missing ({what})")
+    if p.stat().st_size == 0:
+        raise BenchError(f"{p}: empty ({what})")
+
+
+def check_tech(output, what):
+    """Magic started with a missing or foreign rc file exits 0 with its built-in "minimum" tech
+    and finds no DRC error in any layout: the script prints the tech it loaded first, and
+    anything but the kit's ($PDK) is a failure."""
+    m = re.search(rf"^{TECH_TAG} (\S*)", output, re.M)
+    if m is None or m.group(1) != PDK:
+        raise BenchError(f"magic ({what}): tech {m.group(1) if m else '(none)'!r} loaded, not {PDK!r} "
+                         f"(rc file {MAGICRC})")
+
+
+def magic_probe(work):
+    """Magic with the kit's rc file, printing the loaded tech only: a few seconds, before the
+    long kit run."""
+    tcl = work / "magic_tech.tcl"
+    tcl.write_text(f'puts "{TECH_TAG} [tech name]"\nquit -noprompt\n')
+    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl)],
+                       capture_output=True, text=True, cwd=work, timeout=300)
+    check_tech(r.stdout, "tech probe")
 
 
 def run_kit(jobs, work):
@@ -48,6 +90,7 @@ def run_kit(jobs, work):
 
 
 MAGIC_TCL = """
+puts "{tag} [tech name]"
 set t0 [::tcl::clock::milliseconds]
 gds readonly true
 gds read {gds}
@@ -76,14 +119,15 @@ quit -noprompt
 
 
 def run_magic(cells, work):
-    rc = Path(PDK) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    rc = MAGICRC
     out = work / "magic_times.txt"
     tcl = work / "magic_bench.tcl"
-    tcl.write_text(MAGIC_TCL.format(gds=HD / "gds/sky130_fd_sc_hd.gds", out=out, cells=" ".join(cells)))
+    tcl.write_text(MAGIC_TCL.format(tag=TECH_TAG, gds=HD / "gds/sky130_fd_sc_hd.gds", out=out, cells=" ".join(cells)))
     t0 = time.time()
     r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)], capture_output=True,
                        text=True, cwd=work)
     wall = time.time() - t0
+    check_tech(r.stdout, "drc(full) sample")
     if not out.exists():
         raise SystemExit(f"bench: Magic wrote no timing file (exit {r.returncode}): {r.stderr.strip()[-300:]}")
     lines = out.read_text().split("\n")
@@ -105,16 +149,25 @@ def main(argv=None):
     ap.add_argument("--magic-sample", type=int, default=40)
     ap.add_argument("--out", default="reports/qa/benchmark.md")
     a = ap.parse_args(argv)
-    if not (HD / "gds/sky130_fd_sc_hd.gds").exists():
-        print(f"bench: {HD}/gds/sky130_fd_sc_hd.gds does not exist", file=sys.stderr)
+    try:
+        with tempfile.TemporaryDirectory(prefix="ug-bench-") as d:
+            work = Path(d)
+            # every input and Magic with the kit's tech, before the long kit run
+            for f, what in (("gds/sky130_fd_sc_hd.gds", "hd GDS"), ("lef/sky130_fd_sc_hd.lef", "hd LEF"),
+                            ("lib/sky130_fd_sc_hd__tt_025C_1v80.lib", "hd Liberty"),
+                            ("techlef/sky130_fd_sc_hd__nom.tlef", "hd tech LEF")):
+                need_file(HD / f, what)
+            need_tool("magic")
+            need_file(MAGICRC, "the kit's Magic rc file")
+            magic_probe(work)
+            kit = run_kit(a.jobs, work)
+            cells = sorted(kit["per"])
+            step = max(1, len(cells) // a.magic_sample)
+            sample = cells[::step][:a.magic_sample]
+            mg = run_magic(sample, work)
+    except (BenchError, OSError, subprocess.TimeoutExpired) as e:
+        print(f"bench: {e}", file=sys.stderr)
         return 2
-    with tempfile.TemporaryDirectory(prefix="ug-bench-") as d:
-        work = Path(d)
-        kit = run_kit(a.jobs, work)
-        cells = sorted(kit["per"])
-        step = max(1, len(cells) // a.magic_sample)
-        sample = cells[::step][:a.magic_sample]
-        mg = run_magic(sample, work)
     n = len(cells)
     kit_cell = sorted(kit["per"].values())
     # the first `drc check` of a session carries a one-time cost (Magic prepares the style's rules on

@@ -22,6 +22,15 @@ CHECK_NAMES = ["grid", "lef_vs_layout", "contacts", "pin_access", "abutment", "w
 _STATE = {}
 
 
+def cores():
+    """The CPUs this process may run on (its affinity: `taskset -c 0,1` gives 2), not the host's
+    count: the default pool size of -j."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:          # not Linux
+        return os.cpu_count() or 1
+
+
 def _check_modules(names):
     import importlib
     return [(n, importlib.import_module(f"ulna_gauge.checks.{n}")) for n in names]
@@ -73,7 +82,8 @@ def main(argv=None):
     c.add_argument("--tap-cell", help="regex naming tap cells (default from --tech, else sky130 tap names)")
     c.add_argument("--tap-pitch", type=float, help="um between tap cells in a row")
     c.add_argument("--tap-reach", type=float, help="max um from a diffusion to a tap")
-    c.add_argument("-j", "--jobs", type=int, default=min(2, os.cpu_count() or 1))
+    c.add_argument("-j", "--jobs", type=int, default=cores(),
+                   help="worker processes (default: the CPUs this process may run on)")
     c.add_argument("--report-md", help="also write the Markdown report here")
     a = ap.parse_args(argv)
     return check(a)

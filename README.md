@@ -16,15 +16,39 @@ make          # venv under build/, builds every cell from source, signs it off, 
 make test     # the same build, then the tests (what CI runs: .ci/run)
 ```
 
-Both create `build/venv` with `python3 -m venv` and install what `pyproject.toml` names. The
+Both create `build/venv` with `python3 -m venv` (Python >= 3.11) and install what `pyproject.toml`
+names at the versions CI ran with: `constraints.txt` pins every package of the venv, transitive ones
+included (`constraints-lclayout.txt` the same for `build/lclayout-venv`); `tests/test_install.py`
+compares both with the venvs. The
 sign-off uses the tools already on the machine: `magic`, `netgen`, `klayout`, `ngspice`, with the
 kit at `$PDK_ROOT` (`sky130A`) and OpenROAD-flow-scripts at `$FLOW_HOME` (read in place, never
 copied into the repo). Every ngspice deck reads the kit's models through a run-time file
 `build/models/sky130A__<corner>.lib`: the one `.lib <corner>` section of the kit's
 `combined/sky130.lib.spice` with its includes made absolute (`ug130.tools.model_lib`; same
 numbers, tests/test_tools.py), because ngspice spends ~7 s per process reading all 19 sections.
-`make test` on a clean clone takes 44 min 32 s on 2 cores (`taskset -c 0,1 bash .ci/run`, 164 tests,
-2026-12-16); `SIM_JOBS` and `CHAR_JOBS` set how many ngspice processes run at once.
+
+Every ngspice process starts in one place (`ug130.tools.ngspice_popen`) with a `.spiceinit` that
+adds `set num_threads=1` to the kit's spinit: ngspice-45 otherwise runs two threads per process
+whatever `OMP_NUM_THREADS` says. Pools take their size from the CPUs this run may use
+(`os.sched_getaffinity`, `nproc`: `taskset -c 0,1` gives 2, whatever the host has): `SIM_JOBS`
+(extracted-cell simulation), `CHAR_JOBS` (characterisation; `make` gives each of the two corner
+targets half the CPUs), `QA_JOBS`, and `.ci/run`'s `make -j`. The blocks are routed with
+`BLOCK_CORES=2` and `OR_SEED=1` whatever the host, so that they give the same figures everywhere
+(`flow/README.md`).
+
+`make test` on a clean clone on 2 cores: being measured for this change (issue 12); the last measured time, before it, was 44 min 32 s (`taskset -c 0,1 bash .ci/run`, d898b4b).
+
+**Honest gates.** Targets not met yet are rows of `reports/unmet.md` (figure, target, measured,
+the make target that measures it); `.ci/run` prints it at its end whatever `make test` gave, and
+keeps `make test`'s exit code. No test skips: a test that needs the kit, a platform, a tool or a
+file that `make` builds fails with one line naming it (`tests/needs.py`; `make test` runs pytest
+with `-rs`). The make targets do the same (one `error:` line naming the missing tool or file;
+`tests/test_entry_errors.py`). Every Magic run checks that the loaded tech is `sky130A` (Magic
+started with a missing or foreign rc file loads its "minimum" tech and finds no DRC error in
+anything); `tests/test_tools.py` runs it so and must see the failure. `.ci/run` installs the
+Debian package it uses (`make`, with `apt-get`), checks for the tools it takes from the machine
+(magic, netgen, klayout, ngspice, openroad, sta, iverilog, vvp), `$PDK_ROOT/sky130A` and
+`$FLOW_HOME/platforms/sky130hs`, one line for each that is missing.
 
 ## The QA kit
 
@@ -75,9 +99,9 @@ hs libraries are in `reports/qa/`; `make qa-bench` times it against Magic.
 | `make sim` | Magic R+C extraction of every cell and ngspice on the extracted netlists at tt (1.8 V, 25 C) and ss (ss models, 1.8 V, 25 C): every input vector against the Verilog model run by Icarus, stated swings, DC tests for cells without logic: `reports/electrical.{csv,md}` (part of `make test`) |
 | `make lib-liberty` | NLDM Liberty at tt and ss for every row cell with logic or bias (CMOS 7x7; FSCL/CVSL pairs 3 slews x 3 loads, DSLL 5 x 3, latch setup/hold at its closing edge, bias-pin capacitance, thresholds at the crossing of X and X_N; bias mirror and VREF: pins and static power) by our own ngspice characteriser (`sim/char/`, README there) into `lib/`; the tests regenerate and compare, re-simulate one arc per cell and link every cell in OpenSTA |
 | `make cells-compare` | `reports/cells.md`: each function that the kit also has (inv, buf, and2, or2, xor2, mux2, latch, full-adder carry and sum), our cells beside `sky130_fd_sc_hd` and `sky130_fd_sc_hs` at one slew and load (tt, 1.0 ns, 10 fF): every cell Magic R+C extracted from its GDS (hs from the sky130hs platform's GDS) and simulated, one ngspice deck per function holding our, hd and hs cells; delay, energy per transition, static power, area, and each cell's own Liberty delay beside it (sim/char/compare.py; 2 min 25 s with `CHAR_JOBS=3` on a loaded 8-core host, not in `make test`) |
-| `make block` | `allcells` (every library cell, taps and fill included; one fscl_bias_1 and one dsll_vref_1 feeding the bias nets) and `adder8` (the thesis's 8-bit FSCL carry-ripple adder) placed and routed by OpenROAD-flow-scripts on a run-time copy of `sky130hs` (`build/orfs/`), then Magic `drc(full)`, the kit's KLayout deck and netgen LVS on each merged GDS; writes `reports/block.md` (`flow/README.md`). Part of `make test` |
+| `make block` | `allcells` (every library cell, taps and fill included; one fscl_bias_1 and one dsll_vref_1 feeding the bias nets) and `adder8` (the thesis's 8-bit FSCL carry-ripple adder) placed and routed by OpenROAD-flow-scripts on a run-time copy of `sky130hs` (`build/orfs/`), then Magic `drc(full)`, the kit's KLayout deck and netgen LVS on each merged GDS; writes `build/block/block.md`, which a test compares cell by cell with the committed `reports/block.md` (`make block-report` copies it there when a change moves the figures; `flow/README.md`, "Pinned runs"). Part of `make test` |
 | `make measure` | `adder8` and an 8 x `sky130_fd_sc_hd__fa_1` ripple chain (ORFS on sky130hd) Magic-extracted with R and C and simulated in ngspice at tt: carry delay per bit, supply spike, static current, energy per addition → `reports/adder8.md` (about 12 min; not in `make test`) |
-| `make test` | sign-off of every cell, extraction simulation at tt and ss, Liberty regeneration, both blocks (`make block`), then pytest (which compares LEF and Liberty with `lib/`, re-simulates one arc per cell and reads the block sign-off) |
+| `make test` | sign-off of every cell, extraction simulation at tt and ss, Liberty regeneration, both blocks (`make block`), then pytest with `-rs` (which compares LEF and Liberty with `lib/`, re-simulates one arc per cell, reads the block sign-off and compares `reports/block.md` with the rebuild) |
 
 One cell alone: `make build/signoff/ug130_cml__cmos_inv_1.csv`.
 

@@ -1,13 +1,16 @@
 # flow/: blocks placed and routed by OpenROAD-flow-scripts on sky130hs (issue 7)
 
 ```
-make block                  # every block (BLOCKS in mk/block.mk: allcells adder8); part of make test
+make block                  # every block (BLOCKS in mk/block.mk: allcells adder8); part of make test;
+                            #   the table of every block -> build/block/block.md
+make block-report           # make block, then that table copied to reports/block.md (to commit)
 make block-allcells         # one block: ORFS place & route, then sign-off of the merged GDS
 make block-adder8
 make block-NAME-clean       # drop a block's ORFS results (ORFS is incremental on its own files)
 make measure                # adder8 and the sky130_fd_sc_hd__fa_1 chain, extracted, in ngspice
                             #   -> reports/adder8.md (not in make test)
-BLOCK_CORES=2               # NUM_CORES given to ORFS (default 2, the CI size)
+BLOCK_CORES=2               # NUM_CORES given to ORFS (default 2, the CI size; the layout does not
+                            #   depend on it, "Pinned runs")
 ```
 Everything is written under `build/`: `build/orfs/` (platform copy, ORFS work),
 `build/block/<design>/` (sign-off: `signoff.md`, `signoff.json`, read by `tests/test_block.py`),
@@ -113,9 +116,57 @@ extraction fails against its powered netlist with two outputs swapped.
 - **Order-only prerequisites are still remade.**  `mk/block.mk` only tests that the lib/ files
   exist.
 
+## Pinned runs (issue 12)
+Two `make block` runs from clean give the same layout, byte for byte, and so the same
+`reports/block.md`; `tests/test_block.py` holds every later run to it.
+- **The seed.** `OR_SEED = 1` (`platform/ug130.mk` for every block on our platform,
+  `hdfa8/config.mk` for the hd reference); ORFS's `detail_route.tcl` passes it as
+  `detailed_route -or_seed 1`, and `tests/test_block.py` reads that from each block's
+  `5_2_route.log`.  It seeds the detailed router's shuffle of the net order, which the router
+  does only when `OR_K` > 0 (`detailed_route -or_k`).  ORFS leaves `OR_K` unset (0), and so do we:
+  the net order is the router's own sort.  Tried on allcells' `5_1_grt.odb`
+  (2 threads): `-or_seed 1` and `-or_seed 2` gave the same odb (1270 um, 353 vias, as
+  `make block`); with `-or_k 1` they gave 1288 um / 347 vias and 1321 um / 346 vias.  A run before
+  `OR_SEED` was set (the lead's, in /work/main; its log: 2 threads, no `-or_seed`) gave odbs
+  identical to the seeded runs at every stage.
+  The seed is set so that a run with `OR_K` > 0 stays pinned; with `OR_K` unset it changes nothing.
+- **Nothing else needed pinning.** Every stage was compared, not only the table: ORFS's
+  metrics JSON of each stage (all keys), the sha1 of every stage's `.odb` (`1_synth` to
+  `6_final`, also written out as DEF and compared), `6_final.def` and `.v`, `signoff.json`, and
+  the merged `6_final.gds` (KLayout `LayoutDiff`: same cells and geometry; the files differ from
+  byte 20, the library's date in the header).  Runs, each from clean on its own copy of the tree
+  (B's copy was taken after A's run and carried other work in progress in `src/` and
+  `block_signoff.py`; the cells' GDS merged into `6_final.gds` came out the same).  A and B were
+  compared in all of the above; C, D and the lead's run by every stage's odb sha1 and the table.
+  C and D ran at the same time.
+
+  | run | folder | cores (taskset) | BLOCK_CORES | result |
+  |---|---|---|---|---|
+  | A | /work/tmp/blkA | 6,7 | 2 | reference |
+  | B | /work/tmp/blkB_second_clone | 6,7 | 2 | identical to A |
+  | C | /work/tmp/blkA (ORFS results removed) | 6 | 1 | identical to A |
+  | D | /work/tmp/blkB_second_clone (ORFS results removed) | 7 | 4 | identical to A |
+  | lead | /work/main (no `OR_SEED`) | 0-5 | 2 | identical to A |
+
+  So the result depends neither on the clone's absolute path (CI's temporary clone), nor on
+  `OR_SEED` (while `OR_K` is unset), nor on the thread count (1, 2, 4).  `BLOCK_CORES` stays 2,
+  CI's size, for the run time only.  hdfa8 (`make measure-hdfa8-route`, 2 cores, twice from
+  clean, 46 s each): the same odbs at every stage, 761 um and 83 vias, `-or_seed 1` in its log.
+- **What does move the figures:** the inputs.  Global placement is timing-driven
+  (`GPL_TIMING_DRIVEN`, ORFS default 1), so a new `lib/ug130_cml__tt_025C_1v80.lib` moves cells
+  even though the netlist is dont_touch: the committed Liberty of d898b4b gives allcells 427 fill
+  cells and adder8 362, where the report of 82bca85 (an earlier Liberty) had 410 and 366.  Such a
+  commit runs `make block-report` and commits the new `reports/block.md`.
+
 ## Measured
-`reports/block.md` (area, utilisation, route DRC, antenna, edge straps, DRC/LVS counts, written
-by `make block`) and `reports/adder8.md` (`make measure`).  Run time, BLOCK_CORES=2, both blocks
+`reports/block.md` (area, utilisation, fill, routed wire length and vias, route DRC, antenna,
+edge straps, DRC/LVS counts; `make block-report`) and `reports/adder8.md` (`make measure`).
+Run time of `make block` on 2 cores (issue 12, run A above): a fresh copy of the tree with the
+venv made first (`make build/venv/.stamp`, 18 s), then
+`/usr/bin/time taskset -c 6,7 make block BLOCK_CORES=2`: 7 min 0 s wall (9 min 27 s user), of
+which the ORFS stages about 5 min 15 s (detailed routing 56 s allcells, 160 s adder8; global
+routing 38 s, 20 s), the rest the cells' GDS (`make block` builds them) and the two sign-offs;
+the lead's build ran on the other cores meanwhile.  Earlier (issue 7), BLOCK_CORES=2, both blocks
 one after the other (make without -j), the platform copy and both blocks' ORFS results removed
 first (`make block-allcells-clean block-adder8-clean; rm -rf build/orfs/platform build/block/spice`):
 `time make block` 5 min 46 s wall (8 min 18 s user), each block's sign-off about 30 s of it, on

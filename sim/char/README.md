@@ -6,7 +6,8 @@ sim/extract/cells.toml on its Magic R+C extracted netlist with our own ngspice c
 bias mirror or a reduced swing) and writes lib/ug130_cml__tt_025C_1v80.lib and
 lib/ug130_cml__ss_025C_1v80.lib (ss models, 1.8 V, 25 C: the library is specified at 1.8 V; see
 reports/electrical.md). One ngspice process per cell and corner holds all its table points,
-`CHAR_JOBS` (2) at a time, each single-threaded; the static power of the dual-rail cells is one
+`CHAR_JOBS` at a time (default: the CPUs this run may use; `make` gives each of the two corner
+targets half of them), each single-threaded (`set num_threads=1` in its .spiceinit); the static power of the dual-rail cells is one
 more op-only process per corner. A new cell joins by flipping its `liberty` flag.
 
 ## CMOS cells (cmos_inv/buf, ties)
