@@ -22,6 +22,8 @@
 # With one-section model libraries (tools.model_lib) and per-cell electrical decks: the whole CI
 # 48 min 35 s on 2 cores (taskset -c 0,1; make stage 36 min 30 s, of it the characterisation
 # 19 min; pytest 12 min 10 s), 89 min CPU.
+# With one thread per ngspice (`set num_threads=1`) and CHAR_JOBS = half the cores per corner: the
+# whole CI 15 min 18 s on 2 cores (ci-local, 09d67fe), the ss characterisation about 5 min of it.
 # CHAR_JOBS: ngspice processes at once per corner.  The two corner targets below run at the same
 # time under `make -j`, so by default each gets half the CPUs this make may run on (nproc honours
 # taskset: 2 cores give 1 + 1, 8 give 4 + 4), at least 1, and their sum fits the machine.
