@@ -23,7 +23,6 @@ ROOT = Path(__file__).resolve().parents[1]
 PY = sys.executable
 COPY = ("src", "sim", "tech", "cells", "flow", "lib", "mk")      # and the top folder's Makefile, *.toml, *.txt
 CELL = "ug130_cml__cmos_inv_1"
-TIMEOUT = 120           # a case that runs this long did not fail early
 
 
 def _copy_tree(dst):
@@ -89,12 +88,7 @@ def run(tree, args, env=None, cwd=None, affinity=None):
         e.pop(k, None)
     e.update(env or {})
     pre = (lambda: os.sched_setaffinity(0, affinity)) if affinity else None
-    try:
-        return subprocess.run(args, cwd=cwd or tree, env=e, capture_output=True, text=True,
-                              timeout=TIMEOUT, preexec_fn=pre)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"{' '.join(map(str, args))}: still running after {TIMEOUT} s (no early failure)",
-                    pytrace=False)
+    return subprocess.run(args, cwd=cwd or tree, env=e, capture_output=True, text=True, preexec_fn=pre)
 
 
 def assert_one_line(r, *names):

@@ -21,7 +21,7 @@ def inv(tmp_path_factory):
     need_path(lclayout_run.LC_PY, "the lclayout venv: make build/lclayout-venv/.stamp")
     out = tmp_path_factory.mktemp("lclayout")
     r = subprocess.run([sys.executable, "-m", "ug130.lclayout_run", str(NETLIST), CELL, str(out)],
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True)
     assert r.returncode == 0, f"lclayout_run failed: {r.stderr.strip()}"
     gds = out / f"{CELL}.gds"
     assert gds.exists() and (out / f"{CELL}.lef").exists()

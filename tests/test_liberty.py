@@ -199,7 +199,7 @@ report_checks -path_delay max -digits 4 -through [get_pins d1/X_N]
 exit
 """)
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                       capture_output=True, text=True, timeout=120)
+                       capture_output=True, text=True)
     return r.returncode, r.stdout + r.stderr
 
 

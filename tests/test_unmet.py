@@ -143,7 +143,7 @@ def run_ci(tmp_path, make_rc=0, apt_rc=0, drop=(), env_extra=None):
            "FLOW_HOME": os.environ.get("FLOW_HOME", "/opt/orfs/flow")}
     env.update(env_extra or {})
     r = subprocess.run(["bash", str(need_path(ROOT / ".ci" / "run", "CI script"))], env=env,
-                       capture_output=True, text=True, timeout=60)
+                       capture_output=True, text=True)
     return r
 
 

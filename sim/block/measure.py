@@ -173,7 +173,7 @@ def run(name, b, out, iref_ua):
     w = out / name
     net = tools.magic_extract(b["gds"], name, w / "extract", mode="rc")
     top_ports, probes = carry_chain(net, name, b)
-    rc, v = tools.ngspice_values(deck(name, net, top_ports, probes, iref_ua), w, name, timeout=3000)
+    rc, v = tools.ngspice_values(deck(name, net, top_ports, probes, iref_ua), w, name)
     need = ["idc", "imax", "imin", "q_up", "q_dn"] + [f"tr{k}" for k in range(9)] + [f"tf{k}" for k in range(9)]
     miss = [k for k in need if k not in v]
     if rc != 0 or miss:

@@ -48,7 +48,7 @@ def run(name, corner, cells, body, prints):
             f'.lib "{model_lib(corner)}" {corner}\n.temp 27\n.option gmin=1e-15\n'
             f"{subckts(cells)}\nVDD vdd 0 {VDD}\nVHI hi 0 {VDD}\nVLO lo 0 0\n{body}\n"
             ".control\nop\n" + "".join(f"print {p}\n" for p in prints) + ".endc\n.end\n")
-    rc, vals = ngspice_values(deck, d, name, timeout=600)
+    rc, vals = ngspice_values(deck, d, name)
     missing = [p for p in prints if p.lower() not in vals]
     if rc != 0 or missing:
         raise Bad(f"{d / (name + '.sp')}: ngspice failed or printed no value for {missing[:3]} "

@@ -371,7 +371,7 @@ def measure(name, cmos, diff):
     for key, (cell, pin, out) in diff.items():
         tag = re.sub(r"\W", "_", key.replace(P, "u")).lower()
         dplan[key] = plan_diff_row(deck, desc, cell, pin, out, tag, work)
-    vals = ugsim.run_ngspice(deck.text(), work, "compare_tt", timeout=3600)
+    vals = ugsim.run_ngspice(deck.text(), work, "compare_tt")
     where = work / "compare_tt.log"
     res = {}
     for key, (m, lk) in plan.items():

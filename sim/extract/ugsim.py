@@ -16,7 +16,7 @@ BUILD = ROOT / "build"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK = os.environ.get("PDK", "sky130A")
 sys.path.insert(0, str(ROOT / "src"))
-from ug130.tools import ToolError, model_lib, need_magic, need_ngspice, need_tool, ngspice_popen, ngspice_wait  # noqa: E402
+from ug130.tools import ToolError, model_lib, need_magic, need_ngspice, need_tool, ngspice_popen  # noqa: E402
 DESC_FILE = HERE / "cells.toml"
 RAILS = ("VPWR", "VGND", "VPB", "VNB")
 
@@ -270,7 +270,7 @@ def header(corner, title):
                       f".temp {corner['temp']}", ""])
 
 
-def run_ngspice(deck_text, workdir, name, timeout=900):
+def run_ngspice(deck_text, workdir, name):
     """Write <workdir>/<name>.sp with the kit's spinit (and `set num_threads=1`) as .spiceinit,
     run ngspice in batch (ug130.tools.ngspice_popen), return {lower-case name: float} of every
     `name = value` line printed."""
@@ -278,16 +278,13 @@ def run_ngspice(deck_text, workdir, name, timeout=900):
         proc = ngspice_popen(deck_text, workdir, name)
     except ToolError as e:
         raise SimError(str(e))
-    return _collect(proc, workdir, name, timeout)
+    return _collect(proc, workdir, name)
 
 
-def _collect(proc, workdir, name, timeout=900):
+def _collect(proc, workdir, name):
     # stdout and stderr apart: a stderr note (e.g. gmin stepping) written in the middle of a
     # printed `name = value` line would cut the value
-    try:
-        out, err = ngspice_wait(proc, workdir, name, timeout)
-    except ToolError as e:
-        raise SimError(str(e))
+    out, err = proc.communicate()
     log = Path(workdir) / f"{name}.log"
     log.write_text(out + ("\n* stderr:\n" + err if err else ""))
     both = out + err

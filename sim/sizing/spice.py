@@ -44,7 +44,7 @@ def start(name: str, deck: str, builddir: Path = BUILD) -> subprocess.Popen:
 def finish(proc: subprocess.Popen, name: str, builddir: Path = BUILD) -> dict:
     """Wait for the process to end; return {printed expression (lower case): float}.
     Raise on ngspice failure. Output files of the run are complete once this returns."""
-    out, _ = proc.communicate(timeout=600)
+    out, _ = proc.communicate()
     log = rundir(name, builddir) / f"{name}.log"
     log.write_text(out)
     if proc.returncode != 0:

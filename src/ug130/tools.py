@@ -55,17 +55,15 @@ def jobs(var):
     return int(v)
 
 
-def _run(cmd, cwd, log, timeout=600):
+def _run(cmd, cwd, log):
     need_tool(cmd[0])
     cwd = Path(cwd)
     cwd.mkdir(parents=True, exist_ok=True)
     with open(cwd / log, "w") as f:
         try:
-            r = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, timeout=timeout)
+            r = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise ToolError(f"{cmd[0]}: not found on PATH")
-        except subprocess.TimeoutExpired:
-            raise ToolError(f"{cmd[0]}: timed out after {timeout} s (log {cwd / log})")
     return r.returncode
 
 
@@ -324,24 +322,13 @@ def ngspice_popen(deck_text, workdir, name, stderr=subprocess.PIPE):
                             stderr=stderr, text=True)
 
 
-def ngspice_wait(proc, workdir, name, timeout):
-    """(stdout, stderr) of an ngspice_popen process; ToolError naming the deck if it runs past
-    `timeout` s (a hung process, not a measurement: the process is killed)."""
-    try:
-        return proc.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        proc.kill()
-        proc.communicate()
-        raise ToolError(f"{Path(workdir) / (name + '.sp')}: ngspice did not finish within {timeout} s")
-
-
-def ngspice_values(deck_text, workdir, name, timeout=900):
+def ngspice_values(deck_text, workdir, name):
     """Run `deck_text` as <workdir>/<name>.sp in batch ngspice (kit spinit beside it; log in
     <name>.log).  Returns (exit code, {printed name (lower case): float}) from every
     `name = value` line ngspice printed."""
     workdir = Path(workdir)
     proc = ngspice_popen(deck_text, workdir, name)
-    out, err = ngspice_wait(proc, workdir, name, timeout)
+    out, err = proc.communicate()
     r = subprocess.CompletedProcess(proc.args, proc.returncode, out, err)
     (workdir / f"{name}.log").write_text(r.stdout + r.stderr)
     vals = {}

@@ -64,7 +64,7 @@ def magic_probe(work):
     tcl = work / "magic_tech.tcl"
     tcl.write_text(f'puts "{TECH_TAG} [tech name]"\nquit -noprompt\n')
     r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl)],
-                       capture_output=True, text=True, cwd=work, timeout=300)
+                       capture_output=True, text=True, cwd=work)
     check_tech(r.stdout, "tech probe")
 
 
@@ -165,7 +165,7 @@ def main(argv=None):
             step = max(1, len(cells) // a.magic_sample)
             sample = cells[::step][:a.magic_sample]
             mg = run_magic(sample, work)
-    except (BenchError, OSError, subprocess.TimeoutExpired) as e:
+    except (BenchError, OSError) as e:
         print(f"bench: {e}", file=sys.stderr)
         return 2
     n = len(cells)
