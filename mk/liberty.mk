@@ -56,6 +56,12 @@ build/char/regen/$(LIB)__ss_025C_1v80.lib: $(LIBERTY_EXTRACTED) $(CHAR_SRC) $(VE
 
 TEST_DEPS += $(LIBERTY_REGEN)
 
+# Two rows of reports/unmet.md read off the committed Liberty: output transitions beyond the pin's
+# max_transition, and internal power tables holding negative values (sim/char/libcheck.py audit).
+.PHONY: lib-audit
+lib-audit: $(VENV)
+	$(PY) sim/char/libcheck.py audit $(LIBERTY)
+
 # reports/cells.md: our cells beside sky130_fd_sc_hd and sky130_fd_sc_hs, every one Magic R+C
 # extracted from its GDS (hs from $FLOW_HOME/platforms/sky130hs/gds) and simulated, one ngspice
 # deck per function, CHAR_JOBS decks at a time; each row's own Liberty delay beside it.

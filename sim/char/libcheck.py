@@ -1,6 +1,8 @@
 """Liberty checks for the tests and make targets.
 
   python sim/char/libcheck.py compare A.lib B.lib    same text but for numbers within tolerance
+  python sim/char/libcheck.py audit LIB...            per file: output transitions beyond the pin's
+                                                      max_transition, negative internal power tables
   python sim/char/libcheck.py resim CORNER LIB        one arc per cell re-simulated, within 10 %
                                                       (dual-rail cells too: the first arc of the
                                                       true output, at the slew measured when the
@@ -229,6 +231,41 @@ def bias_caps(lib_path, pins):
     return out
 
 
+def _attr(group, name):
+    return group[name] if name in [a.name for a in group.attributes] else None
+
+
+def audit(lib_path):
+    """Two figures of reports/unmet.md, read from one Liberty file:
+    'over': [(cell, pin, largest rise/fall_transition table value, the pin's max_transition)] for
+    every output whose tables pass its limit (the pin's own, else default_max_transition);
+    'power': {'rise_power'|'fall_power': (tables holding a value < 0, tables)}."""
+    from liberty.parser import parse_liberty
+    try:
+        lib = parse_liberty(Path(lib_path).read_text())
+    except Exception as e:  # parser errors have many types
+        raise SimError(f"{lib_path}: cannot parse Liberty ({str(e).splitlines()[0] if str(e) else e})")
+    dmt = _attr(lib, "default_max_transition")
+    over, power = [], {"rise_power": [0, 0], "fall_power": [0, 0]}
+    for cell in lib.get_groups("cell"):
+        cname = str(cell.args[0]).strip('"')
+        for pin in cell.get_groups("pin"):
+            lim = _attr(pin, "max_transition")
+            lim = dmt if lim is None else lim
+            lim = None if lim is None else float(lim)
+            worst = max((max(max(r) for r in table_of(g)[2]) for t in pin.get_groups("timing")
+                         for g in t.groups if g.group_name in ("rise_transition", "fall_transition")),
+                        default=None)
+            if worst is not None and (lim is None or worst > lim):
+                over.append((cname, str(pin.args[0]).strip('"'), worst, lim))
+            for ip in pin.get_groups("internal_power"):
+                for g in ip.groups:
+                    if g.group_name in power:
+                        power[g.group_name][1] += 1
+                        power[g.group_name][0] += min(min(_floats(r)) for r in g["values"]) < 0
+    return {"over": over, "power": {k: tuple(v) for k, v in power.items()}}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
@@ -240,6 +277,16 @@ def main(argv=None):
             for x in d[:20]:
                 print(x, file=sys.stderr)
             return 1 if d else 0
+        if len(argv) >= 2 and argv[0] == "audit":
+            for p in argv[1:]:
+                a = audit(p)
+                cells = sorted({o[0] for o in a["over"]})
+                print(f"{p}: {len(cells)} cells with an output transition beyond its max_transition")
+                for c, pin, w, lim in a["over"]:
+                    print(f"  {c} {pin}: largest transition {w:.4g} ns, max_transition {lim} ns")
+                for k, (n, tot) in a["power"].items():
+                    print(f"{p}: {n} of {tot} {k} tables hold a negative value")
+            return 0
         if len(argv) == 3 and argv[0] == "resim":
             if not Path(argv[2]).exists():
                 raise SimError(f"{argv[2]}: no such Liberty file")
@@ -251,7 +298,7 @@ def main(argv=None):
     except (SimError, ToolError, OSError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    print("usage: libcheck.py compare A.lib B.lib | resim CORNER LIB", file=sys.stderr)
+    print("usage: libcheck.py compare A.lib B.lib | audit LIB... | resim CORNER LIB", file=sys.stderr)
     return 2
 
 

@@ -1,6 +1,6 @@
 # ulna-gauge QA: sky130_fd_sc_hs
 
-**sky130_fd_sc_hs: 390 cells, 0 without hard findings; findings hard 1023, relaxed 0, info 460; median cell yield 0.9007; 76.9 s**
+**sky130_fd_sc_hs: 390 cells, 0 without hard findings; findings hard 1023, relaxed 0, info 460; median cell yield 0.9007; 61.1 s**
 
 Inputs: GDS `/opt/orfs/flow/platforms/sky130hs/gds/sky130_fd_sc_hs.gds`, LEF `/opt/orfs/flow/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef`, Liberty `/opt/orfs/flow/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib`, tech `/opt/orfs/flow/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef`.
 Checks: grid, lef_vs_layout, contacts, pin_access, abutment, wells, relaxed, function. Tap model: cells matching `/tap(vpwrvgnd)?_\d+$|__tap_\d+$|_tap$/`, every 14.0 um, reach 15.0 um.
