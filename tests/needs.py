@@ -38,13 +38,7 @@ def need_tool(name):
 # needs of each tool as one call.  Each fails the test with one line, as need_path and need_tool.
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"                                  # what `make test` builds
-TECH = KIT / "libs.tech"
-MAGIC_RC = TECH / "magic" / f"{PDK}.magicrc"
-MAGIC_TECH = TECH / "magic" / f"{PDK}.tech"
-KIT_DRC = TECH / "klayout" / "drc" / f"{PDK}_mr.drc"
-NETGEN_SETUP = TECH / "netgen" / f"{PDK}_setup.tcl"
-SPINIT = TECH / "ngspice" / "spinit"
-MODEL_LIB = TECH / "combined" / "sky130.lib.spice"
+MAGIC_TECH = KIT / "libs.tech" / "magic" / f"{PDK}.tech"
 HD_GDS = HD / "gds" / "sky130_fd_sc_hd.gds"
 HD_LEF = HD / "lef" / "sky130_fd_sc_hd.lef"
 HD_TLEF = HD / "techlef" / "sky130_fd_sc_hd__nom.tlef"
@@ -61,30 +55,35 @@ def need_glob(folder, pattern, what=""):
     return hits
 
 
+def _tools(check):
+    """one of ug130.tools' need_* (the one list of what each tool needs from the kit), its
+    ToolError turned into a one-line test failure"""
+    from ug130 import tools
+    try:
+        getattr(tools, check)()
+    except tools.ToolError as e:
+        pytest.fail(str(e), pytrace=False)
+
+
 def need_magic():
-    """magic on PATH and the kit's rc file and tech file that it loads."""
-    need_tool("magic")
-    need_path(MAGIC_RC, "the kit's Magic rc file")
+    """magic on PATH, the kit's rc file (ug130.tools.need_magic) and the tech file it loads."""
+    _tools("need_magic")
     need_path(MAGIC_TECH, "the kit's Magic tech file")
 
 
 def need_netgen():
     """netgen on PATH and the kit's netgen setup."""
-    need_tool("netgen")
-    need_path(NETGEN_SETUP, "the kit's netgen setup")
+    _tools("need_netgen")
 
 
 def need_kit_drc():
     """klayout on PATH and the kit's KLayout DRC deck."""
-    need_tool("klayout")
-    need_path(KIT_DRC, "the kit's KLayout DRC deck")
+    _tools("need_klayout")
 
 
 def need_ngspice():
     """ngspice on PATH, the kit's spinit and its combined model library."""
-    need_tool("ngspice")
-    need_path(SPINIT, "the kit's ngspice spinit")
-    need_path(MODEL_LIB, "the kit's ngspice model library")
+    _tools("need_ngspice")
 
 
 def need_icarus():

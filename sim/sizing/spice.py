@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 BUILD = ROOT / "build" / "sizing"
 sys.path.insert(0, str(ROOT / "src"))
-from ug130.tools import ToolError, model_lib, need_ngspice, ngspice_popen  # noqa: E402,F401
+from ug130.tools import ToolError, model_lib, need_ngspice, ngspice_popen, printed_values  # noqa: E402,F401
 
 
 class SpiceError(RuntimeError):
@@ -49,15 +49,7 @@ def finish(proc: subprocess.Popen, name: str, builddir: Path = BUILD) -> dict:
     log.write_text(out)
     if proc.returncode != 0:
         raise SpiceError(f"ngspice failed on {name}, see {log}")
-    vals = {}
-    for line in out.splitlines():
-        if " = " in line:
-            k, _, v = line.partition(" = ")
-            try:
-                vals[k.strip().lower()] = float(v.split()[0])
-            except (ValueError, IndexError):
-                pass
-    return vals
+    return printed_values(out)
 
 
 def measures(proc: subprocess.Popen, name: str, meas: dict, builddir: Path = BUILD) -> dict:

@@ -329,17 +329,21 @@ def ngspice_values(deck_text, workdir, name):
     workdir = Path(workdir)
     proc = ngspice_popen(deck_text, workdir, name)
     out, err = proc.communicate()
-    r = subprocess.CompletedProcess(proc.args, proc.returncode, out, err)
-    (workdir / f"{name}.log").write_text(r.stdout + r.stderr)
+    (workdir / f"{name}.log").write_text(out + err)
+    return proc.returncode, printed_values(out)
+
+
+def printed_values(stdout):
+    """{printed name (lower case): float} of every `name = value` line of ngspice's output."""
     vals = {}
-    for line in r.stdout.splitlines():
+    for line in stdout.splitlines():
         if " = " in line:
             k, _, v = line.partition(" = ")
             try:
                 vals[k.strip().lower()] = float(v.split()[0])
             except (ValueError, IndexError):
                 pass
-    return r.returncode, vals
+    return vals
 
 
 # What each kind of run needs from the machine, checked by an entry point before it does any work
