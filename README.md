@@ -36,8 +36,9 @@ targets half the CPUs), `QA_JOBS`, and `.ci/run`'s `make -j`. The blocks are rou
 `BLOCK_CORES=2` and `OR_SEED=1` whatever the host, so that they give the same figures everywhere
 (`flow/README.md`).
 
-`make test` on a clean clone takes 15 min 18 s on 2 cores (`../shared/tools/ci-local`: `taskset -c 0,1`,
-empty `HOME`, `bash .ci/run`; 238 tests, pytest 1 min 17 s; 2026-12-16, on 09d67fe), against 44 min 32 s
+`make test` on a clean clone takes 16 min 22 s on 2 cores (`../shared/tools/ci-local`: `taskset -c 0,1`,
+empty `HOME`, `bash .ci/run`; 241 tests, pytest 1 min 25 s; 2026-12-16, on 3325140; 15 min 18 s on
+09d67fe), against 44 min 32 s
 before this change (d898b4b): ngspice now runs one thread per process and the pools no larger than
 the cores, where before each process ran two threads and the pools oversubscribed the 2 cores.
 
