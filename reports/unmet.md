@@ -1,7 +1,8 @@
 # Unmet figures
 
-The project's own targets that are not met yet, one row each. The customer asks for the adder
-figures to be compared, not passed; these targets are ours. A row leaves this table only in the
+The project's own targets that are not met yet, one row each, and every part of the customer's
+brief (`requirements.md`) not built yet. The customer asks for the adder figures to be compared,
+not passed; those targets are ours. A row leaves this table only in the
 commit that meets it, with the measurement that shows it; no check is relaxed to empty it. No
 release is cut while a row remains. `.ci/run` prints this file at its end;
 `tests/test_unmet.py` checks its form (every column filled, every make target defined).
@@ -22,3 +23,5 @@ release is cut while a row remains. `.ci/run` prints this file at its end;
 | adder8 dynamic energy per addition | stated with an uncertainty below 10 % of the value (issue 18) | 0.610 pJ (CI rising) / 0.052 pJ (CI falling), each the difference of about 30.7 pJ total and VDD x 15 ns x the static current, no uncertainty stated; tt, 10 fF (reports/adder8.md) | `make measure` |
 | QA kit run time on sky130_fd_sc_hs | under 60 s with 2 workers on 2 cores (issue 17) | 61.1 s (`make qa-hs QA_JOBS=2` under `taskset -c 2,3`, host otherwise idle; reports/qa/sky130_fd_sc_hs.md); hd 49.1 s in `make qa-bench` meets it | `make qa-hs` |
 | library cells laid out by lclayout | the cells lclayout can place come from lclayout (the customer's request) | 0 of 28: lclayout lays out the two proof cells (inv, nand2) clean in our relaxed deck and LVS, but draws no template wells, implants or taps, no met2 bias pins and single contacts only (README) | `make lclayout` |
+| 5 V thick-oxide template (the customer's next release) | a 5 V variant of the template on the kit's thick-oxide devices, its cells signed off as the 1.8 V cells are | not built: the one template is the 1.8 V one (tech/template.toml); no thick-oxide schematic, cell or rule value exists | not measured yet |
+| antenna check (the customer's next release; issue 37) | an antenna check in the QA kit, antenna views (ANTENNAGATEAREA, ANTENNADIFFAREA) in lib/ug130_cml.lef, and a block antenna check that sees our pins | not built: src/ulna_gauge has no antenna check and lib/ug130_cml.lef no antenna view, so the blocks' "0 antenna nets" (reports/block.md) checks no gate of ours | not measured yet |
