@@ -25,3 +25,5 @@ release is cut while a row remains. `.ci/run` prints this file at its end;
 | library cells laid out by lclayout | the cells lclayout can place come from lclayout (the customer's request) | 0 of 28: lclayout lays out the two proof cells (inv, nand2) clean in our relaxed deck and LVS, but draws no template wells, implants or taps, no met2 bias pins and single contacts only (README) | `make lclayout` |
 | 5 V thick-oxide template (the customer's next release) | a 5 V variant of the template on the kit's thick-oxide devices, its cells signed off as the 1.8 V cells are | not built: the one template is the 1.8 V one (tech/template.toml); no thick-oxide schematic, cell or rule value exists | not measured yet |
 | antenna check (the customer's next release; issue 37) | an antenna check in the QA kit, antenna views (ANTENNAGATEAREA, ANTENNADIFFAREA) in lib/ug130_cml.lef, and a block antenna check that sees our pins | not built: src/ulna_gauge has no antenna check and lib/ug130_cml.lef no antenna view, so the blocks' "0 antenna nets" (reports/block.md) checks no gate of ours | not measured yet |
+| QA kit single-cut check on the library's li1 straps (the customer's "no node relies on a single contact where a second would fit") | one licon deleted from a doubled source/drain pair on a 0.17 um li1 strap is reported by `contacts.single_cut` (issue 14) | not measured yet by a make target; issue 14 reports 0 findings on fscl_buf_1 with one such licon deleted (the check asks for 0.08 um li1 enclosure on two adjacent sides, which a 0.17 um strap never gives) | not measured yet |
+| QA kit pin access against an independent count (the customer's "every pin can be reached on the track grid") | every signal pin with no li1 x-track x met1 y-track point is reported, and the count agrees with an independent one (issue 34) | not measured yet by a make target; issue 34 reports that on sky130_fd_sc_hd the check finds 20 of the 27 such pins (it misses inv_1 A and Y, edfxtp_1 Q, a222oi_1 A2/B2/C2, xor3_4 A) and reports 119 more by a rule no document states | not measured yet |
