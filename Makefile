@@ -40,7 +40,7 @@ build/gds/%.gds: $(GEN_SRC) $(VENV)
 
 # Sign-off of one cell: needs the tap cell for the contexts.
 build/signoff/%.csv: build/gds/%.gds build/gds/$(LIB)__tap_1.gds $$(wildcard cells/spice/%.spice*) \
-		tech/sizing.toml src/ug130/netlist.py src/ug130/signoff.py src/ug130/tools.py src/ug130/kitxor.py tech/ug130_relaxed.drc
+		tech/sizing.toml src/ug130/netlist.py src/ug130/signoff.py src/ug130/tools.py src/ug130/pex.py src/ug130/kitxor.py tech/ug130_relaxed.drc
 	@mkdir -p build/signoff
 	$(PY) -m ug130.signoff $* || { rm -f $@; exit 1; }
 

@@ -1,6 +1,7 @@
 """Adder measurement (issue 7, `make measure`): the routed adder8 (ug130_cml FSCL, sky130hs) and the
-routed hdfa8 (8 x sky130_fd_sc_hd__fa_1, sky130hd), each Magic-extracted from its final GDS with R
-and C (ug130.tools.magic_extract mode 'rc': extresist, cthresh/rthresh 0), simulated in ngspice at
+routed hdfa8 (8 x sky130_fd_sc_hd__fa_1, sky130hd), each Magic-extracted flat from its final GDS
+with R and C (ug130.tools.magic_extract mode 'rc': extresist's resistor network with the C-only
+extraction's capacitors, each counted once; README "Parasitic extraction"), simulated in ngspice at
 tt, 1.8 V, 25 C under the same vectors and load: A = 11111111, B = 00000000, CI stepped 0 -> 1 and
 back, 10 fF on every output (S[7:0], CO).  The carry nets are found in the extracted netlist by
 connectivity (CI -> carry of bit 0 -> ... -> carry out), never by guessed names.
@@ -39,69 +40,72 @@ def die(path, msg):
     sys.exit(2)
 
 
-def parse(path, top):
-    """Cell subckt port lists, the top subckt's ports, its instances ({name: (cell, nodes)}) and
-    its node groups joined through resistors (union-find): the extracted nets."""
-    lines = []
-    for ln in Path(path).read_text().splitlines():
-        if ln.startswith("+") and lines:
-            lines[-1] += " " + ln[1:]
-        else:
-            lines.append(ln)
-    ports, cur, insts, parent = {}, None, {}, {}
-
-    def find(x):
-        parent.setdefault(x, x)
-        while parent[x] != x:
-            parent[x] = parent[parent[x]]
-            x = parent[x]
-        return x
-    for ln in lines:
+def parse(path, top, ext):
+    """The flat R+C netlist of a block (tools.magic_extract mode 'rc') and the .ext it came from:
+    (top ports, {instance: (cell, {pin: net})}, {net: probe node}).  Magic names the instances
+    of the final GDS `<cell>_<n>` and keeps each instance pin as a label `<instance>.<pin>` of
+    its net (an `equiv` line of the .ext); the nets are the C-only netlist's names.  A net's probe
+    node is the net's own name where the R network kept it, else its first subnode by name."""
+    from ug130 import pex
+    try:
+        ports, body = pex.read_subckt(path, top)
+        cports, cbody = pex.read_subckt(Path(path).with_name(f"{top}.c.spice"), top)
+    except pex.PexError as e:
+        die(path, str(e))
+    nets = set(cports)
+    for ln in cbody:
         w = ln.split()
-        if not w:
-            continue
-        if w[0].lower() == ".subckt":
-            cur = w[1]
-            ports[cur] = w[2:]
-        elif w[0].lower() == ".ends":
-            cur = None
-        elif cur == top and w[0][0] in "Xx":
-            cell = w[-1] if "=" not in w[-1] else None
-            if cell in ports:
-                insts[w[0]] = (cell, w[1:-1])
-        elif cur == top and w[0][0] in "Rr":
-            parent[find(w[1])] = find(w[2])
-    if top not in ports:
-        die(path, f"no subckt {top}")
-    return ports, insts, find
+        nets.update(pex.x_nodes(w) if w[0][0] in "Xx" else w[1:3])
+    try:
+        alias = pex.read_aliases(ext, nets)
+    except pex.PexError as e:
+        die(ext, str(e))
+    insts = {}
+    for name, net in sorted({**{n: n for n in nets}, **alias}.items()):
+        inst, dot, pin = name.rpartition(".")
+        m = re.fullmatch(r"(.+)_\d+", inst)
+        if dot and m:
+            insts.setdefault(inst, (m.group(1), {}))[1][pin] = net
+    nodes = {}
+    for ln in body:
+        w = ln.split()
+        for x in (w[1:3] if w[0][0] in "RrCc" else pex.x_nodes(w)):
+            n = pex.net_of(x, nets, alias)
+            if n is not None:
+                nodes.setdefault(n, set()).add(x)
+    probe = {n: (n if n in v else sorted(v)[0]) for n, v in nodes.items()}
+    return ports, insts, probe
 
 
-def carry_chain(path, top, b):
+def carry_chain(path, top, b, ext):
     """Probe nodes: [(p, n)] for the carry into bit 0 .. 7 (the carry cell's CI pins) and the carry
     out (the carry-out cell's CO pins), following CI -> ... -> CO by connectivity."""
-    ports, insts, find = parse(path, top)
-    pin = {k: dict(zip(ports[c], nodes)) for k, (c, nodes) in insts.items()}
+    ports, insts, probe = parse(path, top, ext)
+    pin = {k: pins for k, (c, pins) in insts.items()}
     carries = {k for k, (c, _) in insts.items() if c == b["carry"]}
-    grp_ci = find("CI")
     if "conv_in" in b:   # CI -> fscl_in_1 -> c0
-        cin = [k for k, (c, _) in insts.items() if c == b["conv_in"] and find(pin[k]["A"]) == grp_ci]
+        cin = [k for k, (c, _) in insts.items() if c == b["conv_in"] and pin[k].get("A") == "CI"]
         if len(cin) != 1:
             die(path, f"{len(cin)} input converters on CI")
-        grp = find(pin[cin[0]]["X"])
+        net = pin[cin[0]]["X"]
     else:
-        grp = grp_ci
-    probes, seen = [], set()
+        net = "CI"
+    chain, seen = [], set()
     for bit in range(8):
-        nxt = [k for k in carries - seen if find(pin[k][b["ci"]]) == grp]
+        nxt = [k for k in carries - seen if pin[k].get(b["ci"]) == net]
         if len(nxt) != 1:
-            die(path, f"bit {bit}: {len(nxt)} carry cells on the carry net")
+            die(path, f"bit {bit}: {len(nxt)} carry cells on the carry net {net}")
         k = nxt[0]
         seen.add(k)
-        probes.append((pin[k][b["ci"]], pin[k].get(b.get("ci_n"))))
-        grp = find(pin[k][b["co"]])
+        chain.append((pin[k][b["ci"]], pin[k].get(b.get("ci_n"))))
+        net = pin[k][b["co"]]
         last = k
-    probes.append((pin[last][b["co"]], pin[last].get(b.get("co_n"))))
-    return ports[top], probes
+    chain.append((pin[last][b["co"]], pin[last].get(b.get("co_n"))))
+    for pn in chain:
+        for n in pn:
+            if n and n not in probe and n not in ports:
+                die(path, f"carry net {n} has no node in the netlist")
+    return ports, [tuple(n if (n is None or n in ports) else probe[n] for n in pn) for pn in chain]
 
 
 def area(defn, lefs):
@@ -172,7 +176,7 @@ def run(name, b, out, iref_ua):
             die(f, "missing; route the block first (make measure does)")
     w = out / name
     net = tools.magic_extract(b["gds"], name, w / "extract", mode="rc")
-    top_ports, probes = carry_chain(net, name, b)
+    top_ports, probes = carry_chain(net, name, b, w / "extract" / f"{name}.ext")
     rc, v = tools.ngspice_values(deck(name, net, top_ports, probes, iref_ua), w, name)
     need = ["idc", "imax", "imin", "q_up", "q_dn"] + [f"tr{k}" for k in range(9)] + [f"tf{k}" for k in range(9)]
     miss = [k for k in need if k not in v]
@@ -230,7 +234,8 @@ def report(r, iref_ua):
          f"step 0 -> 1 at {T_UP * 1e9:.0f} ns and 1 -> 0 at {T_DOWN * 1e9:.0f} ns ({TRISE * 1e12:.0f} ps edges).", "",
          "**Method:** each block is the final GDS of its OpenROAD-flow-scripts run (adder8: `make block-adder8`, ug130_cml on "
          "sky130hs; hdfa8: 8 x `sky130_fd_sc_hd__fa_1` in a ripple chain, `flow/hdfa8/`, stock sky130hd platform), "
-         "Magic-extracted with R and C (`extresist`, every R and C kept), the routing included, and simulated "
+         "Magic-extracted flat with R and C (`extresist`'s resistor network carrying the capacitors of the C-only "
+         "extraction, each counted once: README, \"Parasitic extraction\"), the routing included, and simulated "
          "in ngspice (transient, 5 ps maximum step, gear).  "
          "Carry delay per bit = (t(carry out of bit 7) - t(carry into bit 0)) / 8, the carry nets found in the "
          "extracted netlist by connectivity: adder8 at the zero crossing of the differential carry "

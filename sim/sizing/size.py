@@ -52,8 +52,14 @@ FSCL_FIXED = {
     "w_src": 1.0, "l_src": 0.5, "nf_src": 1,
 }
 CVSL_FIXED = {"w_pu": 0.42, "l_pu": 0.15, "nf_pu": 1, "w_pd": 0.42, "l_pd": 0.15, "nf_pd": 2}
-DSLL_FIXED = {"w_pu": 0.42, "l_pu": 0.15, "nf_pu": 1, "w_cl": 0.42, "l_cl": 0.15, "nf_cl": 2,
-              "w_pd": 0.56, "l_pd": 0.15, "nf_pd": 3}
+# DSLL's cross-coupled PMOS is a ratioed load: the pull-down, through the clamp, must overpower the
+# PMOS that holds the upper node.  With w_pd 0.56 and w_cl 0.42 the ratio was marginal at ss, where
+# DSLL inputs reach only about 1.0 V: the extracted dsll_inv_1 sat 4 ns at half swing before it
+# regenerated, and its ss delay fell with load (3.58 / 3.43 / 3.86 ns at 0.5 / 20 / 40 fF, C-only
+# extraction; found when the extraction stopped counting coupling twice, issue 13).  Pull-downs
+# and clamps at the widest NMOS finger (W_MAX) make it 1.1-2.9 ns at ss, rising with load.
+DSLL_FIXED = {"w_pu": 0.42, "l_pu": 0.15, "nf_pu": 1, "w_cl": 0.74, "l_cl": 0.15, "nf_cl": 2,
+              "w_pd": 0.74, "l_pd": 0.15, "nf_pd": 3}
 VREF_FIXED = {"w_div": 0.42, "l_div": 0.5, "nf_div": 1, "w_src": 0.42, "l_src": 4.0, "nf_src": 1}
 BIAS_SU = {"w_su": 0.42, "l_su": 0.5, "nf_su": 1}   # start-up nfet of the bias cell
 BIAS_NF_PREF = 1   # PMOS reference diode fingers; its width starts at (W nf)src / (alpha nf_pref)

@@ -163,36 +163,75 @@ def relaxed_drc(gds, top, workdir):
 
 
 def magic_extract(gds, top, workdir, mode="lvs"):
-    """Extract TOP: mode 'lvs' (ext2spice lvs) or 'rc' (R and C parasitics).
-    Returns the path of the SPICE netlist."""
+    """Extract TOP of GDS; returns the path of the SPICE netlist.
+    mode 'lvs': devices only (`ext2spice lvs`), for netgen.
+    mode 'c':   devices and every capacitor (`cthresh 0`), TOP flattened first.
+    mode 'rc':  devices, `extresist`'s resistor network and the capacitors of the 'c' netlist
+                spread over its subnodes (ug130.pex.merge): each capacitance counted once.  Both
+                netlists come from one Magic run on one flat extraction; the 'c' netlist is kept
+                beside it as <top>.c.spice."""
     workdir = Path(workdir).resolve()
     out = workdir / f"{top}.{mode}.spice"
     extdir = workdir / f"ext_{mode}"
     extdir.mkdir(parents=True, exist_ok=True)
-    if mode == "lvs":
-        body = "ext2spice lvs"
-    else:
-        body = """ext2sim labels on
-ext2sim
-extresist tolerance 10
-extresist all
-ext2spice lvs
-ext2spice extresist on
-ext2spice cthresh 0
-ext2spice rthresh 0"""
-    magic(f"""
+    for old in [out, *extdir.glob("*")]:
+        if old.is_file():
+            old.unlink()
+    head = f"""
 gds read {Path(gds).resolve()}
 load {top}
 select top cell
-extract path {extdir}
+"""
+    if mode != "lvs":
+        # flat: extresist is unreliable on a hierarchy, and ext2spice's hierarchical output
+        # changes the capacitance totals (`ext2spice lvs` turns it on)
+        head += f"""flatten ug130_flat
+load ug130_flat
+cellname delete {top} -noprompt
+cellname rename ug130_flat {top}
+select top cell
+"""
+    head += f"""extract path {extdir}
 extract do local
 extract all
 ext2spice format ngspice
 ext2spice subcircuit top on
 ext2spice path {extdir}
-{body}
-ext2spice -o {out}
-""", workdir, f"{top}.extract_{mode}")
+"""
+    if mode == "lvs":
+        body = f"ext2spice lvs\next2spice -o {out}"
+    elif mode in ("c", "rc"):
+        cnet = workdir / f"{top}.c.spice"         # = out in mode 'c'
+        body = f"""ext2spice hierarchy off
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice -o {cnet}"""
+        if mode == "rc":
+            body += f"""
+ext2sim labels on
+ext2sim -p {extdir}
+extresist tolerance 10
+extresist all
+ext2spice extresist on
+ext2spice -o {workdir / (top + '.rnet.spice')}"""
+    else:
+        raise ToolError(f"magic_extract: unknown mode {mode!r} (lvs, c or rc)")
+    magic(head + body + "\n", workdir, f"{top}.extract_{mode}")
+    if mode == "rc":
+        from . import pex
+        cnet, rnet = workdir / f"{top}.c.spice", workdir / f"{top}.rnet.spice"
+        resext = [p for p in (extdir / f"{top}.res.ext", workdir / f"{top}.res.ext") if p.exists()]
+        ext = [p for p in (extdir / f"{top}.ext", workdir / f"{top}.ext") if p.exists()]
+        for p, what in ((cnet, "C-only netlist"), (rnet, "extresist netlist")):
+            if not p.exists():
+                raise ToolError(f"magic extraction wrote no {what} for {top} ({p})")
+        if not resext or not ext:
+            raise ToolError(f"magic wrote no {top}.{'res.ext' if not resext else 'ext'} for {top} "
+                            f"(in {workdir})")
+        try:
+            pex.merge(cnet, rnet, resext[0], top, out, ext[0])
+        except pex.PexError as e:
+            raise ToolError(str(e))
     if not out.exists():
         raise ToolError(f"magic extraction wrote no netlist for {top} ({out})")
     return out

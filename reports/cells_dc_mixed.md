@@ -67,10 +67,10 @@ Criterion: X = not A, X_N = A: low <= 0.1 VDD (0.18 V), high >= VDD/2 (0.90 V), 
 
 | corner | cell | vector | reference | DUT input (from a DSLL gate) | DUT output | load dsll_inv_1 | high level = VDD/2 +- 10 % (thesis) | verdict |
 |---|---|---|---|---|---|---|---|---|
-| tt | dsll_inv_1 | A = 0 | VREF 1.712 V (VM 0.958 V) | A/A_N 0.000 / 1.385 V | X/X_N 1.385 / 0.000 V (want X = 1) | load X/X_N 0.000 / 1.385 V | 1.385 V: NO | OK |
-| tt | dsll_inv_1 | A = 1 | VREF 1.712 V (VM 0.958 V) | A/A_N 1.385 / 0.000 V | X/X_N 0.000 / 1.385 V (want X = 0) | load X/X_N 1.385 / 0.000 V | 1.385 V: NO | OK |
-| ss | dsll_inv_1 | A = 0 | VREF 1.753 V (VM 0.946 V) | A/A_N 0.000 / 1.339 V | X/X_N 1.339 / 0.000 V (want X = 1) | load X/X_N 0.000 / 1.339 V | 1.339 V: NO | OK |
-| ss | dsll_inv_1 | A = 1 | VREF 1.753 V (VM 0.946 V) | A/A_N 1.339 / 0.000 V | X/X_N 0.000 / 1.339 V (want X = 0) | load X/X_N 1.339 / 0.000 V | 1.339 V: NO | OK |
+| tt | dsll_inv_1 | A = 0 | VREF 1.686 V (VM 0.970 V) | A/A_N 0.000 / 1.399 V | X/X_N 1.399 / 0.000 V (want X = 1) | load X/X_N 0.000 / 1.399 V | 1.399 V: NO | OK |
+| tt | dsll_inv_1 | A = 1 | VREF 1.686 V (VM 0.970 V) | A/A_N 1.399 / 0.000 V | X/X_N 0.000 / 1.399 V (want X = 0) | load X/X_N 1.399 / 0.000 V | 1.399 V: NO | OK |
+| ss | dsll_inv_1 | A = 0 | VREF 1.720 V (VM 0.971 V) | A/A_N 0.000 / 1.407 V | X/X_N 1.407 / 0.000 V (want X = 1) | load X/X_N 0.000 / 1.407 V | 1.407 V: NO | OK |
+| ss | dsll_inv_1 | A = 1 | VREF 1.720 V (VM 0.971 V) | A/A_N 1.407 / 0.000 V | X/X_N 0.000 / 1.407 V (want X = 0) | load X/X_N 1.407 / 0.000 V | 1.407 V: NO | OK |
 
 ## Design notes (fixed text of sim/cells/mixed_dc.py)
 
@@ -116,7 +116,7 @@ All criteria met.
 
 Known deviation from the thesis (not a pass criterion; see the DSLL note):
 
-- dsll_inv_1 tt A=0: high level 1.385 V, not VDD/2 = 0.90 V +- 10 % (VREF 1.712 V)
-- dsll_inv_1 tt A=1: high level 1.385 V, not VDD/2 = 0.90 V +- 10 % (VREF 1.712 V)
-- dsll_inv_1 ss A=0: high level 1.339 V, not VDD/2 = 0.90 V +- 10 % (VREF 1.753 V)
-- dsll_inv_1 ss A=1: high level 1.339 V, not VDD/2 = 0.90 V +- 10 % (VREF 1.753 V)
+- dsll_inv_1 tt A=0: high level 1.399 V, not VDD/2 = 0.90 V +- 10 % (VREF 1.686 V)
+- dsll_inv_1 tt A=1: high level 1.399 V, not VDD/2 = 0.90 V +- 10 % (VREF 1.686 V)
+- dsll_inv_1 ss A=0: high level 1.407 V, not VDD/2 = 0.90 V +- 10 % (VREF 1.720 V)
+- dsll_inv_1 ss A=1: high level 1.407 V, not VDD/2 = 0.90 V +- 10 % (VREF 1.720 V)

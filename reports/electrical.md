@@ -69,20 +69,20 @@ reduced-swing families are not specified below 1.8 V.
 | ug130_cml__cmos_inv_2 | ss | 3 | 0 | 1800.0 | 1440.0 | VOH_min 1.8, VOL_max 4.72e-08 |
 | ug130_cml__cmos_tiehi_1 | tt | 2 | 0 |  |  | HI_gate 1.8, HI_dc 1.756 |
 | ug130_cml__cmos_tiehi_1 | ss | 2 | 0 |  |  | HI_gate 1.8, HI_dc 1.751 |
-| ug130_cml__cmos_tielo_1 | tt | 2 | 0 |  |  | LO_gate -4.667e-17, LO_dc 0.0149 |
-| ug130_cml__cmos_tielo_1 | ss | 2 | 0 |  |  | LO_gate 1.814e-36, LO_dc 0.01686 |
+| ug130_cml__cmos_tielo_1 | tt | 2 | 0 |  |  | LO_gate 1.03e-17, LO_dc 0.0149 |
+| ug130_cml__cmos_tielo_1 | ss | 2 | 0 |  |  | LO_gate 1.813e-36, LO_dc 0.01686 |
 | ug130_cml__cvsl_inv_1 | tt | 3 | 0 | 1800.0 | 1440.0 | V_max 1.8, V_min 2.17e-08 |
 | ug130_cml__cvsl_inv_1 | ss | 3 | 0 | 1800.0 | 1440.0 | V_max 1.8, V_min 8.467e-09 |
-| ug130_cml__cvsl_xor2_1 | tt | 7 | 0 | 1798.8 | 1440.0 | V_max 1.8, V_min 4.499e-08 |
-| ug130_cml__cvsl_xor2_1 | ss | 7 | 0 | 1799.4 | 1440.0 | V_max 1.8, V_min 1.739e-08 |
-| ug130_cml__decap_12 | tt | 3 | 0 |  |  | leak_nA 1.482e-05, cap_fF 26.13, cap_devices_fF 21.66, cap_sch_fF 21.66 |
-| ug130_cml__decap_12 | ss | 3 | 0 |  |  | leak_nA 1.305e-05, cap_fF 26.1, cap_devices_fF 21.63, cap_sch_fF 21.63 |
-| ug130_cml__decap_6 | tt | 3 | 0 |  |  | leak_nA -9.743e-07, cap_fF 4.575, cap_devices_fF 2.483, cap_sch_fF 2.483 |
-| ug130_cml__decap_6 | ss | 3 | 0 |  |  | leak_nA -9.743e-07, cap_fF 4.553, cap_devices_fF 2.461, cap_sch_fF 2.461 |
-| ug130_cml__dsll_inv_1 | tt | 3 | 0 | 1083.6 | 720.0 | V_max 1.337, V_min 1.567e-08 |
-| ug130_cml__dsll_inv_1 | ss | 3 | 0 | 1030.6 | 720.0 | V_max 1.266, V_min 6.667e-09 |
-| ug130_cml__dsll_vref_1 | tt | 4 | 0 |  |  | VREF 1.769, VREF_sch 1.769, A0_X 1.337, A0_X_N 1.193e-08, A1_X 1.19e-08, A1_X_N 1.337, min_swing_mV 1337 |
-| ug130_cml__dsll_vref_1 | ss | 4 | 0 |  |  | VREF 1.788, VREF_sch 1.788, A0_X 1.266, A0_X_N 4.486e-09, A1_X 4.478e-09, A1_X_N 1.266, min_swing_mV 1266 |
+| ug130_cml__cvsl_xor2_1 | tt | 7 | 0 | 1798.9 | 1440.0 | V_max 1.8, V_min 4.499e-08 |
+| ug130_cml__cvsl_xor2_1 | ss | 7 | 0 | 1799.5 | 1440.0 | V_max 1.8, V_min 1.739e-08 |
+| ug130_cml__decap_12 | tt | 3 | 0 |  |  | leak_nA 5.055e-06, cap_fF 24.62, cap_devices_fF 21.66, cap_sch_fF 21.66 |
+| ug130_cml__decap_12 | ss | 3 | 0 |  |  | leak_nA 5.055e-06, cap_fF 24.59, cap_devices_fF 21.63, cap_sch_fF 21.63 |
+| ug130_cml__decap_6 | tt | 3 | 0 |  |  | leak_nA -2.778e-06, cap_fF 3.914, cap_devices_fF 2.483, cap_sch_fF 2.483 |
+| ug130_cml__decap_6 | ss | 3 | 0 |  |  | leak_nA -2.778e-06, cap_fF 3.892, cap_devices_fF 2.461, cap_sch_fF 2.461 |
+| ug130_cml__dsll_inv_1 | tt | 3 | 0 | 1107.7 | 720.0 | V_max 1.37, V_min 1.011e-08 |
+| ug130_cml__dsll_inv_1 | ss | 3 | 0 | 1096.2 | 720.0 | V_max 1.339, V_min 3.995e-09 |
+| ug130_cml__dsll_vref_1 | tt | 4 | 0 |  |  | VREF 1.754, VREF_sch 1.754, A0_X 1.37, A0_X_N 7.819e-09, A1_X 7.795e-09, A1_X_N 1.37, min_swing_mV 1370 |
+| ug130_cml__dsll_vref_1 | ss | 4 | 0 |  |  | VREF 1.773, VREF_sch 1.773, A0_X 1.339, A0_X_N 2.903e-09, A1_X 2.895e-09, A1_X_N 1.339, min_swing_mV 1339 |
 | ug130_cml__fill_1 | tt | 2 | 0 |  |  | leak_nA -0 |
 | ug130_cml__fill_1 | ss | 2 | 0 |  |  | leak_nA -0 |
 | ug130_cml__fill_2 | tt | 2 | 0 |  |  | leak_nA -0 |
@@ -91,28 +91,28 @@ reduced-swing families are not specified below 1.8 V.
 | ug130_cml__fill_4 | ss | 2 | 0 |  |  | leak_nA -0 |
 | ug130_cml__fill_8 | tt | 2 | 0 |  |  | leak_nA -0 |
 | ug130_cml__fill_8 | ss | 2 | 0 |  |  | leak_nA -0 |
-| ug130_cml__fscl_and2_1 | tt | 7 | 0 | 352.5 | 280.0 | V_max 1.158, V_min 0.7623 |
-| ug130_cml__fscl_and2_1 | ss | 7 | 0 | 379.2 | 280.0 | V_max 1.205, V_min 0.7931 |
+| ug130_cml__fscl_and2_1 | tt | 7 | 0 | 356.3 | 280.0 | V_max 1.158, V_min 0.7642 |
+| ug130_cml__fscl_and2_1 | ss | 7 | 0 | 380.0 | 280.0 | V_max 1.205, V_min 0.7938 |
 | ug130_cml__fscl_bias_1 | tt | 10 | 0 | 348.3 | 280.0 | A0_VBN 0.7667, A0_VBP 0.3807, A0_I1_uA 12.99, A0_alpha 1.166, A1_VBN 0.7667, A1_VBP 0.3807, A1_I1_uA 13, A1_alpha 1.166 |
 | ug130_cml__fscl_bias_1 | ss | 10 | 0 | 370.2 | 280.0 | A0_VBN 0.7972, A0_VBP 0.3492, A0_I1_uA 12.94, A0_alpha 1.159, A1_VBN 0.7972, A1_VBP 0.3492, A1_I1_uA 12.94, A1_alpha 1.158 |
-| ug130_cml__fscl_buf_1 | tt | 3 | 0 | 339.7 | 280.0 | V_max 1.156, V_min 0.8039 |
-| ug130_cml__fscl_buf_1 | ss | 3 | 0 | 368.5 | 280.0 | V_max 1.204, V_min 0.8298 |
-| ug130_cml__fscl_facarry_1 | tt | 15 | 0 | 288.8 | 280.0 | V_max 1.154, V_min 0.7998 |
-| ug130_cml__fscl_facarry_1 | ss | 15 | 0 | 307.9 | 280.0 | V_max 1.201, V_min 0.8308 |
-| ug130_cml__fscl_fasum_1 | tt | 15 | 0 | 288.9 | 280.0 | V_max 1.146, V_min 0.8522 |
-| ug130_cml__fscl_fasum_1 | ss | 15 | 0 | 307.2 | 280.0 | V_max 1.195, V_min 0.8829 |
-| ug130_cml__fscl_in_1 | tt | 3 | 0 | 426.3 | 280.0 | V_max 1.158, V_min 0.7123 |
-| ug130_cml__fscl_in_1 | ss | 3 | 0 | 453.2 | 280.0 | V_max 1.205, V_min 0.7424 |
-| ug130_cml__fscl_latch_1 | tt | 15 | 0 | 331.8 | 280.0 | V_max 1.158, V_min 0.8146 |
+| ug130_cml__fscl_buf_1 | tt | 3 | 0 | 344.4 | 280.0 | V_max 1.156, V_min 0.8039 |
+| ug130_cml__fscl_buf_1 | ss | 3 | 0 | 369.4 | 280.0 | V_max 1.204, V_min 0.8298 |
+| ug130_cml__fscl_facarry_1 | tt | 15 | 0 | 291.2 | 280.0 | V_max 1.154, V_min 0.7998 |
+| ug130_cml__fscl_facarry_1 | ss | 15 | 0 | 308.3 | 280.0 | V_max 1.201, V_min 0.8308 |
+| ug130_cml__fscl_fasum_1 | tt | 15 | 0 | 290.0 | 280.0 | V_max 1.146, V_min 0.8514 |
+| ug130_cml__fscl_fasum_1 | ss | 15 | 0 | 307.3 | 280.0 | V_max 1.195, V_min 0.8828 |
+| ug130_cml__fscl_in_1 | tt | 3 | 0 | 430.8 | 280.0 | V_max 1.158, V_min 0.7123 |
+| ug130_cml__fscl_in_1 | ss | 3 | 0 | 454.8 | 280.0 | V_max 1.205, V_min 0.7424 |
+| ug130_cml__fscl_latch_1 | tt | 15 | 0 | 331.7 | 280.0 | V_max 1.158, V_min 0.8138 |
 | ug130_cml__fscl_latch_1 | ss | 15 | 0 | 351.1 | 280.0 | V_max 1.206, V_min 0.8446 |
-| ug130_cml__fscl_mux2_1 | tt | 15 | 0 | 329.4 | 280.0 | V_max 1.158, V_min 0.8136 |
-| ug130_cml__fscl_mux2_1 | ss | 15 | 0 | 351.6 | 280.0 | V_max 1.206, V_min 0.8451 |
-| ug130_cml__fscl_or2_1 | tt | 7 | 0 | 359.2 | 280.0 | V_max 1.158, V_min 0.7658 |
-| ug130_cml__fscl_or2_1 | ss | 7 | 0 | 382.6 | 280.0 | V_max 1.205, V_min 0.7978 |
-| ug130_cml__fscl_out_1 | tt | 3 | 0 | 1800.0 | 1440.0 | VOH_min 1.8, VOL_max 3.21e-06 |
-| ug130_cml__fscl_out_1 | ss | 3 | 0 | 1800.0 | 1440.0 | VOH_min 1.8, VOL_max 2.255e-06 |
-| ug130_cml__fscl_xor2_1 | tt | 7 | 0 | 326.9 | 280.0 | V_max 1.156, V_min 0.8182 |
-| ug130_cml__fscl_xor2_1 | ss | 7 | 0 | 350.1 | 280.0 | V_max 1.204, V_min 0.8464 |
+| ug130_cml__fscl_mux2_1 | tt | 15 | 0 | 331.6 | 280.0 | V_max 1.158, V_min 0.814 |
+| ug130_cml__fscl_mux2_1 | ss | 15 | 0 | 352.0 | 280.0 | V_max 1.206, V_min 0.8451 |
+| ug130_cml__fscl_or2_1 | tt | 7 | 0 | 361.2 | 280.0 | V_max 1.158, V_min 0.7679 |
+| ug130_cml__fscl_or2_1 | ss | 7 | 0 | 383.0 | 280.0 | V_max 1.205, V_min 0.7987 |
+| ug130_cml__fscl_out_1 | tt | 3 | 0 | 1800.0 | 1440.0 | VOH_min 1.8, VOL_max 2.743e-06 |
+| ug130_cml__fscl_out_1 | ss | 3 | 0 | 1800.0 | 1440.0 | VOH_min 1.8, VOL_max 2.224e-06 |
+| ug130_cml__fscl_xor2_1 | tt | 7 | 0 | 329.9 | 280.0 | V_max 1.157, V_min 0.8172 |
+| ug130_cml__fscl_xor2_1 | ss | 7 | 0 | 350.7 | 280.0 | V_max 1.204, V_min 0.8462 |
 | ug130_cml__tap_1 | tt | 2 | 0 |  |  | leak_nA -0 |
 | ug130_cml__tap_1 | ss | 2 | 0 |  |  | leak_nA -0 |
 

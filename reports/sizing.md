@@ -33,8 +33,8 @@ Load of every gate measured: an identical gate of the same family (fan-out 1), D
 | cvsl | pu | 0.42 | 1 | 0.15 | 2.80 |
 | cvsl | pd | 0.42 | 2 | 0.15 | 5.60 |
 | dsll | pu | 0.42 | 1 | 0.15 | 2.80 |
-| dsll | cl | 0.42 | 2 | 0.15 | 5.60 |
-| dsll | pd | 0.56 | 3 | 0.15 | 11.20 |
+| dsll | cl | 0.74 | 2 | 0.15 | 9.87 |
+| dsll | pd | 0.74 | 3 | 0.15 | 14.80 |
 | vref | div | 0.42 | 1 | 0.5 | 0.84 |
 | vref | src | 0.42 | 1 | 4.0 | 0.10 |
 
@@ -80,18 +80,18 @@ Bias mirror (replica bias): Iref into an NMOS diode identical to the tail (VBN).
 
 | figure | CVSL tt | CVSL ss | CVSL ff | DSLL tt | DSLL ss | DSLL ff |
 |---|---|---|---|---|---|---|
-| VOH / VOL of a driving gate (V) | 1.800 / 0.000 | 1.800 / 0.000 | 1.800 / 0.000 | 1.385 / 0.000 | 1.339 / 0.000 | 1.381 / 0.000 |
-| VIL / VIH (V) | 0.750 / 0.954 | 0.818 / 1.058 | 0.684 / 0.878 | 0.463 / 0.877 | 0.511 / 0.892 | 0.547 / 0.837 |
-| NM_L / NM_H | 750 mV / 846 mV | 818 mV / 742 mV | 684 mV / 922 mV | 463 mV / 508 mV | 511 mV / 447 mV | 547 mV / 544 mV |
-| gain large-signal | 15.81 | 15.67 | 14.76 | 3.52 | 3.67 | 3.07 |
-| static current per gate | 0.015 nA | 0.003 nA | 0.173 nA | 0.015 nA | 0.003 nA | 0.173 nA |
+| VOH / VOL of a driving gate (V) | 1.800 / 0.000 | 1.800 / 0.000 | 1.800 / 0.000 | 1.399 / 0.000 | 1.407 / 0.000 | 1.374 / 0.000 |
+| VIL / VIH (V) | 0.750 / 0.954 | 0.818 / 1.058 | 0.684 / 0.878 | 0.547 / 0.854 | 0.548 / 0.879 | 0.649 / 0.819 |
+| NM_L / NM_H | 750 mV / 846 mV | 818 mV / 742 mV | 684 mV / 922 mV | 547 mV / 545 mV | 548 mV / 528 mV | 649 mV / 555 mV |
+| gain large-signal | 15.81 | 15.67 | 14.76 | 3.18 | 3.24 | 2.37 |
+| static current per gate | 0.015 nA | 0.003 nA | 0.173 nA | 0.015 nA | 0.003 nA | 0.174 nA |
 
 | VREF generator | tt | ss | ff |
 |---|---|---|---|
-| VM (V), target VDD/2 | 0.958 | 0.946 | 0.961 |
-| VREF (V) | 1.712 | 1.753 | 1.662 |
-| VTN of the replica at VSB = VM (V) | 0.918 | 0.988 | 0.867 |
-| VDD/2 + VTN(body) (V) | 1.818 | 1.888 | 1.767 |
+| VM (V), target VDD/2 | 0.970 | 0.971 | 0.966 |
+| VREF (V) | 1.686 | 1.720 | 1.645 |
+| VTN of the replica at VSB = VM (V) | 0.893 | 0.924 | 0.859 |
+| VDD/2 + VTN(body) (V) | 1.793 | 1.824 | 1.759 |
 
 Method: same chain as FSCL (hard input -> driver -> gate under test -> identical load); sweep of the true input with the complement at (VOH+VOL) - vin, NM from unity-slope points. CVSL inputs/outputs are full-rail. DSLL is driven by a DSLL gate. VREF generator: two identical diode PMOS (body to source) in series make VM = VDD/2; a replica of the DSLL clamp nfet, diode-connected from VREF to VM and fed by a long-L PMOS at VBP, adds VTN at the clamps' body bias. Caveat (measured): VTN with VSB = 0.9 V is ~0.9 V in sky130, so VDD/2 + VTN is ~VDD; at DC the clamp only stops at subthreshold current and the DSLL high level settles well above VDD/2 (see VOH). DSLL at 1.8 V therefore does not give the thesis's half swing at DC.
 
