@@ -88,8 +88,11 @@ def test_cell_per_net(tmp_path, cell):
     _, body_r = pex.read_subckt(tmp_path / f"{cell}.rnet.spice", cell)
     _, body = pex.read_subckt(path, cell)
     _, body_c = pex.read_subckt(tmp_path / f"{cell}.c.spice", cell)
-    res = sorted(ln for ln in body if ln[0] in "Rr")
-    assert res and res == sorted(ln for ln in body_r if ln[0] in "Rr")
+    def resistors(lines):
+        return sorted((*sorted(ln.split()[1:3]), float(ln.split()[3])) for ln in lines if ln[0] in "Rr")
+    res, res_r = resistors(body), resistors(body_r)  # from the .res.ext; a cell: ext2spice dropped none
+    assert res and [r[:2] for r in res] == [r[:2] for r in res_r]
+    assert [r[2] for r in res] == pytest.approx([r[2] for r in res_r], rel=1e-5, abs=1e-3)  # printed roundings
     assert sorted(ln for ln in body if ln[0] in "Xx") == sorted(ln for ln in body_r if ln[0] in "Xx")
     assert len([ln for ln in body if ln[0] in "Xx"]) == len([ln for ln in body_c if ln[0] in "Xx"])
     # and the old recipe, on the same cell, is off on the outputs
@@ -136,7 +139,7 @@ def test_bad_inputs(structures, tmp_path):
     with pytest.raises(pex.PexError, match="no complete .subckt met1_wire"):
         pex.merge(empty, r, res, "met1_wire", tmp_path / "o.spice")
     stray = tmp_path / "stray.spice"
-    stray.write_text(r.read_text().replace(".ends", "R99 A Z 10\n.ends"))
+    stray.write_text(r.read_text().replace(".ends", "X99 A Z VSUBS VSUBS sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends"))
     with pytest.raises(pex.PexError, match="node 'Z' belongs to no net"):
         pex.merge(c, stray, res, "met1_wire", tmp_path / "o.spice")
     badval = tmp_path / "badval.spice"
@@ -189,3 +192,33 @@ def test_flat_block_keeps_instance_pins(tmp_path):
     # the top label names the net of the instance it lies on (the other instance is apart)
     assert sorted(pins["VGND"] == "VGND" for _, pins in insts.values()) == [False, True]
     assert insts[f"{cell}_0"][1]["A"] != insts[f"{cell}_1"][1]["A"]     # two nets, not one
+
+
+def test_merge_refuses_a_broken_network(tmp_path):
+    """A device terminal cut off its net's resistors (what ext2spice's own R netlist did to a
+    flattened block's ground) is one error naming the net, not a floating node in simulation."""
+    cell = "ug130_cml__cmos_inv_1"
+    gds = need_path(BUILD / "gds" / f"{cell}.gds", "make cells")
+    need_magic()
+    tools.magic_extract(gds, cell, tmp_path, mode="rc")
+    res = tmp_path / f"{cell}.res.ext"
+    lines = res.read_text().splitlines()
+    cut = [ln for ln in lines if ln.startswith("resist") and '"VGND.t0"' in ln]
+    assert cut, "no resistor to VGND.t0 in the cell's .res.ext"
+    broken = tmp_path / "broken.res.ext"
+    broken.write_text("\n".join(ln for ln in lines if ln not in cut) + "\n")
+    args = (tmp_path / f"{cell}.c.spice", tmp_path / f"{cell}.rnet.spice")
+    pex.merge(*args, res, cell, tmp_path / "ok.spice", tmp_path / f"{cell}.ext")
+    with pytest.raises(pex.PexError, match="net VGND falls apart into 2 pieces"):
+        pex.merge(*args, broken, cell, tmp_path / "bad.spice", tmp_path / f"{cell}.ext")
+    # the one piece merge joins: the substrate's own subnodes (extresist does not model the
+    # substrate's tie through the taps); here the body node cut off the VNB port
+    assert 'substrate "VNB"' in (tmp_path / f"{cell}.ext").read_text()
+    body = [ln for ln in lines if ln.startswith("resist") and '"VNB.t0"' in ln]
+    assert body
+    cut_body = tmp_path / "body.res.ext"
+    cut_body.write_text("\n".join(ln for ln in lines if ln not in body) + "\n")
+    got = pex.merge(*args, cut_body, cell, tmp_path / "joined.spice", tmp_path / f"{cell}.ext")
+    assert not pex.mismatches(pex.net_caps(args[0], cell), got, pex.RC_REL)
+    text = (tmp_path / "joined.spice").read_text()
+    assert "VNB.t0" not in text and "VNB.t0" in (tmp_path / "ok.spice").read_text()

@@ -131,7 +131,7 @@ def area(defn, lefs):
 def deck(name, netlist, top_ports, probes, iref_ua):
     m = ["* " + name + ": extracted (Magic R+C) block, tt 1.8 V 25 C",
          f'.lib "{tools.model_lib("tt")}" tt',
-         f".include {netlist}", f".temp {TEMP}", ".option method=gear",
+         f".include {netlist}", f".temp {TEMP}", ".option method=gear klu",
          f"Vdd VPWR 0 {VDD}", "Vss VGND 0 0"]
     outer = {"VPWR": "VPWR", "VDD": "VPWR", "VGND": "VGND", "VSS": "VGND", "CI": "ci_src"}
     conn = [outer.get(p, p) for p in top_ports]
@@ -236,7 +236,7 @@ def report(r, iref_ua):
          "sky130hs; hdfa8: 8 x `sky130_fd_sc_hd__fa_1` in a ripple chain, `flow/hdfa8/`, stock sky130hd platform), "
          "Magic-extracted flat with R and C (`extresist`'s resistor network carrying the capacitors of the C-only "
          "extraction, each counted once: README, \"Parasitic extraction\"), the routing included, and simulated "
-         "in ngspice (transient, 5 ps maximum step, gear).  "
+         "in ngspice (transient, 5 ps maximum step, gear, KLU sparse solver: the flat netlists hold 17 000 resistors).  "
          "Carry delay per bit = (t(carry out of bit 7) - t(carry into bit 0)) / 8, the carry nets found in the "
          "extracted netlist by connectivity: adder8 at the zero crossing of the differential carry "
          "(v(c) - v(c_n)) probed on the carry cells' CI/CI_N pins (bit 0's carry comes from the CI converter) "

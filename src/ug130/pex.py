@@ -10,9 +10,10 @@ So the R+C netlist is put together here from two outputs of one Magic run on one
 (`tools.magic_extract(..., mode="rc")`):
   - the C-only netlist (`ext2spice cthresh 0`, flat): every capacitor, coupling and to substrate,
     once; its devices and nets are the reference;
-  - `extresist`'s resistor network (`<top>.res.ext` and the netlist `ext2spice extresist on`
-    writes from it): the resistors and the subnodes each device terminal is moved to; its
-    capacitors are dropped.
+  - `extresist`'s resistor network: its resistors from `<top>.res.ext` itself, the devices with
+    their terminals moved to subnodes from the netlist `ext2spice extresist on` writes (whose own
+    resistor list leaves some out, and whose capacitors are dropped).  Every net must come out
+    as one piece of resistors; merge refuses a net that falls apart.
 Every C-only capacitor is then spread over the subnodes of the one of its two nets that has
 fewer of them, in proportion to the capacitance `extresist` gave each subnode (its share of the
 net's area and perimeter), each piece going to the nearest subnode of the other net (by the
@@ -121,6 +122,33 @@ def net_of(node, nets, alias=None):
     return None
 
 
+class Groups:
+    """Union-find over names: the nodes joined by resistors, the names of one node."""
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, x):
+        p = self.parent
+        p.setdefault(x, x)
+        while p[x] != x:
+            p[x] = p[p[x]]
+            x = p[x]
+        return x
+
+    def join(self, a, b):
+        self.parent[self.find(a)] = self.find(b)
+
+
+def substrate_names(ext):
+    """The names of the substrate node in a Magic .ext file (its `substrate` line)."""
+    ext = Path(ext)
+    try:
+        return {ln.split()[1].strip('"') for ln in ext.read_text().splitlines()
+                if ln.startswith("substrate ") and len(ln.split()) > 1}
+    except OSError as e:
+        raise PexError(f"{ext}: cannot read extraction ({e.strerror})")
+
+
 def read_aliases(ext, nets):
     """{name: net of `nets`} from the `node` and `equiv` lines of a Magic .ext file: every name
     of a node that the C-only netlist calls by another name."""
@@ -129,21 +157,14 @@ def read_aliases(ext, nets):
         text = ext.read_text()
     except OSError as e:
         raise PexError(f"{ext}: cannot read extraction ({e.strerror})")
-    parent = {}
-
-    def find(x):
-        parent.setdefault(x, x)
-        while parent[x] != x:
-            parent[x] = parent[parent[x]]
-            x = parent[x]
-        return x
+    uf = Groups()
     for ln in text.splitlines():
         w = ln.split()
         if len(w) >= 3 and w[0] == "equiv":
-            parent[find(w[1].strip('"'))] = find(w[2].strip('"'))
+            uf.join(w[1].strip('"'), w[2].strip('"'))
     groups = {}
-    for n in list(parent):
-        groups.setdefault(find(n), set()).add(n)
+    for n in list(uf.parent):
+        groups.setdefault(uf.find(n), set()).add(n)
     alias = {}
     for members in groups.values():
         named = sorted(m for m in members if m in nets)
@@ -175,22 +196,25 @@ def net_caps(path, top, nets=None, strict=True, alias=None):
 
 
 def read_res_ext(path):
-    """[(subnode, capacitance, (x, y))] of an `extresist` .res.ext file, in file order (a name
-    may come twice)."""
+    """([(subnode, capacitance, (x, y))], [(node, node, ohms as written)]) of an `extresist`
+    .res.ext file, in file order (a node name may come twice)."""
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as e:
         raise PexError(f"{path}: cannot read extresist output ({e.strerror})")
-    nodes = []
+    nodes, res = [], []
     for ln in text.splitlines():
         w = ln.split()
-        if w[:1] == ["rnode"]:
-            try:
+        try:
+            if w[:1] == ["rnode"]:
                 nodes.append((w[1].strip('"'), float(w[3]), (float(w[4]), float(w[5]))))
-            except (ValueError, IndexError):
-                raise PexError(f"{path}: bad rnode line {ln!r}")
-    return nodes
+            elif w[:1] == ["resist"]:
+                float(w[3])
+                res.append((w[1].strip('"'), w[2].strip('"'), w[3]))
+        except (ValueError, IndexError):
+            raise PexError(f"{path}: bad {w[0]} line {ln!r}")
+    return nodes, res
 
 
 def _weights(net, subnodes, by_net):
@@ -217,8 +241,8 @@ def _nearest(xy, nodes):
 
 
 def merge(conly, rnet, res_ext, top, out, ext=None):
-    """Write `out`: the R network netlist `rnet` (its devices and resistors, its capacitors
-    dropped) with every capacitor of the C-only netlist `conly` spread over the subnodes.  `ext`:
+    """Write `out`: the devices of the R network netlist `rnet`, the resistors of `res_ext`, and
+    every capacitor of the C-only netlist `conly` spread over the subnodes.  `ext`:
     the flat .ext file both came from, for the other names of a net (a port that `extresist`
     calls by another label of its net is renamed to the C-only name).  The ports are written in
     the C-only netlist's order.  Returns {net: total farads} of the written netlist, which must be
@@ -246,32 +270,69 @@ def merge(conly, rnet, res_ext, top, out, ext=None):
 
     def ren(words):
         return [rename.get(x, x) for x in words]
+    # devices from the netlist ext2spice wrote; resistors from extresist's own file: ext2spice
+    # leaves out the resistors of a node it knows by another name (in a flattened block, the
+    # substrate's network where the substrate is the ground net), which cut VGND into islands
+    sub, resist = read_res_ext(res_ext)
     keep, rnet_nodes = [], set(ports_c)
     for ln in body_r:
         w = ren(ln.split())
-        if w[0][0] in "Rr":
-            rnet_nodes.update(w[1:3])
-        elif w[0][0] in "Xx":
+        if w[0][0] in "Xx":
             rnet_nodes.update(x_nodes(w))
-        else:                               # capacitors dropped
+            keep.append(" ".join(w))
+    uf = Groups()
+    k = 0
+    for a, b, v in resist:
+        a, b = rename.get(a, a), rename.get(b, b)
+        if a == b:
             continue
-        keep.append(" ".join(w))
+        keep.append(f"R{k} {a} {b} {v}")
+        k += 1
+        rnet_nodes.update((a, b))
+        uf.join(a, b)
     by_net = {}
     for n in rnet_nodes:
         net = net_of(n, nets, alias)
         if net is None:
             raise PexError(f"{rnet}: node {n!r} belongs to no net of {conly}")
         by_net.setdefault(net, set()).add(n)
-    sub = read_res_ext(res_ext)
+    # Every net one piece of resistors.  The one exception: extresist does not model the
+    # substrate's tie to a ground net through the taps (in a flattened block the substrate is that
+    # net: `equiv` in the .ext); a piece made of the substrate's own subnodes (the device bodies)
+    # is joined to the net's main piece at one node, as the C-only and LVS netlists have it.
+    subst = substrate_names(ext) if ext else set()
+    join = {}
+    for net, nodes in sorted(by_net.items()):
+        pieces = {}
+        for n in sorted(nodes):
+            pieces.setdefault(uf.find(n), []).append(n)
+        if len(pieces) == 1:
+            continue
+        main = max(pieces.values(), key=lambda p: (len(p), net in p, sorted(p)))
+        to = net if net in main else sorted(main)[0]
+        for piece in pieces.values():
+            if piece is main:
+                continue
+            if not all(_SUFFIX.sub("", n) in subst for n in piece):
+                raise PexError(f"{res_ext}: net {net} falls apart into {len(pieces)} pieces in the "
+                               f"resistor network (one of {len(piece)} nodes holds {piece[0]})")
+            join.update({n: to for n in piece})
+    if join:
+        joined = []
+        for ln in keep:
+            w = [join.get(x, x) for x in ln.split()]
+            if w[0][0] in "Rr" and w[1] == w[2]:
+                continue
+            joined.append(" ".join(w))
+        keep = joined
+        rnet_nodes = {join.get(n, n) for n in rnet_nodes}
     merged = {}
     for n, c, xy in sub:
         n = rename.get(n, n)
-        if n not in rnet_nodes and alias.get(n) in rnet_nodes:
-            n = alias[n]                    # ext2spice writes an alias's subnode by the net's name
+        n = join.get(n, n)
         if n not in rnet_nodes:
-            # ext2spice leaves out what extresist wrote of a net it merged into another (the
-            # substrate's network where the substrate is the ground net): no node to carry
-            # capacitance; the net's other subnodes carry it all
+            # a subnode of no resistor and no device terminal (a lone port point): the net's
+            # other nodes carry its share
             continue
         c0, xy0 = merged.get(n, (0.0, xy))
         merged[n] = (c0 + c, xy0)

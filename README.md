@@ -36,9 +36,9 @@ targets half the CPUs), `QA_JOBS`, and `.ci/run`'s `make -j`. The blocks are rou
 `BLOCK_CORES=2` and `OR_SEED=1` whatever the host, so that they give the same figures everywhere
 (`flow/README.md`).
 
-`make test` on a clean clone takes 16 min 22 s on 2 cores (`../shared/tools/ci-local`: `taskset -c 0,1`,
-empty `HOME`, `bash .ci/run`; 241 tests, pytest 1 min 25 s; 2026-12-16, on 3325140; 15 min 18 s on
-09d67fe), against 44 min 32 s
+`make test` on a clean clone takes 18 min 41 s on 2 cores (`../shared/tools/ci-local`: `taskset -c 0,1`,
+empty `HOME`, `bash .ci/run`; 260 tests, pytest 1 min 55 s; 2026-12-17, on 61bb989, part of it beside
+an ngspice run on the same cores; 16 min 22 s on 3325140, 15 min 18 s on 09d67fe), against 44 min 32 s
 before this change (d898b4b): ngspice now runs one thread per process and the pools no larger than
 the cores, where before each process ran two threads and the pools oversubscribed the 2 cores.
 
@@ -94,8 +94,10 @@ Every extracted simulation (`make sim`, the Liberty, `make cells-compare`, `make
 netlist of `ug130.tools.magic_extract(gds, top, dir, mode="rc")`. One Magic run flattens the cell,
 extracts it once and writes two netlists: the C-only one (`ext2spice cthresh 0`, hierarchy off:
 every capacitor once) and the one `ext2spice extresist on` writes after `extresist all` (the
-resistor network and the subnodes of each split net). `src/ug130/pex.py` keeps the devices and
-resistors of the second, drops its capacitors, and spreads every C-only capacitor over the subnodes
+subnodes of each split net). `src/ug130/pex.py` keeps the devices of the second, takes the
+resistors from `extresist`'s own `.res.ext` (ext2spice leaves out the resistors of nodes it knows
+by another name: in a flattened block that cut VGND into floating islands), refuses a net that
+does not come out as one piece of resistors, and spreads every C-only capacitor over the subnodes
 of the one of its two nets that has fewer, in proportion to the capacitance `extresist` gave each
 subnode, each piece to the nearest subnode of the other net (a signal's coupling to a supply grid
 lands where the signal runs). Magic writes a flattened block's instance pins as labels
@@ -127,7 +129,7 @@ hand, and fscl_buf_1's X 3.24 / 3.24 / 3.32 fF against 1.86 fF (`reports/pex.md`
 | `make lib-audit` | reads the committed Liberty (`sim/char/libcheck.py audit`): outputs whose transition tables pass their max_transition, internal power tables with negative values; two rows of `reports/unmet.md` |
 | `make cells-compare` | `reports/cells.md`: each function that the kit also has (inv, buf, and2, or2, xor2, mux2, latch, full-adder carry and sum), our cells beside `sky130_fd_sc_hd` and `sky130_fd_sc_hs` at one slew and load (tt, 1.0 ns, 10 fF): every cell Magic R+C extracted from its GDS (hs from the sky130hs platform's GDS) and simulated, one ngspice deck per function holding our, hd and hs cells; delay, energy per transition, static power, area, and each cell's own Liberty delay beside it (sim/char/compare.py; 2 min 25 s with `CHAR_JOBS=3` on a loaded 8-core host, not in `make test`) |
 | `make block` | `allcells` (every library cell, taps and fill included; one fscl_bias_1 and one dsll_vref_1 feeding the bias nets) and `adder8` (the thesis's 8-bit FSCL carry-ripple adder) placed and routed by OpenROAD-flow-scripts on a run-time copy of `sky130hs` (`build/orfs/`), then Magic `drc(full)`, the kit's KLayout deck and netgen LVS on each merged GDS; writes `build/block/block.md`, which a test compares cell by cell with the committed `reports/block.md` (`make block-report` copies it there when a change moves the figures; `flow/README.md`, "Pinned runs"). Part of `make test` |
-| `make measure` | `adder8` and an 8 x `sky130_fd_sc_hd__fa_1` ripple chain (ORFS on sky130hd) Magic-extracted with R and C and simulated in ngspice at tt: carry delay per bit, supply spike, static current, energy per addition → `reports/adder8.md` (about 12 min; not in `make test`) |
+| `make measure` | `adder8` and an 8 x `sky130_fd_sc_hd__fa_1` ripple chain (ORFS on sky130hd) Magic-extracted with R and C and simulated in ngspice at tt: carry delay per bit, supply spike, static current, energy per addition → `reports/adder8.md` (about 15 min on 8 cores; not in `make test`) |
 | `make test` | sign-off of every cell, extraction simulation at tt and ss, Liberty regeneration, both blocks (`make block`), then pytest with `-rs` (which compares LEF and Liberty with `lib/`, re-simulates one arc per cell, reads the block sign-off and compares `reports/block.md` with the rebuild) |
 
 One cell alone: `make build/signoff/ug130_cml__cmos_inv_1.csv`.
@@ -152,7 +154,10 @@ effect is about VDD; `reports/sizing.md`, `reports/cells_dc_mixed.md`). The VREF
 library cell `dsll_vref_1` (its lower divider PMOS has its body on VPB, the template's one nwell,
 which raises VREF by about 55 mV over the bench circuit), and the DSLL electrical benches take VREF
 from one extracted `dsll_vref_1` (its test: VREF 1.754 V tt, 1.773 V ss, `reports/electrical.md`); CVSL and DSLL cells carry no VBN/VBP straps, so they break the straps of
-an FSCL row.
+an FSCL row. The DSLL pull-downs and clamps are at the widest NMOS finger (0.74 um): with 0.56 /
+0.42 um the extracted `dsll_inv_1` held half swing about 4 ns at ss before its cross-coupled PMOS
+load gave way, and its ss delay fell with load (found once the extraction stopped counting
+coupling twice, issue 13; `sim/sizing/size.py` DSLL_FIXED).
 
 lclayout (PyPI 0.0.18) runs with our technology file `tech/lclayout_tech.py` (every number read
 from `tech/template.toml`, relaxed spacings beside the kit rules, `multi_via = 2` asked for) through
