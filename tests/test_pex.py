@@ -93,7 +93,9 @@ def test_cell_per_net(tmp_path, cell):
     res, res_r = resistors(body), resistors(body_r)  # from the .res.ext; a cell: ext2spice dropped none
     assert res and [r[:2] for r in res] == [r[:2] for r in res_r]
     assert [r[2] for r in res] == pytest.approx([r[2] for r in res_r], rel=1e-5, abs=1e-3)  # printed roundings
-    assert sorted(ln for ln in body if ln[0] in "Xx") == sorted(ln for ln in body_r if ln[0] in "Xx")
+    def devices(lines):                              # renumbered in a sorted order
+        return sorted(ln.split(None, 1)[1] for ln in lines if ln[0] in "Xx")
+    assert devices(body) == devices(body_r)
     assert len([ln for ln in body if ln[0] in "Xx"]) == len([ln for ln in body_c if ln[0] in "Xx"])
     # and the old recipe, on the same cell, is off on the outputs
     old = pex.net_caps(ps.run_recipe(OLD, gds, cell, tmp_path / "old"), cell, set(c_only))
@@ -222,3 +224,14 @@ def test_merge_refuses_a_broken_network(tmp_path):
     assert not pex.mismatches(pex.net_caps(args[0], cell), got, pex.RC_REL)
     text = (tmp_path / "joined.spice").read_text()
     assert "VNB.t0" not in text and "VNB.t0" in (tmp_path / "ok.spice").read_text()
+
+
+def test_one_layout_one_netlist(tmp_path):
+    """Magic writes its elements (and sums some values) in an order that changes from run to run;
+    the R+C netlist must not (its simulation would move in the last printed digits): three
+    extractions of one cell give one text."""
+    cell = "ug130_cml__dsll_inv_1"
+    gds = need_path(BUILD / "gds" / f"{cell}.gds", "make cells")
+    need_magic()
+    texts = {tools.magic_extract(gds, cell, tmp_path / str(k), mode="rc").read_text() for k in range(3)}
+    assert len(texts) == 1

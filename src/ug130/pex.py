@@ -273,21 +273,25 @@ def merge(conly, rnet, res_ext, top, out, ext=None):
     # devices from the netlist ext2spice wrote; resistors from extresist's own file: ext2spice
     # leaves out the resistors of a node it knows by another name (in a flattened block, the
     # substrate's network where the substrate is the ground net), which cut VGND into islands
+    # Magic writes its elements in an order that changes from run to run (and sums some values
+    # in that order): devices, resistors and capacitors are written here in a sorted order, so
+    # that one layout gives one netlist and ngspice one result.
     sub, resist = read_res_ext(res_ext)
-    keep, rnet_nodes = [], set(ports_c)
+    devices, rnet_nodes = [], set(ports_c)
     for ln in body_r:
         w = ren(ln.split())
         if w[0][0] in "Xx":
             rnet_nodes.update(x_nodes(w))
-            keep.append(" ".join(w))
+            devices.append(" ".join(w[1:]))
+    keep = [f"X{k} {d}" for k, d in enumerate(sorted(devices))]
     uf = Groups()
-    k = 0
+    res = set()
     for a, b, v in resist:
-        a, b = rename.get(a, a), rename.get(b, b)
-        if a == b:
-            continue
+        a, b = sorted((rename.get(a, a), rename.get(b, b)))
+        if a != b:
+            res.add((a, b, float(v), v))
+    for k, (a, b, _, v) in enumerate(sorted(res)):
         keep.append(f"R{k} {a} {b} {v}")
-        k += 1
         rnet_nodes.update((a, b))
         uf.join(a, b)
     by_net = {}
@@ -335,7 +339,7 @@ def merge(conly, rnet, res_ext, top, out, ext=None):
             # other nodes carry its share
             continue
         c0, xy0 = merged.get(n, (0.0, xy))
-        merged[n] = (c0 + c, xy0)
+        merged[n] = (c0 + float(f"{c:.4g}"), min(xy0, xy))   # extresist's last digits vary
     subnodes = {}
     for n, (c, xy) in sorted(merged.items()):
         net = net_of(n, nets, alias)
@@ -351,7 +355,7 @@ def merge(conly, rnet, res_ext, top, out, ext=None):
         key = (a, b) if a < b else (b, a)
         pieces[key] = pieces.get(key, 0.0) + c
 
-    for a, b, c in ccaps:
+    for a, b, c in sorted((*sorted((a, b)), c) for a, b, c in ccaps):
         wa = w_of.setdefault(a, _weights(a, subnodes, by_net))
         wb = w_of.setdefault(b, _weights(b, subnodes, by_net))
         if (len(wb), b) < (len(wa), a):

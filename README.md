@@ -36,9 +36,9 @@ targets half the CPUs), `QA_JOBS`, and `.ci/run`'s `make -j`. The blocks are rou
 `BLOCK_CORES=2` and `OR_SEED=1` whatever the host, so that they give the same figures everywhere
 (`flow/README.md`).
 
-`make test` on a clean clone takes 18 min 41 s on 2 cores (`../shared/tools/ci-local`: `taskset -c 0,1`,
-empty `HOME`, `bash .ci/run`; 260 tests, pytest 1 min 55 s; 2026-12-17, on 61bb989, part of it beside
-an ngspice run on the same cores; 16 min 22 s on 3325140, 15 min 18 s on 09d67fe), against 44 min 32 s
+`make test` on a clean clone takes 20 min 11 s on 2 cores (`../shared/tools/ci-local`: `taskset -c 0,1`,
+empty `HOME`, `bash .ci/run`; 261 tests, pytest 2 min 7 s; 2026-12-17, on a2e6b8b; 16 min 22 s on
+3325140, 15 min 18 s on 09d67fe), against 44 min 32 s
 before this change (d898b4b): ngspice now runs one thread per process and the pools no larger than
 the cores, where before each process ran two threads and the pools oversubscribed the 2 cores.
 
@@ -100,7 +100,9 @@ by another name: in a flattened block that cut VGND into floating islands), refu
 does not come out as one piece of resistors, and spreads every C-only capacitor over the subnodes
 of the one of its two nets that has fewer, in proportion to the capacitance `extresist` gave each
 subnode, each piece to the nearest subnode of the other net (a signal's coupling to a supply grid
-lands where the signal runs). Magic writes a flattened block's instance pins as labels
+lands where the signal runs). Devices, resistors and capacitors are written in a sorted order
+(Magic's own order, and the last digits of some of its sums, change from run to run; one layout
+now gives one netlist, tests/test_pex.py). Magic writes a flattened block's instance pins as labels
 `<instance>.<pin>` of their nets (`equiv` lines of the .ext); `make measure` finds the carry chain
 through them. Each net's total and
 each pair's coupling are then the C-only values; the merge refuses to write a netlist whose total

@@ -156,7 +156,7 @@ Two `make block` runs from clean give the same layout, byte for byte, and so the
   (`GPL_TIMING_DRIVEN`, ORFS default 1), so a new `lib/ug130_cml__tt_025C_1v80.lib` moves cells
   even though the netlist is dont_touch: the committed Liberty of d898b4b gives allcells 427 fill
   cells and adder8 362, where the report of 82bca85 (an earlier Liberty) had 410 and 366, and the
-  Liberty of issue 13 (each capacitance extracted once) gives 421 and 362.  Such a
+  Liberty of issue 13 (each capacitance extracted once) gives 411 and 364.  Such a
   commit runs `make block-report` and commits the new `reports/block.md`.
 
 ## Measured

@@ -4,5 +4,5 @@
 
 | block | die um^2 | core um^2 | cell area um^2 (taps in, fill out) | utilisation | cells: logic+decap / tap / fill | routed wire um | vias | OpenROAD route DRC | antenna nets | edge-strap conflicts | bias pins on supplies | Magic drc(full) | KLayout sky130A_mr (feol, beol, offgrid) | netgen LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| allcells | 7135 | 5307 | 1165 | 22.0 % | 36 / 55 / 421 | 1295 | 339 | 0 | 0 | 0 | 0 | 0 | 0 | match |
-| adder8 | 7353 | 5371 | 2017 | 37.6 % | 43 / 63 / 362 | 2410 | 680 | 0 | 0 | 0 | 0 | 0 | 0 | match |
+| allcells | 7135 | 5307 | 1165 | 22.0 % | 36 / 55 / 411 | 1312 | 342 | 0 | 0 | 0 | 0 | 0 | 0 | match |
+| adder8 | 7353 | 5371 | 2017 | 37.6 % | 43 / 63 / 364 | 2451 | 665 | 0 | 0 | 0 | 0 | 0 | 0 | match |

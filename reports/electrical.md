@@ -69,16 +69,16 @@ reduced-swing families are not specified below 1.8 V.
 | ug130_cml__cmos_inv_2 | ss | 3 | 0 | 1800.0 | 1440.0 | VOH_min 1.8, VOL_max 4.72e-08 |
 | ug130_cml__cmos_tiehi_1 | tt | 2 | 0 |  |  | HI_gate 1.8, HI_dc 1.756 |
 | ug130_cml__cmos_tiehi_1 | ss | 2 | 0 |  |  | HI_gate 1.8, HI_dc 1.751 |
-| ug130_cml__cmos_tielo_1 | tt | 2 | 0 |  |  | LO_gate 1.03e-17, LO_dc 0.0149 |
-| ug130_cml__cmos_tielo_1 | ss | 2 | 0 |  |  | LO_gate 1.812e-36, LO_dc 0.01686 |
+| ug130_cml__cmos_tielo_1 | tt | 2 | 0 |  |  | LO_gate -4.667e-17, LO_dc 0.0149 |
+| ug130_cml__cmos_tielo_1 | ss | 2 | 0 |  |  | LO_gate 1.814e-36, LO_dc 0.01686 |
 | ug130_cml__cvsl_inv_1 | tt | 3 | 0 | 1800.0 | 1440.0 | V_max 1.8, V_min 2.17e-08 |
 | ug130_cml__cvsl_inv_1 | ss | 3 | 0 | 1800.0 | 1440.0 | V_max 1.8, V_min 8.467e-09 |
 | ug130_cml__cvsl_xor2_1 | tt | 7 | 0 | 1798.9 | 1440.0 | V_max 1.8, V_min 4.499e-08 |
 | ug130_cml__cvsl_xor2_1 | ss | 7 | 0 | 1799.5 | 1440.0 | V_max 1.8, V_min 1.739e-08 |
-| ug130_cml__decap_12 | tt | 3 | 0 |  |  | leak_nA -3.827e-06, cap_fF 24.62, cap_devices_fF 21.66, cap_sch_fF 21.66 |
-| ug130_cml__decap_12 | ss | 3 | 0 |  |  | leak_nA -3.827e-06, cap_fF 24.59, cap_devices_fF 21.63, cap_sch_fF 21.63 |
-| ug130_cml__decap_6 | tt | 3 | 0 |  |  | leak_nA 2.551e-06, cap_fF 3.914, cap_devices_fF 2.483, cap_sch_fF 2.483 |
-| ug130_cml__decap_6 | ss | 3 | 0 |  |  | leak_nA 2.551e-06, cap_fF 3.892, cap_devices_fF 2.461, cap_sch_fF 2.461 |
+| ug130_cml__decap_12 | tt | 3 | 0 |  |  | leak_nA 2.39e-06, cap_fF 24.62, cap_devices_fF 21.66, cap_sch_fF 21.66 |
+| ug130_cml__decap_12 | ss | 3 | 0 |  |  | leak_nA 2.39e-06, cap_fF 24.59, cap_devices_fF 21.63, cap_sch_fF 21.63 |
+| ug130_cml__decap_6 | tt | 3 | 0 |  |  | leak_nA 7.75e-07, cap_fF 3.914, cap_devices_fF 2.483, cap_sch_fF 2.483 |
+| ug130_cml__decap_6 | ss | 3 | 0 |  |  | leak_nA 7.748e-07, cap_fF 3.892, cap_devices_fF 2.461, cap_sch_fF 2.461 |
 | ug130_cml__dsll_inv_1 | tt | 3 | 0 | 1107.7 | 720.0 | V_max 1.37, V_min 1.011e-08 |
 | ug130_cml__dsll_inv_1 | ss | 3 | 0 | 1096.2 | 720.0 | V_max 1.339, V_min 3.995e-09 |
 | ug130_cml__dsll_vref_1 | tt | 4 | 0 |  |  | VREF 1.754, VREF_sch 1.754, A0_X 1.37, A0_X_N 7.819e-09, A1_X 7.795e-09, A1_X_N 1.37, min_swing_mV 1370 |

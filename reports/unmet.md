@@ -9,8 +9,8 @@ release is cut while a row remains. `.ci/run` prints this file at its end;
 
 | figure | target | measured (corner, load, method) | make target |
 |---|---|---|---|
-| adder8 carry delay per bit, CI rising and CI falling | <= 0.6 x the 8 x sky130_fd_sc_hd__fa_1 ripple chain's, on each edge | 356 / 360 ps against 248 / 453 ps (ratio 1.44 / 0.79); tt, 1.8 V, 25 C, 10 fF on every output, both blocks routed by ORFS and Magic R+C extracted, ngspice transient (reports/adder8.md) | `make measure` |
-| FSCL core supply-current spike of adder8, apart from the CMOS converters and restorers | reported apart, and <= 1/50 of the hd fa_1 chain's spike | not measured yet: the 307.5 uA spike of reports/adder8.md is the whole block's one supply, the 26 CMOS converters and restorers included (tt, 10 fF) | not measured yet |
+| adder8 carry delay per bit, CI rising and CI falling | <= 0.6 x the 8 x sky130_fd_sc_hd__fa_1 ripple chain's, on each edge | 366 / 370 ps against 248 / 453 ps (ratio 1.48 / 0.82); tt, 1.8 V, 25 C, 10 fF on every output, both blocks routed by ORFS and Magic R+C extracted, ngspice transient (reports/adder8.md) | `make measure` |
+| FSCL core supply-current spike of adder8, apart from the CMOS converters and restorers | reported apart, and <= 1/50 of the hd fa_1 chain's spike | not measured yet: the 299.0 uA spike of reports/adder8.md is the whole block's one supply, the 26 CMOS converters and restorers included (tt, 10 fF) | not measured yet |
 | corners of every cell's simulation and Liberty | the kit's three standard corners `tt_025C_1v80`, `ss_100C_1v60`, `ff_n40C_1v95` | tt and ss models at 1.8 V, 25 C only (lib/ug130_cml__tt_025C_1v80.lib, lib/ug130_cml__ss_025C_1v80.lib; reports/electrical.md); no ff, no 1.60 / 1.95 V, no 100 C / -40 C | `make lib-liberty` |
 | FSCL gate area against the sky130_fd_sc_hs cell of the same function | <= 3 x the hs cell's area | fscl_buf_1 49.55 um^2 = 7.8 x hs buf_1; fscl_and2_1 and fscl_or2_1 49.55 um^2 = 6.2 x hs and2_1 / or2_1 (7.99 um^2); fscl_xor2_1 3.9 x; fscl_mux2_1 3.4 x (fscl_latch_1 1.9 x, facarry/fasum 1.7 x meet it); LEF SIZE against the hs platform LEF (reports/area.md) | `make area` |
 | drives of the FSCL logic functions | `_2` and `_4` of every FSCL logic function (buf, and2, or2, xor2, mux2, latch, facarry, fasum) | `_1` only; no `_2` or `_4` cell exists (reports/area.md) | `make area` |
@@ -19,7 +19,7 @@ release is cut while a row remains. `.ci/run` prints this file at its end;
 | Liberty internal power | no internal power table negative beyond its stated uncertainty (issue 19) | tt: 19 of 28 rise_power and 6 of 28 fall_power tables hold negative values; ss: 19 of 28 and 9 of 28 (lib/*.lib; the static power of the state before the edge is subtracted over the whole window) | `make lib-audit` |
 | our harness against the kit's own Liberty | every compared kit arc within 5 % of the kit's Liberty (issue 21) | 15 kit arcs 5.7-15.8 % slower than their Liberty (every kit arc compared reads 3.7-15.8 % slower), e.g. hd inv_1 A->Y 0.3271 ns simulated against 0.2753 ns (-15.8 %), hd buf_1 -15.0 %, hd xor2_1 -13.3 %, hs dlxtp_1 -13.1 %, hs inv_1 -8.8 %; tt, 1.0 ns slew, 10 fF, Magic R+C extraction with each capacitance counted once (issue 13) and one ngspice deck per function (reports/cells.md) | `make cells-compare` |
 | our own Liberty at the comparison point | within 5 % of the same run's simulation | cvsl_inv_1 A->X 0.4184 ns Liberty against 0.4523 ns simulated (-7.5 %); dsll_inv_1 A->X 3.0450 against 2.7838 ns (+9.4 %, extrapolated: its table's slews are 0.22-0.38 ns); tt, 1.0 ns, 10 fF (reports/cells.md) | `make cells-compare` |
-| adder8 dynamic energy per addition | stated with an uncertainty below 10 % of the value (issue 18) | 0.367 pJ (CI rising) / 0.420 pJ (CI falling), each the difference of about 30.3 pJ total and VDD x 15 ns x the static current, no uncertainty stated; tt, 10 fF (reports/adder8.md) | `make measure` |
+| adder8 dynamic energy per addition | stated with an uncertainty below 10 % of the value (issue 18) | 0.299 pJ (CI rising) / 0.547 pJ (CI falling), each the difference of about 30.3-30.5 pJ total and VDD x 15 ns x the static current, no uncertainty stated; tt, 10 fF (reports/adder8.md) | `make measure` |
 | QA kit run time on sky130_fd_sc_hs | under 60 s with 2 workers on 2 cores (issue 17) | 61.1 s (`make qa-hs QA_JOBS=2` under `taskset -c 2,3`, host otherwise idle; reports/qa/sky130_fd_sc_hs.md); hd 49.1 s in `make qa-bench` meets it | `make qa-hs` |
 | library cells laid out by lclayout | the cells lclayout can place come from lclayout (the customer's request) | 0 of 28: lclayout lays out the two proof cells (inv, nand2) clean in our relaxed deck and LVS, but draws no template wells, implants or taps, no met2 bias pins and single contacts only (README) | `make lclayout` |
 | 5 V thick-oxide template (the customer's next release) | a 5 V variant of the template on the kit's thick-oxide devices, its cells signed off as the 1.8 V cells are | not built: the one template is the 1.8 V one (tech/template.toml); no thick-oxide schematic, cell or rule value exists | not measured yet |
