@@ -2,6 +2,8 @@
 just past its max_transition is counted and one equal to it is not; the pin's own limit wins
 over default_max_transition; a power table with one value just below 0 is counted, one at 0 not."""
 import sys
+
+import pytest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -49,3 +51,39 @@ def test_pin_limit_wins_over_default(tmp_path):
 def test_negative_power_counted(tmp_path):
     assert audit(tmp_path, power="0.0")["power"] == {"rise_power": (0, 1), "fall_power": (0, 1)}
     assert audit(tmp_path, power="-0.0001")["power"] == {"rise_power": (1, 1), "fall_power": (0, 1)}
+
+
+FO1_LIB = """library (t) {
+  cell ("c") {
+    pin ("A") { direction : input ; capacitance : 0.005 ; }
+    pin ("B") { direction : input ; capacitance : 0.009 ; }
+    pin ("Y") {
+      direction : output ;
+      timing () {
+        related_pin : "A" ;
+        cell_rise ("t") { index_1 ("0.1, 1.0") ; index_2 ("0.001, 0.01") ; values ("0.1, 0.2", "0.3, 0.4") ; }
+        cell_fall ("t") { index_1 ("0.1, 1.0") ; index_2 ("0.001, 0.01") ; values ("0.15, 0.35", "0.45, 0.65") ; }
+        rise_transition ("t") { index_1 ("0.1, 1.0") ; index_2 ("0.001, 0.01") ; values ("0.3, 0.6", "0.3, 0.6") ; }
+        fall_transition ("t") { index_1 ("0.1, 1.0") ; index_2 ("0.001, 0.01") ; values ("0.5, 0.8", "0.5, 0.8") ; }
+      }
+    }
+  }
+}
+"""
+
+
+def test_fo1_by_hand(tmp_path):
+    """libcheck.fo1: load = the cell's own A capacitance (5 fF, not B's 9 fF); slew = the mean of
+    its rise and fall transitions at that load (independent of the slew here: 0.4333 and 0.6333
+    -> 0.5333 ns); cell_rise and cell_fall bilinear at (0.5333 ns, 5 fF), worked out by hand."""
+    p = tmp_path / "fo1.lib"
+    p.write_text(FO1_LIB)
+    cap, slew, rise, fall = libcheck.fo1(p, "c", "A", "Y")
+    fy = (0.005 - 0.001) / (0.01 - 0.001)                 # 4/9 of the way along the load axis
+    assert cap == 0.005
+    assert slew == pytest.approx(((0.3 + 0.3 * fy) + (0.5 + 0.3 * fy)) / 2, rel=1e-9)
+    fx = (slew - 0.1) / 0.9
+    assert rise == pytest.approx((0.1 + 0.1 * fy) + 0.2 * fx, rel=1e-9)
+    assert fall == pytest.approx((0.15 + 0.2 * fy) + 0.3 * fx, rel=1e-9)
+    with pytest.raises(libcheck.SimError, match="no capacitance of c Z"):
+        libcheck.fo1(p, "c", "Z", "Y")

@@ -266,6 +266,34 @@ def audit(lib_path):
     return {"over": over, "power": {k: tuple(v) for k, v in power.items()}}
 
 
+FO1_ROUNDS = 50         # fixed-point steps of the FO1 slew (a count, not a tolerance)
+
+
+def fo1(lib_path, cell, pin, out):
+    """Fan-out-of-one delay of `cell` pin -> out read from its own Liberty: the load is the cell's
+    own `pin` capacitance, the input slew its own output transition at that load (iterated
+    FO1_ROUNDS times from 0.2 ns).  Returns (load pF, slew ns, cell_rise ns, cell_fall ns)."""
+    from liberty.parser import parse_liberty
+    try:
+        lib = parse_liberty(Path(lib_path).read_text())
+    except Exception as e:  # parser errors have many types
+        raise SimError(f"{lib_path}: cannot parse Liberty ({str(e).splitlines()[0] if str(e) else e})")
+    cap = None
+    for c in lib.get_groups("cell"):
+        if str(c.args[0]).strip('"') == cell:
+            for p in c.get_groups("pin"):
+                if str(p.args[0]).strip('"') == pin and _attr(p, "capacitance") is not None:
+                    cap = float(_attr(p, "capacitance"))
+    t = tables(lib_path).get(cell, {})
+    need = [(pin, out, k) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+    if cap is None or any(k not in t for k in need):
+        raise SimError(f"{lib_path}: no capacitance of {cell} {pin} or no {pin} -> {out} tables")
+    slew = 0.2
+    for _ in range(FO1_ROUNDS):
+        slew = (interp(t[need[2]], slew, cap) + interp(t[need[3]], slew, cap)) / 2
+    return cap, slew, interp(t[need[0]], slew, cap), interp(t[need[1]], slew, cap)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
@@ -287,6 +315,11 @@ def main(argv=None):
                 for k, (n, tot) in a["power"].items():
                     print(f"{p}: {n} of {tot} {k} tables hold a negative value")
             return 0
+        if len(argv) == 5 and argv[0] == "fo1":
+            cap, slew, r, f = fo1(*argv[1:])
+            print(f"{argv[1]}: {argv[2]} {argv[3]}->{argv[4]} FO1: load {cap * 1e3:.3f} fF, slew "
+                  f"{slew:.4f} ns, cell_rise {r:.4f} ns, cell_fall {f:.4f} ns, mean {(r + f) / 2:.4f} ns")
+            return 0
         if len(argv) == 3 and argv[0] == "resim":
             if not Path(argv[2]).exists():
                 raise SimError(f"{argv[2]}: no such Liberty file")
@@ -298,7 +331,7 @@ def main(argv=None):
     except (SimError, ToolError, OSError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    print("usage: libcheck.py compare A.lib B.lib | audit LIB... | resim CORNER LIB", file=sys.stderr)
+    print("usage: libcheck.py compare A.lib B.lib | audit LIB... | resim CORNER LIB | fo1 LIB CELL PIN OUT", file=sys.stderr)
     return 2
 
 

@@ -128,7 +128,7 @@ hand, and fscl_buf_1's X 3.24 / 3.24 / 3.32 fF against 1.86 fF (`reports/pex.md`
 | `make pex` | `reports/pex.md`: the parasitic test structures (tests/cases/pex_structures.py: li1 and met1 wires alone, a met1 pair at minimum spacing, a met1/li1 crossing) and three cells through the project's R+C extraction, the C-only extraction, a hand computation from the kit's Magic tech file and the recipes tried; total capacitance per net (tests/test_pex.py regenerates and compares it) |
 | `make sim` | Magic R+C extraction of every cell and ngspice on the extracted netlists at tt (1.8 V, 25 C) and ss (ss models, 1.8 V, 25 C): every input vector against the Verilog model run by Icarus, stated swings, DC tests for cells without logic: `reports/electrical.{csv,md}` (part of `make test`) |
 | `make lib-liberty` | NLDM Liberty at tt and ss for every row cell with logic or bias (CMOS 7x7; FSCL/CVSL pairs 3 slews x 3 loads, DSLL 5 x 3, latch setup/hold at its closing edge, bias-pin capacitance, thresholds at the crossing of X and X_N; bias mirror and VREF: pins and static power) by our own ngspice characteriser (`sim/char/`, README there) into `lib/`; the tests regenerate and compare, re-simulate one arc per cell and link every cell in OpenSTA |
-| `make lib-audit` | reads the committed Liberty (`sim/char/libcheck.py audit`): outputs whose transition tables pass their max_transition, internal power tables with negative values; two rows of `reports/unmet.md` |
+| `make lib-audit` | reads the committed Liberty (`sim/char/libcheck.py audit`): outputs whose transition tables pass their max_transition, internal power tables with negative values; two rows of `reports/unmet.md`; `python sim/char/libcheck.py fo1 LIB CELL PIN OUT` reads a cell's fan-out-of-one delay from a Liberty file (load: its own PIN capacitance; slew: its own output transition at that load) |
 | `make cells-compare` | `reports/cells.md`: each function that the kit also has (inv, buf, and2, or2, xor2, mux2, latch, full-adder carry and sum), our cells beside `sky130_fd_sc_hd` and `sky130_fd_sc_hs` at one slew and load (tt, 1.0 ns, 10 fF): every cell Magic R+C extracted from its GDS (hs from the sky130hs platform's GDS) and simulated, one ngspice deck per function holding our, hd and hs cells; delay, energy per transition, static power, area, and each cell's own Liberty delay beside it (sim/char/compare.py; 2 min 25 s with `CHAR_JOBS=3` on a loaded 8-core host, not in `make test`) |
 | `make block` | `allcells` (every library cell, taps and fill included; one fscl_bias_1 and one dsll_vref_1 feeding the bias nets) and `adder8` (the thesis's 8-bit FSCL carry-ripple adder) placed and routed by OpenROAD-flow-scripts on a run-time copy of `sky130hs` (`build/orfs/`), then Magic `drc(full)`, the kit's KLayout deck and netgen LVS on each merged GDS; writes `build/block/block.md`, which a test compares cell by cell with the committed `reports/block.md` (`make block-report` copies it there when a change moves the figures; `flow/README.md`, "Pinned runs"). Part of `make test` |
 | `make measure` | `adder8` and an 8 x `sky130_fd_sc_hd__fa_1` ripple chain (ORFS on sky130hd) Magic-extracted with R and C and simulated in ngspice at tt: carry delay per bit, supply spike, static current, energy per addition → `reports/adder8.md` (about 15 min on 8 cores; not in `make test`) |
