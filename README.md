@@ -113,6 +113,14 @@ lvs`), the same with `hierarchy off`, and the maintainer's full R-C recipe (flat
 resistance`) all give the 100 um met1 pair 27.18 fF per net against 15.90 fF C-only and 15.90 fF by
 hand, and fscl_buf_1's X 3.24 / 3.24 / 3.32 fF against 1.86 fF (`reports/pex.md`).
 
+What it moved, on fscl_buf_1 (output wiring X / X_N 3.24 / 6.03 -> 1.86 / 3.32 fF): its
+fan-out-of-one delay A -> X, the extracted cell driven by and driving a cell like itself
+(`tests/cases/fo1_deck.py`, a deck written apart from `sim/`; 1.8 V, 25 C), rise / fall 0.452 /
+0.445 -> 0.392 / 0.386 ns at tt and 0.480 / 0.472 -> 0.416 / 0.410 ns at ss; the same read from
+the Liberty (`python sim/char/libcheck.py fo1 LIB ug130_cml__fscl_buf_1 A X`) 0.461 / 0.450 ->
+0.397 / 0.388 ns at tt. `tests/test_fo1.py` holds the committed Liberty's FO1 to the direct deck
+within 5 % per edge at tt and ss (the tt Liberty of the old extraction fails it, 16 % and 18 % slow).
+
 ## Make targets
 
 | target | does |
