@@ -36,9 +36,9 @@ targets half the CPUs), `QA_JOBS`, and `.ci/run`'s `make -j`. The blocks are rou
 `BLOCK_CORES=2` and `OR_SEED=1` whatever the host, so that they give the same figures everywhere
 (`flow/README.md`).
 
-`make test` on a clean clone takes 22 min 33 s on 2 cores (`../shared/tools/ci-local`: `taskset -c 0,1`,
-empty `HOME`, `bash .ci/run`; 262 tests, pytest 2 min 17 s; 2026-12-17, on faaa71b; 16 min 22 s on
-3325140, 15 min 18 s on 09d67fe), against 44 min 32 s
+`make test` on a clean clone takes 20 min 18 s on 2 cores (`../shared/tools/ci-local`: `taskset -c 0,1`,
+empty `HOME`, `bash .ci/run`; 269 tests, pytest 2 min 25 s; 2026-12-17, on b78b7a3; 22 min 33 s on
+faaa71b, 16 min 22 s on 3325140, 15 min 18 s on 09d67fe), against 44 min 32 s
 before this change (d898b4b): ngspice now runs one thread per process and the pools no larger than
 the cores, where before each process ran two threads and the pools oversubscribed the 2 cores.
 
