@@ -49,13 +49,9 @@ def parse(path, top, ext):
     from ug130 import pex
     try:
         ports, body = pex.read_subckt(path, top)
-        cports, cbody = pex.read_subckt(Path(path).with_name(f"{top}.c.spice"), top)
+        _, nets = pex.c_only_nets(Path(path).with_name(f"{top}.c.spice"), top)
     except pex.PexError as e:
         die(path, str(e))
-    nets = set(cports)
-    for ln in cbody:
-        w = ln.split()
-        nets.update(pex.x_nodes(w) if w[0][0] in "Xx" else w[1:3])
     try:
         alias = pex.read_aliases(ext, nets)
     except pex.PexError as e:

@@ -219,7 +219,7 @@ def check_latch(lib_path, cell, d, d_n, clk, clk_n, q):
 
 
 def bias_caps(lib_path, pins):
-    """{(cell, pin): capacitance or None} of the given {cell: [bias pins]}."""
+    """{(cell, pin): capacitance or None} of the given {cell: [pins]} (bias pins, fo1's input)."""
     cells = _parse(lib_path)
     out = {}
     for cell, ps in pins.items():
@@ -273,17 +273,7 @@ def fo1(lib_path, cell, pin, out):
     """Fan-out-of-one delay of `cell` pin -> out read from its own Liberty: the load is the cell's
     own `pin` capacitance, the input slew its own output transition at that load (iterated
     FO1_ROUNDS times from 0.2 ns).  Returns (load pF, slew ns, cell_rise ns, cell_fall ns)."""
-    from liberty.parser import parse_liberty
-    try:
-        lib = parse_liberty(Path(lib_path).read_text())
-    except Exception as e:  # parser errors have many types
-        raise SimError(f"{lib_path}: cannot parse Liberty ({str(e).splitlines()[0] if str(e) else e})")
-    cap = None
-    for c in lib.get_groups("cell"):
-        if str(c.args[0]).strip('"') == cell:
-            for p in c.get_groups("pin"):
-                if str(p.args[0]).strip('"') == pin and _attr(p, "capacitance") is not None:
-                    cap = float(_attr(p, "capacitance"))
+    cap = bias_caps(lib_path, {cell: [pin]})[(cell, pin)]
     t = tables(lib_path).get(cell, {})
     need = [(pin, out, k) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
     if cap is None or any(k not in t for k in need):

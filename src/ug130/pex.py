@@ -109,6 +109,20 @@ def x_nodes(words):
     return [x for x in words[1:] if "=" not in x][:-1]
 
 
+def c_only_nets(conly, top):
+    """(ports, set of net names) of `.subckt top` in a C-only netlist: its ports, the nodes of its
+    devices and of its capacitors.  The R+C netlist's nodes are subnodes or aliases of these."""
+    ports, body = read_subckt(conly, top)
+    nets = set(ports)
+    for ln in body:
+        w = ln.split()
+        if w[0][0] in "Xx":
+            nets.update(x_nodes(w))
+        elif w[0][0] in "Cc":
+            nets.update(w[1:3])
+    return ports, nets
+
+
 def net_of(node, nets, alias=None):
     """The C-only net a node of the R+C netlist belongs to: `X.t3` and `X.n0` are subnodes of
     `X`, `a_237_61.t0` of `a_237_61#`; a name of `nets` is its own net; `alias` (read_aliases)
@@ -247,16 +261,9 @@ def merge(conly, rnet, res_ext, top, out, ext=None):
     calls by another label of its net is renamed to the C-only name).  The ports are written in
     the C-only netlist's order.  Returns {net: total farads} of the written netlist, which must be
     the C-only totals within RC_REL."""
-    ports_c, body_c = read_subckt(conly, top)
+    ports_c, nets = c_only_nets(conly, top)
     ports_r, body_r = read_subckt(rnet, top)
     ccaps = capacitors(conly, top)
-    nets = set(ports_c)
-    for ln in body_c:
-        w = ln.split()
-        if w[0][0] in "Xx":
-            nets.update(x_nodes(w))
-    for a, b, _ in ccaps:
-        nets.update((a, b))
     alias = read_aliases(ext, nets) if ext else {}
     rename = {}
     for p in ports_r:

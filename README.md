@@ -115,10 +115,11 @@ hand, and fscl_buf_1's X 3.24 / 3.24 / 3.32 fF against 1.86 fF (`reports/pex.md`
 
 What it moved, on fscl_buf_1 (output wiring X / X_N 3.24 / 6.03 -> 1.86 / 3.32 fF): its
 fan-out-of-one delay A -> X, the extracted cell driven by and driving a cell like itself
-(`tests/cases/fo1_deck.py`, a deck written apart from `sim/`; 1.8 V, 25 C), rise / fall 0.452 /
-0.445 -> 0.392 / 0.386 ns at tt and 0.480 / 0.472 -> 0.416 / 0.410 ns at ss; the same read from
-the Liberty (`python sim/char/libcheck.py fo1 LIB ug130_cml__fscl_buf_1 A X`) 0.461 / 0.450 ->
-0.397 / 0.388 ns at tt. `tests/test_fo1.py` holds the committed Liberty's FO1 to the direct deck
+(`make pex-fo1`: the deck of `tests/cases/fo1_deck.py`, written apart from `sim/`; 1.8 V, 25 C),
+rise / fall 0.4520 / 0.4448 -> 0.3919 / 0.3864 ns at tt and 0.4795 / 0.4724 -> 0.4160 / 0.4105 ns
+at ss (the recipe used until issue 13 -> ours); the same read from the Liberty (`python
+sim/char/libcheck.py fo1 LIB ug130_cml__fscl_buf_1 A X`) 0.4614 / 0.4495 (7dc03fc's Liberty) ->
+0.3971 / 0.3882 ns at tt. `tests/test_fo1.py` holds the committed Liberty's FO1 to the direct deck
 within 5 % per edge at tt and ss (the tt Liberty of the old extraction fails it, 16 % and 18 % slow).
 
 ## Make targets
@@ -134,6 +135,7 @@ within 5 % per edge at tt and ss (the tt Liberty of the old extraction fails it,
 | `make qa` | the QA kit on our library (`reports/qa/ug130_cml.md`, must have no hard finding), on sky130_fd_sc_hd and on sky130_fd_sc_hs (`reports/qa/`) |
 | `make lclayout` | the two lclayout proof cells under `build/lclayout/` |
 | `make pex` | `reports/pex.md`: the parasitic test structures (tests/cases/pex_structures.py: li1 and met1 wires alone, a met1 pair at minimum spacing, a met1/li1 crossing) and three cells through the project's R+C extraction, the C-only extraction, a hand computation from the kit's Magic tech file and the recipes tried; total capacitance per net (tests/test_pex.py regenerates and compares it) |
+| `make pex-fo1` | fscl_buf_1's fan-out-of-one delay from the deck of `tests/cases/fo1_deck.py` (written apart from `sim/`), at tt and ss, on the project's R+C extraction and on the recipe used until issue 13; printed, not a report (tests/test_fo1.py compares the first with the Liberty) |
 | `make sim` | Magic R+C extraction of every cell and ngspice on the extracted netlists at tt (1.8 V, 25 C) and ss (ss models, 1.8 V, 25 C): every input vector against the Verilog model run by Icarus, stated swings, DC tests for cells without logic: `reports/electrical.{csv,md}` (part of `make test`) |
 | `make lib-liberty` | NLDM Liberty at tt and ss for every row cell with logic or bias (CMOS 7x7; FSCL/CVSL pairs 3 slews x 3 loads, DSLL 5 x 3, latch setup/hold at its closing edge, bias-pin capacitance, thresholds at the crossing of X and X_N; bias mirror and VREF: pins and static power) by our own ngspice characteriser (`sim/char/`, README there) into `lib/`; the tests regenerate and compare, re-simulate one arc per cell and link every cell in OpenSTA |
 | `make lib-audit` | reads the committed Liberty (`sim/char/libcheck.py audit`): outputs whose transition tables pass their max_transition, internal power tables with negative values; two rows of `reports/unmet.md`; `python sim/char/libcheck.py fo1 LIB CELL PIN OUT` reads a cell's fan-out-of-one delay from a Liberty file (load: its own PIN capacitance; slew: its own output transition at that load) |
